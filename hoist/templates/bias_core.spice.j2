@@ -1,0 +1,48 @@
+{%- macro fet(name, d, g, s, b) -%}
+{%- set dev = devices[name] -%}
+{%- for unit in range(1, dev.units + 1) %}
+x{{ name }}_{{ unit }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ dev.model }} w={{ dev.w }} l={{ dev.l }}
+{%- endfor %}
+{%- endmacro -%}
+{%- macro chain(name, d, g, s, b) -%}
+{%- set dev = devices[name] -%}
+{%- for unit in range(1, dev.units + 1) %}
+{%- set top = s if unit == 1 else name ~ "_" ~ (unit - 1) %}
+{%- set bottom = d if unit == dev.units else name ~ "_" ~ unit %}
+x{{ name }}_{{ unit }} {{ bottom }} {{ g }} {{ top }} {{ b }} sky130_fd_pr__{{ dev.model }} w={{ dev.w }} l={{ dev.l }}
+{%- endfor %}
+{%- endmacro -%}
+* bias_core: self-biased delta-VGS reference
+.subckt bias_core vdd vss pd isrc isnk
+
+* delta-VGS pair, b side in its own n-well tied to ns
+{{- fet("mb3", "pg", "pg", "vdd", "vdd") }}
+{{- fet("mb4", "ng", "pg", "ns", "ns") }}
+
+* triode resistor and the diode that sets its gate
+{{- fet("mb1", "ns", "pr", "vdd", "vdd") }}
+{{- chain("mb2", "pr", "pr", "vdd", "vdd") }}
+
+* nmos mirror
+{{- fet("mb5", "pg", "ng", "vss", "vss") }}
+{{- fet("mb6", "ng", "ng", "vss", "vss") }}
+{{- fet("mb7", "pr", "ng", "vss", "vss") }}
+
+* reference outputs
+{{- fet("mb8", "isrc", "pg", "vdd", "vdd") }}
+{{- fet("mb9", "isnk", "ng", "vss", "vss") }}
+
+* start-up
+{{- fet("ms1", "sx", "pd", "vdd", "vdd") }}
+{{- fet("ms2", "ng", "sk", "sx", "vdd") }}
+{{- fet("ms3", "sk", "pr", "vdd", "vdd") }}
+{{- fet("ms4", "sk", "pr", "vss", "vss") }}
+
+* power-down inverter and clamps
+{{- fet("mp1", "pdb", "pd", "vdd", "vdd") }}
+{{- fet("mp2", "pdb", "pd", "vss", "vss") }}
+{{- fet("mp3", "pg", "pdb", "vdd", "vdd") }}
+{{- fet("mp4", "pr", "pdb", "vdd", "vdd") }}
+{{- fet("mp5", "ns", "pdb", "vdd", "vdd") }}
+{{- fet("mp6", "ng", "pd", "vss", "vss") }}
+.ends bias_core
