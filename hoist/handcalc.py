@@ -1,0 +1,166 @@
+"""Hand calculation of the bias current"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from . import sizes as sizes_file
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+TOLERANCE = 0.15
+FIGURE = re.compile(r"([A-Za-z_]\w*)=(-?[0-9.]+(?:[eE][-+]?\d+)?)$")
+
+
+class HandCalcError(RuntimeError):
+    """A hand calculation that can't be made."""
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + 273.15) / CHARGE
+
+
+def parse_bench_line(text, bench, corner):
+    """The figures that 'signoff sim' printed for one bench at one corner."""
+    prefix = f"{bench} {corner}:"
+    lines = [line for line in text.splitlines() if line.startswith(prefix)]
+    if len(lines) != 1:
+        raise HandCalcError(f"expected one line starting {prefix!r} from signoff sim, found {len(lines)}")
+    figures = {}
+    for part in lines[0][len(prefix):].split(","):
+        match = FIGURE.fullmatch(part.strip())
+        if not match:
+            raise HandCalcError(f"can't read {part.strip()!r} in {lines[0]!r}")
+        figures[match[1]] = float(match[2])
+    return figures
+
+
+def bench_figures(config, bench, corner, out):
+    """Run one bench through signoff sim on the extracted netlist and read its figures."""
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", out]
+    print(f"handcalc: {' '.join(command)}", flush=True)
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=1200)
+    except FileNotFoundError:
+        raise HandCalcError("the signoff command is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise HandCalcError("signoff sim did not finish in 20 minutes") from None
+    if done.returncode != 0:
+        raise HandCalcError(f"signoff sim failed with exit code {done.returncode}: {done.stdout[-400:]}{done.stderr[-400:]}")
+    return parse_bench_line(done.stdout, bench, corner)
+
+
+def kit_deck(kit, corner, celsius, body):
+    library = sizes_file.kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
+    return f"* hand calculation\n.lib {library} {corner}\n.temp {celsius}\n{body}\n.end\n"
+
+
+def run_ngspice(deck, names):
+    """Run a deck in its own folder and read 'name = value' lines."""
+    with tempfile.TemporaryDirectory(prefix="handcalc") as folder:
+        path = Path(folder, "deck.sp")
+        path.write_text(deck)
+        Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+        try:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+        except FileNotFoundError:
+            raise HandCalcError("ngspice is not installed") from None
+        except subprocess.TimeoutExpired:
+            raise HandCalcError("ngspice did not finish in 5 minutes") from None
+    values = {}
+    for line in done.stdout.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match[1] in names:
+            values[match[1]] = float(match[2])
+    missing = [name for name in names if name not in values]
+    if done.returncode != 0 or missing:
+        raise HandCalcError(f"ngspice gave no {', '.join(missing) or 'clean exit'}: {done.stdout[-600:]}")
+    return values
+
+
+def kit_figures(sizes, current, vsg_gate, delta_v, celsius=27.0, corner="tt"):
+    """The pair's slope factor and the triode current of mb1, from the kit's models."""
+    pair = sizes["devices"]["mb3"]
+    resistor = sizes["devices"]["mb1"]
+    units = resistor["units"]
+    body = f"""vdd vdd 0 1.2
+* pair device as a diode at a third and at three times the current
+ilow glow 0 {current / 3}
+xlow glow glow vdd vdd sky130_fd_pr__{pair['model']} w={pair['w']} l={pair['l']}
+ihigh ghigh 0 {current * 3}
+xhigh ghigh ghigh vdd vdd sky130_fd_pr__{pair['model']} w={pair['w']} l={pair['l']}
+* mb1 alone at its bench gate voltage
+vgate gate 0 {{1.2 - {vsg_gate}}}
+vdrain drain 0 {{1.2 - {delta_v}}}
+xres drain gate vdd vdd sky130_fd_pr__{resistor['model']} w={resistor['w'] * units} l={resistor['l']}
+.control
+op
+let slope = (v(glow) - v(ghigh)) / ln(9)
+let triode = i(vdrain)
+echo "slope = $&slope"
+echo "triode = $&triode"
+.endc"""
+    values = run_ngspice(kit_deck(sizes["kit"], corner, celsius, body), ["slope", "triode"])
+    vt = thermal_voltage(celsius)
+    return {"eta": values["slope"] / vt, "triode_a": values["triode"]}
+
+
+def predict(sizes, figures, eta=None, celsius=27.0):
+    """Bias current from eta*VT*ln(b) over the triode resistance of mb1."""
+    for name in ("iref_na", "vsg_pr_v"):
+        if name not in figures:
+            raise HandCalcError(f"the bench printed no {name}")
+    devices = sizes["devices"]
+    b = devices["mb4"]["units"] / devices["mb3"]["units"]
+    vt = thermal_voltage(celsius)
+    current = figures["iref_na"] * 1e-9
+    if eta is None:
+        eta = kit_figures(sizes, current, figures["vsg_pr_v"], 0.0, celsius)["eta"]
+    delta_v = eta * vt * math.log(b)
+    triode = kit_figures(sizes, current, figures["vsg_pr_v"], delta_v, celsius)["triode_a"]
+    resistance = delta_v / triode
+    return {"eta": eta, "vt_mv": vt * 1e3, "b": b, "delta_v_mv": delta_v * 1e3,
+            "r_mohm": resistance / 1e6, "ib_na": delta_v / resistance * 1e9}
+
+
+def judge(predicted_na, measured_na, tolerance=TOLERANCE):
+    """True where the hand calculation lies within the tolerance of the bench."""
+    if not measured_na > 0:
+        raise HandCalcError(f"the bench reference current {measured_na} nA is not positive")
+    return abs(predicted_na / measured_na - 1) <= tolerance
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="hoist.handcalc", description="Compare the hand calculation of ib with the extracted bench at tt")
+    parser.add_argument("--config", default="signoff/buffer.toml")
+    parser.add_argument("--sizes", default="cells/bias_core.sizes.json")
+    parser.add_argument("--out", default="build/handcalc")
+    parser.add_argument("--eta", type=float, help="set eta instead of taking it from the kit")
+    arguments = parser.parse_args(argv)
+
+    try:
+        sizes = sizes_file.load(arguments.sizes)
+        figures = bench_figures(arguments.config, "bias_core_op", "tt", arguments.out)
+        result = predict(sizes, figures, eta=arguments.eta)
+        passed = judge(result["ib_na"], figures["iref_na"])
+    except (HandCalcError, sizes_file.SizesError) as error:
+        print(f"handcalc: FAIL {error}", file=sys.stderr)
+        return 1
+
+    # Report the figures
+    print(f"handcalc: eta = {result['eta']:.3f}, VT = {result['vt_mv']:.2f} mV, b = {result['b']:g}")
+    print(f"handcalc: delta-VGS = {result['delta_v_mv']:.2f} mV (bench {figures.get('dv_mv', float('nan')):.2f} mV)")
+    print(f"handcalc: R(mb1) = {result['r_mohm']:.3f} Mohm")
+    print(f"handcalc: ib = {result['ib_na']:.3f} nA against {figures['iref_na']:.3f} nA on the extracted bench, "
+          f"{100 * (result['ib_na'] / figures['iref_na'] - 1):+.1f}% (limit {100 * TOLERANCE:.0f}%)")
+    print(f"handcalc: {'PASS' if passed else 'FAIL'}")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
