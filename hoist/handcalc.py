@@ -128,11 +128,11 @@ def predict(sizes, figures, eta=None, celsius=27.0):
             "r_mohm": resistance / 1e6, "ib_na": delta_v / resistance * 1e9}
 
 
-def judge(predicted_na, measured_na, tolerance=TOLERANCE):
+def judge(predicted, measured, tolerance=TOLERANCE):
     """True where the hand calculation lies within the tolerance of the bench."""
-    if not measured_na > 0:
-        raise HandCalcError(f"the bench reference current {measured_na} nA is not positive")
-    return abs(predicted_na / measured_na - 1) <= tolerance
+    if not measured > 0:
+        raise HandCalcError(f"the bench figure {measured} is not positive")
+    return abs(predicted / measured - 1) <= tolerance
 
 
 def main(argv=None):
@@ -147,14 +147,17 @@ def main(argv=None):
         sizes = sizes_file.load(arguments.sizes)
         figures = bench_figures(arguments.config, "bias_core_op", "tt", arguments.out)
         result = predict(sizes, figures, eta=arguments.eta)
-        passed = judge(result["ib_na"], figures["iref_na"])
+        if "dv_mv" not in figures:
+            raise HandCalcError("the bench printed no dv_mv")
+        passed = judge(result["ib_na"], figures["iref_na"]) and judge(result["delta_v_mv"], figures["dv_mv"])
     except (HandCalcError, sizes_file.SizesError) as error:
         print(f"handcalc: FAIL {error}", file=sys.stderr)
         return 1
 
     # Report the figures
     print(f"handcalc: eta = {result['eta']:.3f}, VT = {result['vt_mv']:.2f} mV, b = {result['b']:g}")
-    print(f"handcalc: delta-VGS = {result['delta_v_mv']:.2f} mV (bench {figures.get('dv_mv', float('nan')):.2f} mV)")
+    print(f"handcalc: delta-VGS = {result['delta_v_mv']:.2f} mV against {figures['dv_mv']:.2f} mV on the extracted bench, "
+          f"{100 * (result['delta_v_mv'] / figures['dv_mv'] - 1):+.1f}% (limit {100 * TOLERANCE:.0f}%)")
     print(f"handcalc: R(mb1) = {result['r_mohm']:.3f} Mohm")
     print(f"handcalc: ib = {result['ib_na']:.3f} nA against {figures['iref_na']:.3f} nA on the extracted bench, "
           f"{100 * (result['ib_na'] / figures['iref_na'] - 1):+.1f}% (limit {100 * TOLERANCE:.0f}%)")

@@ -1,0 +1,52 @@
+# hoist build of the bias core
+
+PYTHON ?= python3
+
+SIZES = cells/bias_core.sizes.json
+NETLIST = cells/bias_core.spice
+GDS = build/gds/bias_core.gds
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all install netlist layout signoff check-bias test clean
+
+all: install netlist layout signoff check-bias
+
+# Python packages
+# Install once per checkout; the stamp lives in build/ so that a clean clone installs again.
+install: build/.installed
+
+build/.installed: pyproject.toml
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	@touch $@
+
+# Netlist
+netlist: $(NETLIST)
+
+$(NETLIST): build/.installed $(SIZES) hoist/templates/bias_core.spice.j2 hoist/netlist.py hoist/sizes.py
+	$(PYTHON) -m hoist netlist $(SIZES) -o $@
+
+# Layout
+# Magic can end with status 0 after a script error, so the old GDS is removed first and a missing one fails.
+layout: $(GDS)
+
+$(GDS): layout/bias_core.tcl $(wildcard layout/*.tcl) $(SIZES) $(NETLIST)
+	@mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias_core.tcl </dev/null
+	@test -s $@ || { echo "make: magic wrote no $@" >&2; exit 1; }
+
+# Sign-off
+signoff: netlist layout
+	signoff run signoff/buffer.toml
+
+# Hand calculation of the bias current against the extracted bench
+check-bias: install netlist layout
+	$(PYTHON) -m hoist.handcalc
+
+# Tests
+test: install
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

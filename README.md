@@ -1,0 +1,79 @@
+# hoist
+
+hoist is a Python sizing tool for nanopower analog circuits on SKY130. It writes a cell's netlist from a sizes file, and the same sizes file drives the cell's Magic layout. It uses only two devices of the PDK, `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, from `$PDK_ROOT/sky130A`. The block it is being proven on is a subthreshold rail-to-rail buffer that runs from a 1.2 V rail at about a microamp.
+
+## The bias core
+
+The first cell is `bias_core`, the self-biased current reference of the buffer. A PMOS delta-VGS pair (mb3 and mb4) sits across a PMOS resistor in triode (mb1), so the reference current follows mobility and VT rather than the threshold. The gate of mb1 is set by a diode of two series units (mb2), and the b side of the pair sits in its own n-well tied to its source. An NMOS mirror closes the loop. A start-up branch injects current after a supply ramp and after pd falls, and draws none once the loop conducts. With pd asserted, every branch is cut and each internal node is clamped to a rail.
+
+| Port | Function |
+|---|---|
+| vdd | supply, 1.14 V to 1.26 V |
+| vss | ground and substrate |
+| pd | power-down, asserted high |
+| isrc | reference current sourced from vdd (mb8) |
+| isnk | reference current sunk to vss (mb9) |
+
+The device sizes live in `cells/bias_core.sizes.json`. The netlist `cells/bias_core.spice` is generated from it and committed, and a test checks that it matches a fresh render. Edit the sizes file, never the netlist.
+
+## Getting started
+
+Run both commands from the root of the repository.
+
+| Command | What it does |
+|---|---|
+| `make` | Installs the Python packages, regenerates the netlist, draws the layout with Magic into `build/gds/bias_core.gds`, runs the sign-off and then the hand calculation of the bias current |
+| `make test` | Installs the Python packages and runs the pytest tests in `tests/` |
+
+Both commands install the Python packages with `python3 -m pip install -e '.[test]'` the first time, which brings NumPy, SciPy, SymPy, Jinja2 and pytest. The CI script `.ci/run` runs the tests, the build, the sign-off and the hand calculation on a fresh machine, and prints `signoff/pending` whatever the verdict.
+
+You also need these tools on your PATH.
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with NumPy, SciPy, SymPy and Jinja2 | hoist itself |
+| pytest | the tests |
+| ngspice | the testbenches |
+| Magic | the layout, DRC and extraction |
+| netgen | LVS |
+| KLayout | DRC |
+| `signoff` | the sign-off |
+
+`PDK_ROOT` must point at a folder that holds the sky130A PDK. hoist refuses a sizes file whose kit is not installed there.
+
+## Other targets
+
+| Target | What it does |
+|---|---|
+| `make netlist` | Writes `cells/bias_core.spice` from the sizes file with `python3 -m hoist netlist` |
+| `make layout` | Draws `build/gds/bias_core.gds` from `layout/bias_core.tcl`, again whenever the sizes, the netlist or a layout script changes |
+| `make signoff` | Builds the netlist and layout if needed, then runs `signoff run signoff/buffer.toml` |
+| `make check-bias` | Compares the hand calculation of the bias current with the extracted bench at tt |
+| `make clean` | Removes `build/` |
+
+You can write a netlist by hand with `python3 -m hoist netlist SIZES -o OUT`. hoist checks the sizes file first. It stops with a message starting `hoist:` and exit status 1 when the file is missing or not valid JSON, names an unknown model, has a width or length off the 5 nm grid or below the minimum, has a length past the 20 um that the models cover, or names a kit that is not installed.
+
+## Sign-off
+
+The sign-off is the machine's `signoff` command. It is a tool that the project needs, not part of it. `make signoff` runs it on `signoff/buffer.toml`, which takes its limits from the locked specification in `signoff/buffer.limits.toml`. Its last line gives the verdict.
+
+| Last line | Meaning |
+|---|---|
+| SIGNOFF PASS | Every check passed. Only this is signed off. |
+| SIGNOFF OPEN | Everything that failed is listed in `signoff/pending`, and those items are still open. |
+| SIGNOFF FAIL | A check failed that is not on the pending list. |
+| SIGNOFF ERROR | The configuration can't be read. |
+
+The full report of the last run is in `build/signoff/buffer/report.json`.
+
+## Repository layout
+
+| Folder | Contents |
+|---|---|
+| `cells/` | Sizes files and the netlists generated from them |
+| `hoist/` | The sizing tool and its netlist templates |
+| `layout/` | Magic Tcl scripts that draw each cell |
+| `benches/` | SPICE testbenches that the sign-off runs |
+| `signoff/` | Sign-off configuration, the locked limits and the list of open items |
+| `tests/` | pytest tests and their input files |
+| `doc/` | Design notes |
