@@ -1,34 +1,36 @@
-bias_core operating point and power-down current
+bias_core settled reference, supply current and power-down current
 
-* supply, power-down and reference loads
+* Hold pd high, release it at 10 us and let the core settle for 5 ms
 vdd vdd 0 {vdd}
 vss vss 0 0
-vpd pd 0 0
+vpd pd 0 pwl(0 {vdd} 10u {vdd} 11u 0)
 vsrc isrc 0 {vdd/2}
 vsnk isnk 0 {vdd/2}
 xdut vdd vss pd isrc isnk bias_core
 
+* Use gear integration, since trapezoidal steps ring on nanoamp nodes
+.options method=gear
+
 .control
 set num_threads=1
 
-* Solve the enabled operating point
+* Solve the power-down point that the transient starts from
 op
-let iref_na = -i(vsnk)*1e9
-let isrc_na = i(vsrc)*1e9
-let iq_na = -i(vdd)*1e9 - isrc_na
-let dv_mv = (v(vdd) - v(xdut.ns))*1e3
-let vsg_pr_v = v(vdd) - v(xdut.pr)
+let ipd_na = abs(i(vdd))*1e9
+echo "ipd_na = $&ipd_na"
+
+* Release pd and average the last millisecond
+tran 2u 5m 0 2u
+let last = time gt 4e-3
+let iref_na = -1e9 * mean(i(vsnk) * last) / mean(last)
+let isrc_na = 1e9 * mean(i(vsrc) * last) / mean(last)
+let iq_na = -1e9 * mean(i(vdd) * last) / mean(last) - isrc_na
+let dv_mv = 1e3 * mean((v(vdd) - v(xdut.ns)) * last) / mean(last)
+let vsg_pr_v = mean((v(vdd) - v(xdut.pr)) * last) / mean(last)
 echo "iref_na = $&iref_na"
 echo "isrc_na = $&isrc_na"
 echo "iq_na = $&iq_na"
 echo "dv_mv = $&dv_mv"
 echo "vsg_pr_v = $&vsg_pr_v"
-
-* Assert pd and solve again
-let supply = v(vdd)
-alter vpd dc = $&supply
-op
-let ipd_na = abs(i(vdd))*1e9
-echo "ipd_na = $&ipd_na"
 .endc
 .end

@@ -33,10 +33,11 @@ x{{ name }}_{{ unit }} {{ bottom }} {{ g }} {{ top }} {{ b }} sky130_fd_pr__{{ d
 {{- fet("mb9", "isnk", "ng", "vss", "vss") }}
 
 * start-up
-{{- fet("ms1", "sx", "pd", "vdd", "vdd") }}
-{{- fet("ms2", "ng", "sk", "sx", "vdd") }}
-{{- fet("ms3", "sk", "pr", "vdd", "vdd") }}
-{{- fet("ms4", "sk", "pr", "vss", "vss") }}
+{{- fet("ms1", "vdd", "pdb", "sx", "vss") }}
+{{- fet("ms2", "sx", "st", "ng", "vss") }}
+{{- chain("ms3", "st", "ng", "vss", "vss") }}
+{{- fet("ms4", "st", "pdb", "vdd", "vdd") }}
+{{- fet("ms5", "vdd", "st", "vdd", "vdd") }}
 
 * power-down inverter and clamps
 {{- fet("mp1", "pdb", "pd", "vdd", "vdd") }}
