@@ -26,11 +26,9 @@ let iref_na = -1e9 * mean(i(vsnk) * last) / mean(last)
 let isrc_na = 1e9 * mean(i(vsrc) * last) / mean(last)
 let iq_na = -1e9 * mean(i(vdd) * last) / mean(last) - isrc_na
 let dv_mv = 1e3 * mean((v(vdd) - v(xdut.ns)) * last) / mean(last)
-let vsg_pr_v = mean((v(vdd) - v(xdut.pr)) * last) / mean(last)
 echo "iref_na = $&iref_na"
 echo "isrc_na = $&isrc_na"
 echo "iq_na = $&iq_na"
 echo "dv_mv = $&dv_mv"
-echo "vsg_pr_v = $&vsg_pr_v"
 .endc
 .end

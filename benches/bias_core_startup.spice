@@ -24,11 +24,11 @@ let stop = 14.5e-3
 let first = time lt pd_rise
 let second = time gt (pd_fall + 1e-6)
 
-* Judge started from the reference band and half the settled supply current
+* Judge started from the band of row bias_reference and half the settled supply current
 let iref = -i(vsnk)
 let iq = -i(vdd) - i(vsrc)
-let iref_min = 3.5e-9
-let iref_max = 18.4e-9
+let iref_min = 4.5e-9
+let iref_max = 23.7e-9
 let tail_first = (time gt (pd_rise - 0.5e-3)) * first
 let tail_second = time gt (stop - 0.5e-3)
 let iq_first = mean(iq * tail_first) / mean(tail_first)

@@ -83,28 +83,34 @@ def run_ngspice(deck, names):
     return values
 
 
-def kit_figures(sizes, current, vsg_gate, delta_v, celsius=27.0, corner="tt"):
-    """The pair's slope factor and the triode current of mb1, from the kit's models."""
+def kit_figures(sizes, current, delta_v, vdd=1.2, celsius=27.0, corner="tt"):
+    """The pair's slope factor and the current of mb1 with delta_v across it, from the kit's models."""
     pair = sizes["devices"]["mb3"]
     resistor = sizes["devices"]["mb1"]
     units = resistor["units"]
-    body = f"""vdd vdd 0 1.2
-* pair device as a diode at a third and at three times the current
-ilow glow 0 {current / 3}
-xlow glow glow vdd vdd sky130_fd_pr__{pair['model']} w={pair['w']} l={pair['l']}
-ihigh ghigh 0 {current * 3}
-xhigh ghigh ghigh vdd vdd sky130_fd_pr__{pair['model']} w={pair['w']} l={pair['l']}
-* mb1 alone at its bench gate voltage
-vgate gate 0 {{1.2 - {vsg_gate}}}
-vdrain drain 0 {{1.2 - {delta_v}}}
-xres drain gate vdd vdd sky130_fd_pr__{resistor['model']} w={resistor['w'] * units} l={resistor['l']}
-.control
-op
-let slope = (v(glow) - v(ghigh)) / ln(9)
-let triode = i(vdrain)
-echo "slope = $&slope"
-echo "triode = $&triode"
-.endc"""
+    stack = []
+    for unit in range(1, units + 1):
+        top = "vdd" if unit == 1 else f"r{unit - 1}"
+        bottom = "drain" if unit == units else f"r{unit}"
+        stack.append(f"xres{unit} {bottom} 0 {top} vdd sky130_fd_pr__{resistor['model']} w={resistor['w']} l={resistor['l']}")
+    body = "\n".join([
+        f"vdd vdd 0 {vdd}",
+        "* pair device as a diode at a third and at three times the current",
+        f"ilow glow 0 {current / 3}",
+        f"xlow glow glow vdd vdd sky130_fd_pr__{pair['model']} w={pair['w']} l={pair['l']}",
+        f"ihigh ghigh 0 {current * 3}",
+        f"xhigh ghigh ghigh vdd vdd sky130_fd_pr__{pair['model']} w={pair['w']} l={pair['l']}",
+        "* mb1 alone, gates at vss, with delta_v across it",
+        f"vdrain drain 0 {vdd - delta_v}",
+        *stack,
+        ".control",
+        "op",
+        "let slope = (v(glow) - v(ghigh)) / ln(9)",
+        "let triode = i(vdrain)",
+        'echo "slope = $&slope"',
+        'echo "triode = $&triode"',
+        ".endc",
+    ])
     values = run_ngspice(kit_deck(sizes["kit"], corner, celsius, body), ["slope", "triode"])
     vt = thermal_voltage(celsius)
     return {"eta": values["slope"] / vt, "triode_a": values["triode"]}
@@ -112,17 +118,16 @@ echo "triode = $&triode"
 
 def predict(sizes, figures, eta=None, celsius=27.0):
     """Bias current from eta*VT*ln(b) over the triode resistance of mb1."""
-    for name in ("iref_na", "vsg_pr_v"):
-        if name not in figures:
-            raise HandCalcError(f"the bench printed no {name}")
+    if "iref_na" not in figures:
+        raise HandCalcError("the bench printed no iref_na")
     devices = sizes["devices"]
     b = devices["mb4"]["units"] / devices["mb3"]["units"]
     vt = thermal_voltage(celsius)
     current = figures["iref_na"] * 1e-9
     if eta is None:
-        eta = kit_figures(sizes, current, figures["vsg_pr_v"], 0.0, celsius)["eta"]
+        eta = kit_figures(sizes, current, 0.0, celsius=celsius)["eta"]
     delta_v = eta * vt * math.log(b)
-    triode = kit_figures(sizes, current, figures["vsg_pr_v"], delta_v, celsius)["triode_a"]
+    triode = kit_figures(sizes, current, delta_v, celsius=celsius)["triode_a"]
     resistance = delta_v / triode
     return {"eta": eta, "vt_mv": vt * 1e3, "b": b, "delta_v_mv": delta_v * 1e3,
             "r_mohm": resistance / 1e6, "ib_na": delta_v / resistance * 1e9}

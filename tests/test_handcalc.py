@@ -30,9 +30,9 @@ def test_judge_refuses_a_dead_bench():
 
 # Bench output
 def test_parse_reads_every_figure():
-    text = "bias_core_op tt: iref_na=8.5569, iq_na=24.967, dv_mv=36.715, vsg_pr_v=0.9569\nrow bias_reference, met\n"
+    text = "bias_core_op tt: ipd_na=0.0104, iref_na=11.993, iq_na=23.48, dv_mv=72.397\nrow bias_reference, met\n"
     figures = handcalc.parse_bench_line(text, "bias_core_op", "tt")
-    assert figures == {"iref_na": 8.5569, "iq_na": 24.967, "dv_mv": 36.715, "vsg_pr_v": 0.9569}
+    assert figures == {"ipd_na": 0.0104, "iref_na": 11.993, "iq_na": 23.48, "dv_mv": 72.397}
 
 
 @pytest.mark.parametrize("text", [
@@ -47,9 +47,9 @@ def test_parse_refuses_missing_doubled_or_garbled_output(text):
         handcalc.parse_bench_line(text, "bias_core_op", "tt")
 
 
-def test_predict_needs_the_gate_voltage():
-    with pytest.raises(handcalc.HandCalcError, match="vsg_pr_v"):
-        handcalc.predict(sizes.load(SIZES), {"iref_na": 8.0, "dv_mv": 37.0})
+def test_predict_needs_the_reference_current():
+    with pytest.raises(handcalc.HandCalcError, match="iref_na"):
+        handcalc.predict(sizes.load(SIZES), {"dv_mv": 72.0})
 
 
 def test_wrong_kit_fails(tmp_path):

@@ -19,14 +19,12 @@ x{{ name }}_{{ unit }} {{ bottom }} {{ g }} {{ top }} {{ b }} sky130_fd_pr__{{ d
 {{- fet("mb3", "pg", "pg", "vdd", "vdd") }}
 {{- fet("mb4", "ng", "pg", "ns", "ns") }}
 
-* triode resistor and the diode that sets its gate
-{{- fet("mb1", "ns", "pr", "vdd", "vdd") }}
-{{- chain("mb2", "pr", "pr", "vdd", "vdd") }}
+* triode resistor
+{{- chain("mb1", "ns", "vss", "vdd", "vdd") }}
 
 * nmos mirror
 {{- fet("mb5", "pg", "ng", "vss", "vss") }}
 {{- fet("mb6", "ng", "ng", "vss", "vss") }}
-{{- fet("mb7", "pr", "ng", "vss", "vss") }}
 
 * reference outputs
 {{- fet("mb8", "isrc", "pg", "vdd", "vdd") }}
@@ -43,7 +41,5 @@ x{{ name }}_{{ unit }} {{ bottom }} {{ g }} {{ top }} {{ b }} sky130_fd_pr__{{ d
 {{- fet("mp1", "pdb", "pd", "vdd", "vdd") }}
 {{- fet("mp2", "pdb", "pd", "vss", "vss") }}
 {{- fet("mp3", "pg", "pdb", "vdd", "vdd") }}
-{{- fet("mp4", "pr", "pdb", "vdd", "vdd") }}
-{{- fet("mp5", "ns", "pdb", "vdd", "vdd") }}
 {{- fet("mp6", "ng", "pd", "vss", "vss") }}
 .ends bias_core
