@@ -15,6 +15,7 @@ set placement {
     ms1_1                0 3 FN
     mp2_1                0 4 N
     mp6_1                0 5 N
+    ms6_1                0 6 N
 
     dummy_mirror_west    1 0 N
     mb5_1                1 1 N

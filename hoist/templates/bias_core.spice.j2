@@ -36,6 +36,7 @@ x{{ name }}_{{ unit }} {{ bottom }} {{ g }} {{ top }} {{ b }} sky130_fd_pr__{{ d
 {{- chain("ms3", "st", "ng", "vss", "vss") }}
 {{- fet("ms4", "st", "pdb", "vdd", "vdd") }}
 {{- fet("ms5", "vdd", "st", "vdd", "vdd") }}
+{{- fet("ms6", "ms3_1", "pd", "vss", "vss") }}
 
 * power-down inverter and clamps
 {{- fet("mp1", "pdb", "pd", "vdd", "vdd") }}
