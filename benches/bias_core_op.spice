@@ -20,15 +20,15 @@ let ipd_na = abs(i(vdd))*1e9
 echo "ipd_na = $&ipd_na"
 
 * Take the largest distance of an inner node from its nearer rail
-let float_mv = 0
+let float_uv = 0
 foreach node pg ng ns st sx ms3_1 mb1_1 mb1_2 mb1_3 mb1_4 mb1_5
   let volts = v(xdut.$node)
-  let distance = 1e3 * min(abs(volts), abs(v(vdd) - volts))
-  if distance gt float_mv
-    let float_mv = distance
+  let distance = 1e6 * min(abs(volts), abs(v(vdd) - volts))
+  if distance gt float_uv
+    let float_uv = distance
   end
 end
-echo "pd_float_mv = $&float_mv"
+echo "pd_float_uv = $&float_uv"
 
 * Release pd and average the last millisecond
 tran 2u 5m 0 2u
