@@ -30,7 +30,7 @@ This table follows the review of the buffer plan (rows R1 to R12) and the second
    * - R4
      - A fault that re-runs the sizing is sized away, and s = 0 gives zero widths that the tools refuse.
      - high
-     - The faults patch the committed sizes file or the template, and their build only regenerates the netlist and the layout from it. bias_width_triple patches the width of mb1 in ``cells/bias_core.sizes.json``. In the faults check of ``signoff run`` at commit 36d0004 it raised ib to 46.2 nA at ff_hot, which the reference row catches. The core supply stays inside its row (91 nA at ff_hot in ``signoff sim ... bias_core_op --schematic`` on a copy with the patch applied), so the fault entry names the reference row.
+     - The faults patch the committed sizes file or the template, and their build only regenerates the netlist and the layout from it. bias_width_triple patches the width of mb1 in ``cells/bias_core.sizes.json``. In the faults check of ``signoff run`` at commit 7df2b37 it raised ib to 46.2 nA at ff_hot, which the reference row catches. The core supply stays inside its row (91 nA at ff_hot in ``signoff sim ... bias_core_op --schematic`` on a copy with the patch applied), so the fault entry names the reference row.
      - ``tests/test_netlist.py`` checks that the faulted netlist differs from the clean one only in mb1. The fault entries in ``signoff/buffer.toml``.
    * - R5
      - With en low the boost detector sees a large input and holds the boost on.
@@ -50,12 +50,12 @@ This table follows the review of the buffer plan (rows R1 to R12) and the second
    * - R8
      - A minimum-length PMOS that should be off leaks 24 nA per um at ff_hot.
      - medium
-     - The clamps mp3 and mp6 and the precharge ms4 use L = 2 um, the power-down inverter and the start-up switch L = 1 um, and the start-up release ms3 two 8 um units.
+     - The clamps mp3, mp6 and ms6 and the precharge ms4 use L = 2 um, the power-down inverter and the start-up switch L = 1 um, and the start-up release ms3 two 8 um units.
      - Row bias_powerdown (ipd_na) at all five corners, ff_hot included.
    * - R9
      - With its gate at vss, Mb1's overdrive is 0.1 V to 0.35 V, and ib spreads from 4.2 nA to 20.7 nA.
      - high
-     - Tried and not kept. With the gate of mb1 on the gate of a PMOS mirror diode (commit 54fdaae) the corner spread was small, but at 1.14 V the diode runs in weak to moderate inversion, the loop has little gain margin, and 20 mismatch samples at tt gave ib from 0.02 nA to 26.8 nA. The gate of mb1 stays at vss with a b = 4 pair, and mb1 uses 0.42/8 units. The spread is now 0.45 to 1.64 times the tt value in ``signoff run`` at commit 36d0004 (``doc/bias_core.md``). Open until the sizing engine holds the budget at ff_hot and ss_cold with this spread.
+     - Tried and not kept. With the gate of mb1 on the gate of a PMOS mirror diode (commit 54fdaae) the corner spread was small, but at 1.14 V the diode runs in weak to moderate inversion, the loop has little gain margin, and 20 mismatch samples at tt gave ib from 0.02 nA to 26.8 nA. The gate of mb1 stays at vss with a b = 4 pair, and mb1 uses 0.42/8 units. The spread is now 0.45 to 1.64 times the tt value in ``signoff run`` at commit 7df2b37 (``doc/bias_core.md``). Open until the sizing engine holds the budget at ff_hot and ss_cold with this spread.
      - Rows bias_reference and bias_supply at all five corners. Open for the budget of the whole buffer.
    * - R10
      - A dead circuit passes the start-up bench, because the load holds the output at the input.
@@ -65,7 +65,7 @@ This table follows the review of the buffer plan (rows R1 to R12) and the second
    * - R11
      - With the pair in one well at vdd, the body effect cuts delta-VGS, and no tolerance passes the clean tool and fails eta = 1.
      - high
-     - mb4 sits in its own n-well tied to its source. The hand calculation takes eta from the kit's model of the pair device In ``make check-bias`` at commit 36d0004 it landed 5.9% from the extracted bench for delta-VGS and 3.5% for ib, while eta = 1 lands 47% low.
+     - mb4 sits in its own n-well tied to its source. The hand calculation takes eta from the kit's model of the pair device In ``make check-bias`` at commit 7df2b37 it landed 5.9% from the extracted bench for delta-VGS and 3.5% for ib, while eta = 1 lands 47% low.
      - ``make check-bias`` at tt on the extracted netlist, and ``tests/test_handcalc.py``.
    * - R12
      - A short step window leaves the settling measure failed, which voids the run.

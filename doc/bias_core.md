@@ -16,7 +16,7 @@
 
 The pair is mb3 (one unit) and mb4 (four units, b = 4) of the same 4/2 PMOS. mb4 sits in its own n-well tied to its source ns, so its body effect does not cut delta-VGS. mb1 is six 0.42/8 PMOS units in series from vdd to ns with their gates on vss. mb5 and mb6 close the loop as an NMOS mirror, and mb8 and mb9 copy the reference out.
 
-The start-up branch injects current into ng through ms2 while its gate st is high. A capacitor ms5 from vdd holds st near vdd during a supply ramp, and ms4 charges st while pd is asserted. Once the loop conducts, ms3 mirrors the reference and pulls st to vss, so ms2 turns off and the branch draws no current. The injector stays on for as long as the loop current is too small to pull st down against the ramp, so a start at too low a supply repeats itself until the loop holds. With pd asserted, mp3 clamps pg to vdd and mp6 clamps ng to vss, which cuts every branch, and ms1 opens the injector path.
+The start-up branch injects current into ng through ms2 while its gate st is high. A capacitor ms5 from vdd holds st near vdd during a supply ramp, and ms4 charges st while pd is asserted. Once the loop conducts, ms3 mirrors the reference and pulls st to vss, so ms2 turns off and the branch draws no current. The injector stays on for as long as the loop current is too small to pull st down against the ramp, so a start at too low a supply repeats itself until the loop holds. With pd asserted, mp3 clamps pg to vdd and mp6 clamps ng to vss, which cuts every branch, ms1 opens the injector path, and ms6 clamps the inner node of ms3. mb1 stays on, so ns and the inner nodes of mb1 sit at vdd. The bench bias_core_op prints how far the inner nodes lie from their nearer rail in that state.
 
 The sizes live in `cells/bias_core.sizes.json`, and hoist writes `cells/bias_core.spice` from it through the template `hoist/templates/bias_core.spice.j2`.
 
@@ -32,6 +32,7 @@ The sizes live in `cells/bias_core.sizes.json`, and hoist writes `cells/bias_cor
 | ms3 | nfet_01v8 | 0.42 | 8 | 2 in series | start-up release |
 | ms4 | pfet_01v8 | 0.42 | 2 | 1 | start-up precharge under pd |
 | ms5 | pfet_01v8 | 15 | 8 | 1 | start-up coupling capacitor |
+| ms6 | nfet_01v8 | 0.42 | 2 | 1 | clamp of the inner node of ms3 under pd |
 | mp1, mp2 | pfet_01v8, nfet_01v8 | 0.42 | 1 | 1 each | power-down inverter |
 | mp3, mp6 | pfet_01v8, nfet_01v8 | 0.42 | 2 | 1 each | clamps of pg and ng |
 
@@ -41,33 +42,34 @@ The sizes live in `cells/bias_core.sizes.json`, and hoist writes `cells/bias_cor
 
 ## Results
 
-The table is copied from `build/signoff/buffer/spec/table.md` of `signoff run signoff/buffer.toml` at commit 36d0004, on the extracted netlist at the five corners of the specification.
+The table is copied from `build/signoff/buffer/spec/table.md` of `signoff run signoff/buffer.toml` at commit 7df2b37, on the extracted netlist at the five corners of the specification.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Sink reference current into vdd/2 | at least 4.5, at most 23.7 | 5.3751 | nA | ss_cold | 5.3751 | 19.627 | met |
 | Core supply current, the source output excluded | at most 92 | 38.682 | nA | ff_hot | 10.377 | 38.682 | met |
-| Supply current with pd asserted | at most 0.62 | 0.023822 | nA | ff_hot | 0.0096923 | 0.023822 | met |
+| Supply current with pd asserted | at most 0.62 | 0.024056 | nA | ff_hot | 0.0096918 | 0.024056 | met |
+| Largest distance of an inner node from its nearer rail with pd asserted | at most 1000 | 41.137 | uV | ss_cold | 21.148 | 41.137 | met |
 | Time after a 10 ms supply ramp until the reference is in band and the supply current above half its settled value | at most 1000 | 0 | us | tt | 0 | 0 | met |
-| Time after pd falls until the reference is in band and the supply current above half its settled value | at most 1000 | 112.11 | us | ss_cold | 0 | 112.11 | met |
+| Time after pd falls until the reference is in band and the supply current above half its settled value | at most 1000 | 108.77 | us | ss_cold | 0 | 108.77 | met |
 
 The same run gives the reference current at each corner (`build/signoff/buffer/spec/values.csv`).
 
 | Corner | ib (nA) | Core supply (nA) | Restart (us) |
 |---|---|---|---|
-| tt | 11.99 | 23.48 | 9.7 |
-| ss_cold | 5.38 | 10.38 | 112.1 |
-| ff_hot | 19.63 | 38.68 | 12.9 |
-| sf | 9.42 | 18.35 | 8.0 |
+| tt | 11.99 | 23.48 | 9.8 |
+| ss_cold | 5.38 | 10.38 | 108.8 |
+| ff_hot | 19.63 | 38.68 | 11.4 |
+| sf | 9.42 | 18.35 | 9.8 |
 | fs | 14.62 | 28.76 | 0 |
 
 The spread is 0.45 to 1.64 times the tt value. The core starts during the supply ramp at every corner, so the start-up figure is 0.
 
-A 20-sample mismatch run at tt (`signoff sim signoff/buffer.toml bias_core_op --corner tt --samples 20`, extracted netlist, commit 36d0004) gave ib from 7.66 nA to 15.13 nA with a sigma of 1.67 nA, and every sample started.
+A 20-sample mismatch run at tt (`signoff sim signoff/buffer.toml bias_core_op --corner tt --samples 20`, extracted netlist, commit 7df2b37) gave ib from 9.64 nA to 14.19 nA with a sigma of 1.34 nA, and every sample started.
 
 ## Hand calculation
 
-`make check-bias` compares a hand calculation of ib with the extracted `bias_core_op` bench at tt. It takes eta from the kit's model of the pair device (the slope of VSG over a factor of 9 in current at ib), forms delta-VGS = eta*VT*ln(b), and divides it by the triode resistance of mb1 that the kit's model gives with that delta-VGS across the six units. It fails when ib or delta-VGS lies more than 15% from the bench. At commit 36d0004 it printed the following.
+`make check-bias` compares a hand calculation of ib with the extracted `bias_core_op` bench at tt. It takes eta from the kit's model of the pair device (the slope of VSG over a factor of 9 in current at ib), forms delta-VGS = eta*VT*ln(b), and divides it by the triode resistance of mb1 that the kit's model gives with that delta-VGS across the six units. It fails when ib or delta-VGS lies more than 15% from the bench. At commit 7df2b37 it printed the following.
 
 | Figure | Hand calculation | Extracted bench | Difference |
 |---|---|---|---|
