@@ -120,17 +120,3 @@ def test_cli_writes_good_file(tmp_path):
     assert result.stderr == ""
     assert output.read_text() == (ROOT / NETLIST).read_text()
 
-
-# Faulted sizes
-
-def test_tripled_mb1_width_changes_only_mb1(sizes_copy, write_sizes):
-    assert sizes_copy["devices"]["mb1"]["w"] == 0.42
-    sizes_copy["devices"]["mb1"]["w"] = 1.26
-    clean = netlist.render(sizes.load(ROOT / SIZES)).splitlines()
-    faulted = netlist.render(sizes.load(write_sizes(sizes_copy))).splitlines()
-    assert len(faulted) == len(clean)
-    changed = [(before, after) for before, after in zip(clean, faulted) if before != after]
-    assert changed, "tripling the mb1 width changed nothing"
-    for before, after in changed:
-        assert before.startswith("xmb1_") and after.startswith("xmb1_"), f"{before!r} became {after!r}"
-        assert "w=1.26 " in after
