@@ -65,7 +65,7 @@ This table follows the review of the buffer plan (rows R1 to R12) and the second
    * - R11
      - With the pair in one well at vdd, the body effect cuts delta-VGS, and no tolerance passes the clean tool and fails eta = 1.
      - high
-     - mb4 sits in its own n-well tied to its source. The hand calculation takes eta from the kit's model of the pair device In ``make check-bias`` at commit 7df2b37 it landed 5.9% from the extracted bench for delta-VGS and 3.5% for ib, while eta = 1 lands 47% low.
+     - mb4 sits in its own n-well tied to its source. The hand calculation takes eta from the kit's model of the pair device. In ``make check-bias`` at commit 7df2b37 it landed 5.9% from the extracted bench for delta-VGS and 3.5% for ib, while eta = 1 lands 47% low.
      - ``make check-bias`` at tt on the extracted netlist, and ``tests/test_handcalc.py``.
    * - R12
      - A short step window leaves the settling measure failed, which voids the run.
