@@ -51,7 +51,7 @@ You also need these tools on your PATH.
 | `make check-bias` | Compares the hand calculation of the bias current with the extracted bench at tt |
 | `make clean` | Removes `build/` |
 
-You can write a netlist by hand with `python3 -m hoist netlist SIZES -o OUT`. hoist checks the sizes file first. It stops with a message starting `hoist:` and exit status 1 when the file is missing or not valid JSON, names an unknown model, has a width or length off the 5 nm grid or below the minimum, has a length past the 20 um that the models cover, or names a kit that is not installed.
+You can also run the netlist writer yourself, as `python3 -m hoist netlist SIZES -o OUT`. hoist checks the sizes file first. It stops with a message starting `hoist:` and exit status 1 when the file is missing or not valid JSON, names an unknown model, has a width or length off the 5 nm grid or below the minimum, has a length past the 20 um that the models cover, or names a kit that is not installed.
 
 ## Sign-off
 
