@@ -1,0 +1,154 @@
+"""Tests of the bias core benches against stub cores"""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+STARTUP = "bias_core_startup.spice"
+OPERATING = "bias_core_op.spice"
+INNER_NODES = ["pg", "ng", "ns", "st", "sx", "ms3_1", "mb1_1", "mb1_2", "mb1_3", "mb1_4", "mb1_5"]
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+
+# ngspice ends with status 0 after an error in .control, so its messages are read as the failure.
+ERROR = re.compile(r"^(?:Error|Warning from checkvalid).*$", re.MULTILINE)
+
+# Start-up bench times in us
+RAMP_END = 10000
+PD_RISE = 12000
+PD_FALL = 12500
+WINDOW = 2000
+STEP = 2
+
+
+class BenchError(Exception):
+    pass
+
+
+def run_bench(tmp_path, bench, stub, names):
+    """Run a bench against a stub core and return its figures, which must include names."""
+    title, rest = (BENCHES / bench).read_text().split("\n", 1)
+    deck = tmp_path / bench
+    deck.write_text("\n".join([title, ".param vdd=1.2", stub, rest]))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    log = result.stdout + result.stderr
+
+    # Check exit, errors and figures
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {bench}:\n{log}")
+    if errors := ERROR.findall(log):
+        raise BenchError(f"ngspice reported errors on {bench}: " + "; ".join(errors))
+    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    if missing := [name for name in names if name not in figures]:
+        raise BenchError(f"{bench} printed no {', '.join(missing)}:\n{log}")
+    return figures
+
+
+def pwl(start, *steps):
+    """A current in nA from start, stepping to each (time in us, value) over 1 us."""
+    points, level = [f"0 {start}n"], start
+    for time, value in steps:
+        points += [f"{time}u {level}n", f"{time + 1}u {value}n"]
+        level = value
+    return f"pwl({' '.join(points)})"
+
+
+# Start-up
+# The stub sinks the reference from isnk and draws the supply from vdd, settled at 40 nA.
+SETTLED = pwl(40)
+
+
+def startup_stub(reference, supply=SETTLED):
+    return "\n".join([".subckt bias_core vdd vss pd isrc isnk", f"iref isnk vss {reference}",
+                      f"isupply vdd vss {supply}", ".ends"])
+
+
+STARTS = [
+    ("in band 300 us after the ramp", pwl(0, (RAMP_END + 300, 10)), SETTLED, 300),
+    ("in band during the ramp", pwl(0, (5000, 10)), SETTLED, 0),
+    ("never in band", pwl(0), SETTLED, WINDOW),
+    ("just above the band", pwl(23.8), SETTLED, WINDOW),
+    ("just below the band", pwl(4.4), SETTLED, WINDOW),
+    ("just inside the top", pwl(23.6), SETTLED, 0),
+    ("just inside the bottom", pwl(4.6), SETTLED, 0),
+    ("long wait, then short dropout above the band",
+     pwl(0, (RAMP_END + 400, 10), (RAMP_END + 600, 30), (RAMP_END + 650, 10)), SETTLED, 650),
+    ("short wait, then long dropout below the band",
+     pwl(0, (RAMP_END + 50, 10), (RAMP_END + 300, 2), (RAMP_END + 700, 10)), SETTLED, 700),
+    ("supply below half until 400 us", pwl(0, (RAMP_END + 100, 10)), pwl(15, (RAMP_END + 400, 40)), 400),
+]
+
+
+@pytest.mark.parametrize("case, reference, supply, expected", STARTS, ids=[case[0] for case in STARTS])
+def test_start_time(tmp_path, case, reference, supply, expected):
+    figures = run_bench(tmp_path, STARTUP, startup_stub(reference, supply), ["start_us"])
+    print(f"{case}: start_us = {figures['start_us']:g}, expected {expected}")
+    assert abs(figures["start_us"] - expected) <= STEP
+
+
+# Restart
+RESTARTS = [
+    ("back 50 us after pd falls", pwl(10, (PD_RISE, 0), (PD_FALL + 50, 10)), 50),
+    ("never back", pwl(10, (PD_RISE, 0)), WINDOW),
+]
+
+
+@pytest.mark.parametrize("case, reference, expected", RESTARTS, ids=[case[0] for case in RESTARTS])
+def test_restart_time(tmp_path, case, reference, expected):
+    figures = run_bench(tmp_path, STARTUP, startup_stub(reference), ["start_us", "restart_us"])
+    print(f"{case}: start_us = {figures['start_us']:g}, restart_us = {figures['restart_us']:g}, expected {expected}")
+    assert figures["start_us"] == 0
+    assert abs(figures["restart_us"] - expected) <= STEP
+
+
+# Operating point
+def operating_stub(held=None, millivolts=0, missing=None):
+    """A core drawing 30 nA, sourcing 5 nA and sinking 10 nA, its inner nodes on rails."""
+    lines = [".subckt bias_core vdd vss pd isrc isnk", "isupply vdd vss 30n", "isource vdd isrc 5n", "iref isnk vss 10n"]
+
+    # Tie the first five nodes to vdd and the rest to vss
+    for index, node in enumerate(INNER_NODES):
+        rail = "vdd" if index < 5 else "vss"
+        if node == held:
+            offset = -millivolts if rail == "vdd" else millivolts
+            lines.append(f"vhold {node} {rail} {offset}m")
+        elif node != missing:
+            lines.append(f"r{node} {node} {rail} 1k")
+    return "\n".join(lines + [".ends"])
+
+
+def test_settled_figures(tmp_path):
+    names = ["ipd_na", "iref_na", "isrc_na", "iq_na", "dv_mv"]
+    figures = run_bench(tmp_path, OPERATING, operating_stub(held="ns", millivolts=72), names)
+    print("settled: " + ", ".join(f"{name} = {figures[name]:g}" for name in names))
+
+    # Count the source current in ipd_na but not in iq_na
+    assert figures["ipd_na"] == pytest.approx(35)
+    assert figures["iref_na"] == pytest.approx(10)
+    assert figures["isrc_na"] == pytest.approx(5)
+    assert figures["iq_na"] == pytest.approx(30)
+    assert figures["dv_mv"] == pytest.approx(72)
+
+
+def test_float_with_every_node_on_a_rail(tmp_path):
+    figures = run_bench(tmp_path, OPERATING, operating_stub(), ["pd_float_uv"])
+    print(f"all on rails: pd_float_uv = {figures['pd_float_uv']:g}")
+    assert abs(figures["pd_float_uv"]) < 1
+
+
+@pytest.mark.parametrize("node", [INNER_NODES[0], INNER_NODES[-1]])
+def test_float_with_one_node_off_its_rail(tmp_path, node):
+    figures = run_bench(tmp_path, OPERATING, operating_stub(held=node, millivolts=2), ["pd_float_uv"])
+    print(f"{node} 2 mV off its rail: pd_float_uv = {figures['pd_float_uv']:g}")
+    assert figures["pd_float_uv"] == pytest.approx(2000, abs=1)
+
+
+# A missing node leaves ngspice's last value in the loop, so only the failure of the run shows it.
+@pytest.mark.parametrize("node", [INNER_NODES[0], "mb1_3"])
+def test_float_with_a_missing_node_fails(tmp_path, node):
+    print(f"stub without {node}")
+    with pytest.raises(BenchError, match=rf"xdut\.{node}"):
+        run_bench(tmp_path, OPERATING, operating_stub(missing=node), ["pd_float_uv"])
