@@ -30,7 +30,7 @@ $(NETLIST): build/.installed $(SIZES) hoist/templates/bias_core.spice.j2 hoist/n
 # Magic can end with status 0 after a script error, so the old GDS is removed first and a missing one fails.
 layout: $(GDS)
 
-$(GDS): layout/bias_core.tcl $(wildcard layout/*.tcl) $(SIZES) $(NETLIST)
+$(GDS): $(wildcard layout/*.tcl) $(SIZES) $(NETLIST)
 	@mkdir -p $(dir $@)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias_core.tcl </dev/null

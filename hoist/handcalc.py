@@ -1,7 +1,6 @@
 """Hand calculation of the bias current"""
 
 import argparse
-import math
 import re
 import subprocess
 import sys
@@ -82,16 +81,20 @@ def run_ngspice(deck, names):
     return values
 
 
-def kit_figures(sizes, current, delta_v, vdd=1.2, celsius=27.0, corner="tt"):
-    """The pair's slope factor and the current of mb1 with delta_v across it, from the kit's models."""
-    pair = sizes["devices"]["mb3"]
-    resistor = sizes["devices"]["mb1"]
+def kit_figures(sizes, current, eta=None, vdd=1.2, celsius=27.0, corner="tt"):
+    """Eta of the pair device and the current of mb1 with eta*VT*ln(b) across it, in one model load."""
+    devices = sizes["devices"]
+    pair = devices["mb3"]
+    resistor = devices["mb1"]
+    b = devices["mb4"]["units"] / devices["mb3"]["units"]
+    vt = thermal_voltage(celsius)
     units = resistor["units"]
     stack = []
     for unit in range(1, units + 1):
         top = "vdd" if unit == 1 else f"r{unit - 1}"
         bottom = "drain" if unit == units else f"r{unit}"
         stack.append(f"xres{unit} {bottom} 0 {top} vdd sky130_fd_pr__{resistor['model']} w={resistor['w']} l={resistor['l']}")
+    eta_line = f"let eta = {eta}" if eta is not None else f"let eta = slope / {vt}"
     body = "\n".join([
         f"vdd vdd 0 {vdd}",
         "* pair device as a diode at a third and at three times the current",
@@ -99,37 +102,35 @@ def kit_figures(sizes, current, delta_v, vdd=1.2, celsius=27.0, corner="tt"):
         f"xlow glow glow vdd vdd sky130_fd_pr__{pair['model']} w={pair['w']} l={pair['l']}",
         f"ihigh ghigh 0 {current * 3}",
         f"xhigh ghigh ghigh vdd vdd sky130_fd_pr__{pair['model']} w={pair['w']} l={pair['l']}",
-        "* mb1 alone, gates at vss, with delta_v across it",
-        f"vdrain drain 0 {vdd - delta_v}",
+        "* mb1 alone, gates at vss",
+        f"vdrain drain 0 {vdd}",
         *stack,
         ".control",
         "op",
         "let slope = (v(glow) - v(ghigh)) / ln(9)",
+        eta_line,
+        f"let delta = eta * {vt} * ln({b})",
+        f"let drain = {vdd} - delta",
+        'echo "eta = $&eta"',
+        'echo "delta = $&delta"',
+        "alter vdrain dc = $&drain",
+        "op",
         "let triode = i(vdrain)",
-        'echo "slope = $&slope"',
         'echo "triode = $&triode"',
         ".endc",
     ])
-    values = run_ngspice(kit_deck(sizes["kit"], corner, celsius, body), ["slope", "triode"])
-    vt = thermal_voltage(celsius)
-    return {"eta": values["slope"] / vt, "triode_a": values["triode"]}
+    values = run_ngspice(kit_deck(sizes["kit"], corner, celsius, body), ["eta", "delta", "triode"])
+    return {"eta": values["eta"], "b": b, "vt": vt, "delta_v": values["delta"], "triode_a": values["triode"]}
 
 
 def predict(sizes, figures, eta=None, celsius=27.0):
     """Bias current from eta*VT*ln(b) over the triode resistance of mb1."""
     if "iref_na" not in figures:
         raise HandCalcError("the bench printed no iref_na")
-    devices = sizes["devices"]
-    b = devices["mb4"]["units"] / devices["mb3"]["units"]
-    vt = thermal_voltage(celsius)
-    current = figures["iref_na"] * 1e-9
-    if eta is None:
-        eta = kit_figures(sizes, current, 0.0, celsius=celsius)["eta"]
-    delta_v = eta * vt * math.log(b)
-    triode = kit_figures(sizes, current, delta_v, celsius=celsius)["triode_a"]
-    resistance = delta_v / triode
-    return {"eta": eta, "vt_mv": vt * 1e3, "b": b, "delta_v_mv": delta_v * 1e3,
-            "r_mohm": resistance / 1e6, "ib_na": delta_v / resistance * 1e9}
+    kit = kit_figures(sizes, figures["iref_na"] * 1e-9, eta=eta, celsius=celsius)
+    resistance = kit["delta_v"] / kit["triode_a"]
+    return {"eta": kit["eta"], "vt_mv": kit["vt"] * 1e3, "b": kit["b"], "delta_v_mv": kit["delta_v"] * 1e3,
+            "r_mohm": resistance / 1e6, "ib_na": kit["delta_v"] / resistance * 1e9}
 
 
 def judge(predicted, measured, tolerance=TOLERANCE):

@@ -17,7 +17,7 @@ Each wall time includes signoff's own start, the model load and the deck. The co
 
 ## Where the time goes in CI
 
-`.ci/run` prints the wall time of each step (install, versions, test, build, sign-off, pending, hand check) and the total. The pytest suite runs three ngspice decks of its own in `tests/test_handcalc.py`, one model load each.
+`.ci/run` prints the wall time of each step (system tools, install, versions, test, build, sign-off, pending, hand check) and the total. The pytest suite runs two kit decks in `tests/test_handcalc.py`, one model load each, and runs ngspice without models against stub cells in the 18 cases of `tests/test_benches.py`.
 
 ## Rules for new benches
 
