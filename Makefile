@@ -1,4 +1,4 @@
-# hoist build of the bias core
+# hoist build of the bias core and the device tables
 
 PYTHON ?= python3
 
@@ -7,9 +7,11 @@ NETLIST = cells/bias_core.spice
 GDS = build/gds/bias_core.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install netlist layout signoff check-bias test clean
+.PHONY: all install netlist layout signoff check-bias tables headroom check-headroom bench-tables test clean
 
-all: install netlist layout signoff check-bias
+TABLES = build/tables/.done
+
+all: install netlist layout signoff check-bias tables check-headroom
 
 # Python packages
 # Install once per checkout; the stamp lives in build/ so that a clean clone installs again.
@@ -43,6 +45,26 @@ signoff: netlist layout
 # Hand calculation of the bias current against the extracted bench
 check-bias: install netlist layout
 	$(PYTHON) -m hoist.handcalc
+
+# Device tables
+# The stamp is written only once every corner and the mismatch run have been read back.
+tables: $(TABLES)
+
+$(TABLES): build/.installed hoist/sweep.py hoist/mismatch.py hoist/corners.py signoff/buffer.limits.toml
+	$(PYTHON) -m hoist tables --out build/tables
+	@touch $@
+
+# Headroom report
+headroom: $(TABLES)
+	$(PYTHON) -m hoist headroom --tables build/tables -o doc/headroom.md
+
+check-headroom: $(TABLES)
+	$(PYTHON) -m hoist headroom --tables build/tables -o build/headroom.md
+	diff -u doc/headroom.md build/headroom.md
+
+# Table time against one operating point
+bench-tables: install
+	$(PYTHON) -m hoist.bench
 
 # Tests
 test: install

@@ -3,8 +3,23 @@
 import argparse
 import sys
 
-from . import netlist
+from . import corners, headroom, mismatch, netlist, sweep, tables
+from .mismatch import MismatchError
 from .sizes import SizesError
+
+
+def make_tables(arguments):
+    """Run the corner sweeps and the mismatch run side by side."""
+    chosen = corners.read(arguments.limits)
+    if arguments.corners:
+        chosen = corners.pick(chosen, arguments.corners.split(","))
+    grid = sweep.COARSE if arguments.coarse else sweep.FULL
+    extra = {}
+    if not arguments.no_mismatch:
+        typical = corners.pick(chosen if any(c.name == "tt" for c in chosen) else corners.read(arguments.limits), ["tt"])[0]
+        extra["mismatch"] = (mismatch.deck(typical, arguments.kit), sweep.SPICEINIT,
+                             lambda folder, out: mismatch.collect(folder, out))
+    sweep.generate(chosen, out=arguments.out, grid=grid, kit=arguments.kit, extra=extra)
 
 
 def main(argv=None):
@@ -13,13 +28,27 @@ def main(argv=None):
     write = commands.add_parser("netlist", help="write a cell's netlist from its sizes file")
     write.add_argument("sizes", help="sizes file, such as cells/bias_core.sizes.json")
     write.add_argument("-o", "--output", required=True, help="netlist to write")
+    sweeps = commands.add_parser("tables", help="sweep both devices at every corner into CSV tables")
+    sweeps.add_argument("--out", default="build/tables", help="folder of the tables")
+    sweeps.add_argument("--limits", default=str(corners.LIMITS), help="limits file that names the corners")
+    sweeps.add_argument("--corners", help="comma-separated corner names, all by default")
+    sweeps.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT")
+    sweeps.add_argument("--coarse", action="store_true", help="a few lengths and biases only, for tests")
+    sweeps.add_argument("--no-mismatch", action="store_true", help="leave out the mismatch run")
+    report = commands.add_parser("headroom", help="write the headroom report from the tables")
+    report.add_argument("--tables", default="build/tables", help="folder of the tables")
+    report.add_argument("-o", "--output", required=True, help="report to write")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "netlist":
             netlist.write(arguments.sizes, arguments.output)
             print(f"hoist: wrote {arguments.output} from {arguments.sizes}")
-    except SizesError as error:
+        elif arguments.command == "tables":
+            make_tables(arguments)
+        elif arguments.command == "headroom":
+            headroom.write(arguments.output, arguments.tables)
+    except (SizesError, corners.CornerError, sweep.SweepError, tables.TablesError, MismatchError) as error:
         print(f"hoist: {error}", file=sys.stderr)
         return 1
     return 0

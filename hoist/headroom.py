@@ -1,0 +1,530 @@
+"""Input-stage headroom report"""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import corners as corner_file
+from . import mismatch, sizes, sweep, tables
+
+RANGE_END = 0.05
+TAIL_CURRENT = 50e-9
+INPUT_AREA = 11.0
+FOLLOWER_CURRENT = 10e-9
+SATURATION_VT = 4
+SATURATION_CHOICES = (3, 4)
+FORWARD_CLAMP = 0.3
+BIAS_STEP = 0.01
+REFERENCE_DENSITY = 2.5e-9
+DENSITIES = (0.1e-9, 0.33e-9, 1e-9, 2.5e-9, 10e-9)
+CAPACITOR_VOLTAGES = (0.6, 0.3, 0.15, 0.0, -0.3, -0.6)
+ITERATIONS = 60
+TOLERANCE = 1e-5
+MARGINS = ("bottom", "gap", "top")
+OPTIONS = {
+    "tied": "Well tied to the source",
+    "vdd": "Well at vdd",
+    "generator": "Well-bias generator",
+}
+
+
+@dataclass(frozen=True)
+class Value:
+    """A voltage or margin; bound is '<' or '>' where the tables only bound it, '?' where not even that."""
+
+    value: float
+    bound: str = ""
+
+    def text(self, scale=1000, digits=0, sign=True):
+        number = round(self.value * scale, digits)
+        shown = f"{number:+.{digits}f}" if sign else f"{number:.{digits}f}"
+        if float(shown) == 0:
+            shown = f"{0:.{digits}f}"
+        return "unknown" if self.bound == "?" else f"{self.bound}{shown}"
+
+
+def difference(first, second, offset=0.0):
+    """first - second + offset, with the bound that follows from the bounds of both."""
+    bounds = {first.bound, {"<": ">", ">": "<"}.get(second.bound, second.bound)} - {""}
+    bound = bounds.pop() if len(bounds) == 1 else ("?" if bounds else "")
+    return Value(first.value - second.value + offset, bound)
+
+
+def input_density(length, area=INPUT_AREA, current=TAIL_CURRENT / 2):
+    """Current per um of one input device whose area is fixed by the offset budget."""
+    return current * length / area
+
+
+def gate_voltage(table, length, vds, vsb, density):
+    """VSG (or VGS) at a current density; Value(0, '<') where the device passes more at zero gate drive."""
+    if table.curve("id_w", length, vds, vsb)[0] >= density:
+        return Value(0.0, "<")
+    return Value(table.lookup("vgs", l=length, vds=vds, vsb=vsb, id_w=density))
+
+
+class Stage:
+    """The input stage at one corner: two PMOS pairs, the NMOS followers and a set saturation voltage."""
+
+    def __init__(self, corner, pfet, nfet, saturation_vt=SATURATION_VT):
+        self.corner = corner
+        self.pfet = pfet
+        self.nfet = nfet
+        self.saturation = saturation_vt * corner.thermal_voltage
+        self.vdd = corner.vdd
+        self.cache = {}
+
+    def remember(self, key, compute):
+        if key not in self.cache:
+            self.cache[key] = compute()
+        return self.cache[key]
+
+    def diode(self, length, density, device="pfet"):
+        """VSG of a diode-connected device with its well tied to its source."""
+        table = self.pfet if device == "pfet" else self.nfet
+        floor = float(table.axes["vds"][0])
+        found = Value(0.5)
+        for _ in range(ITERATIONS):
+            guess = found
+            found = gate_voltage(table, length, max(found.value, floor), 0.0, density)
+            if found.bound or abs(found.value - guess.value) < TOLERANCE:
+                break
+        return found
+
+    def handover(self, length, density, vsb):
+        """VSG where the pairs hand over: source one saturation voltage below vdd, drain one above vss."""
+        return self.remember(("handover", length, density, vsb),
+                             lambda: gate_voltage(self.pfet, length, self.vdd - 2 * self.saturation, vsb, density))
+
+    def bottom(self, length, density, well_above):
+        """VSG with the input at 50 mV; the well sits well_above volts over the source at the handover."""
+        def compute():
+            floor = float(self.pfet.axes["vds"][0])
+            found = Value(0.5)
+            for _ in range(ITERATIONS):
+                source = RANGE_END + found.value
+                vds = source - self.saturation
+                if vds < floor:
+                    # Report the deep-triode case as a bound: the drain is within 10 mV of the source
+                    return Value(floor + self.saturation - RANGE_END, "<")
+                if source > self.vdd - self.saturation:
+                    # Bound a pair that does not fit under its tail; the gap margin then fails by far
+                    return Value(self.vdd - self.saturation - RANGE_END, ">")
+                guess = found
+                found = gate_voltage(self.pfet, length, vds, self.vdd - self.saturation + well_above - source, density)
+                if found.bound or abs(found.value - guess.value) < TOLERANCE:
+                    return found
+            return Value(found.value, "?")
+        return self.remember(("bottom", length, density, well_above), compute)
+
+    def shift(self, length, top):
+        """VGS of an NMOS follower with its body at vss, where the pairs hand over or at the top end."""
+        def compute():
+            density = FOLLOWER_CURRENT / sweep.FINGER_WIDTH
+            if not top:
+                return gate_voltage(self.nfet, length, self.vdd - self.saturation, self.saturation, density)
+            found = Value(0.6)
+            for _ in range(ITERATIONS):
+                source = self.vdd - RANGE_END - found.value
+                guess = found
+                found = gate_voltage(self.nfet, length, self.vdd - source, max(source, 0.0), density)
+                if found.bound or abs(found.value - guess.value) < TOLERANCE:
+                    return found
+            return Value(found.value, "?")
+        return self.remember(("shift", length, top), compute)
+
+    def well_biases(self, option):
+        """Forward bias of the well at the handover point that an option allows; negative is reverse."""
+        if option == "tied":
+            return [None]
+        if option == "vdd":
+            return [-self.saturation]
+        low = -math.floor(self.saturation / BIAS_STEP + 1e-9) * BIAS_STEP
+        count = round((FORWARD_CLAMP - low) / BIAS_STEP)
+        return [round(low + index * BIAS_STEP, 6) for index in range(count + 1)]
+
+    def margins(self, design, option):
+        """Bottom, gap and top margins at the best well biases of the option, with the biases used.
+
+        The primary well takes the bias with the most margin. The secondary well then takes the least forward bias
+        that keeps the top end off the least margin, since forward bias costs well current."""
+        primary, secondary, follower, density_of = design
+        shift_gap = self.shift(follower, top=False)
+        shift_top = self.shift(follower, top=True)
+        room = Value(self.vdd - 2 * self.saturation)
+        best = None
+        for forward in self.well_biases(option):
+            if forward is None:
+                vsg_gap = self.handover(primary, density_of(primary), 0.0)
+                vsg_bottom = self.bottom_tied(primary, density_of(primary))
+            else:
+                vsg_gap = self.handover(primary, density_of(primary), -forward)
+                vsg_bottom = self.bottom(primary, density_of(primary), -forward)
+            bottom = Value(vsg_bottom.value + RANGE_END - 2 * self.saturation, vsg_bottom.bound)
+            gap = difference(difference(room, vsg_gap), shift_gap)
+            least = min(bottom.value, gap.value)
+            if best is None or least > best[0] + 1e-12:
+                best = (least, bottom, gap, forward)
+        _, bottom, gap, forward = best
+
+        for secondary_bias in self.well_biases(option):
+            vsb = 0.0 if secondary_bias is None else -secondary_bias
+            top = difference(shift_top, self.handover(secondary, density_of(secondary), vsb), RANGE_END - self.saturation)
+            if top.value >= min(bottom.value, gap.value):
+                break
+        result = (bottom, gap, top)
+        return min(value.value for value in result), result, forward, secondary_bias
+
+    def bottom_tied(self, length, density):
+        """VSG at the bottom end with the well tied to the source."""
+        def compute():
+            floor = float(self.pfet.axes["vds"][0])
+            found = Value(0.5)
+            for _ in range(ITERATIONS):
+                vds = RANGE_END + found.value - self.saturation
+                if vds < floor:
+                    return Value(floor + self.saturation - RANGE_END, "<")
+                if RANGE_END + found.value > self.vdd - self.saturation:
+                    return Value(self.vdd - self.saturation - RANGE_END, ">")
+                guess = found
+                found = gate_voltage(self.pfet, length, vds, 0.0, density)
+                if found.bound or abs(found.value - guess.value) < TOLERANCE:
+                    return found
+            return Value(found.value, "?")
+        return self.remember(("bottom_tied", length, density), compute)
+
+
+@dataclass
+class Choice:
+    primary: float
+    secondary: float
+    follower: float
+    results: dict
+
+    def least(self):
+        """Least margin over the corners, as (corner, value, margin name)."""
+        figures = {corner: result[0] for corner, result in self.results.items()}
+        corner, value = tables.worst(figures, "least")
+        values = [margin.value for margin in self.results[corner][1]]
+        return corner, value, MARGINS[values.index(min(values))]
+
+
+def best_design(stages, primary, lengths, option, density_of=input_density):
+    """Secondary and follower lengths that leave the most margin for a primary length."""
+    best = None
+    for secondary in lengths:
+        for follower in lengths:
+            design = (primary, secondary, follower, density_of)
+            results = {name: stage.margins(design, option) for name, stage in stages.items()}
+            choice = Choice(primary, secondary, follower, results)
+            if best is None or choice.least()[1] > best.least()[1] + 1e-12:
+                best = choice
+    return best
+
+
+def well_current(stage, length, density, forward):
+    """Current one input device draws from its well at a forward bias, per the tables."""
+    width = TAIL_CURRENT / 2 / density
+    return width * stage.pfet.lookup("iwell_w", l=length, vds=stage.vdd - 2 * stage.saturation, vsb=-forward, vgs=0.0)
+
+
+def series_resistance(stage, width, length, units, across):
+    """Resistance of series pfet units from the triode rows, gates at vss and wells at vdd.
+
+    Each unit sits at its own source voltage, taking an equal share of the voltage across the chain."""
+    triode = float(stage.pfet.axes["vds"][0])
+    resistance = 0.0
+    for unit in range(units):
+        drop = across * unit / units
+        per_width = stage.pfet.lookup("id_w", l=length, vds=triode, vsb=drop, vgs=stage.vdd - drop)
+        resistance += triode / (per_width * width)
+    return resistance
+
+
+def bias_prediction(stage, core):
+    """ib of the bias core from the tables: delta-VGS of mb3 and mb4 across the triode units of mb1."""
+    mb1, mb3, mb4, mb6 = (core["devices"][name] for name in ("mb1", "mb3", "mb4", "mb6"))
+    current, delta = 10e-9, 0.05
+    for _ in range(ITERATIONS):
+        density4 = current / (mb4["w"] * mb4["units"])
+        vsg3 = stage.diode(mb3["l"], current / (mb3["w"] * mb3["units"]))
+        vgs6 = stage.diode(mb6["l"], current / (mb6["w"] * mb6["units"]), device="nfet")
+        vsd4 = stage.vdd - delta - vgs6.value
+        delta = vsg3.value - gate_voltage(stage.pfet, mb4["l"], vsd4, 0.0, density4).value
+
+        resistance = series_resistance(stage, mb1["w"], mb1["l"], mb1["units"], delta)
+        found = delta / resistance
+        if abs(found - current) < 1e-15:
+            break
+        current = 0.5 * (current + found)
+    gm_id = stage.pfet.lookup("gm_id", l=mb4["l"], vds=vsd4, vsb=0.0, id_w=density4)
+    gmb_id = stage.pfet.lookup("gmb_id", l=mb4["l"], vds=vsd4, vsb=0.0, id_w=density4)
+    return {"ib": current, "delta": delta, "eta": 1 / (stage.corner.thermal_voltage * gm_id),
+            "body": 1 + gmb_id / gm_id, "resistance": resistance}
+
+
+def finding(title, choice):
+    """One line of the findings: whether the best design meets all three margins at every corner."""
+    corner, least, which = choice.least()
+    design = f"primary L = {choice.primary:g} um, secondary L = {choice.secondary:g} um and a {choice.follower:g} um follower"
+    bound = choice.results[corner][1][MARGINS.index(which)].bound
+    if least >= 0 and bound in ("", ">"):
+        return (f"- {title}. With {design}, all three margins hold at every corner. The least is "
+                f"{least * 1000:+.0f} mV, the {which} margin at {corner}.")
+    return (f"- {title}. No length meets all three margins at every corner. The best, {design}, leaves "
+            f"{'less than ' if bound == '<' else ''}{least * 1000:+.0f} mV, the {which} margin at {corner}.")
+
+
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def least_text(choice):
+    corner, value, which = choice.least()
+    bound = choice.results[corner][1][MARGINS.index(which)].bound
+    return f"{Value(value, bound).text()} ({which}, {corner})"
+
+
+def introduction(names, stages):
+    return [
+        "<!-- generated by make headroom (python3 -m hoist headroom) from the device tables; edit hoist/headroom.py, not this file -->",
+        "# Input-stage headroom from the device tables\n",
+        "This report asks whether a primary PMOS input pair and a second PMOS pair, whose gates NMOS source followers "
+        "shift down, can together cover inputs from 50 mV to vdd - 50 mV at every corner of the specification, and with "
+        "which well bias, current density and length. It also gives the off-state leakage, the bias core as the triode "
+        "rows predict it, the gate capacitance of a pfet_01v8 used as a capacitor, and the pair mismatch coefficient "
+        "that the offset sizing uses.\n",
+        "The figures come from the run of `make tables headroom` at the commit that holds this file. `make tables` runs "
+        "one ngspice process per corner on `sky130.lib.spice` of the PDK's ngspice folder, with one finger of "
+        f"{sweep.FINGER_WIDTH:g} um, and one process at tt with the mismatch models. CI makes the report again and fails "
+        "when it differs from this file.\n",
+    ]
+
+
+def design_point(names, stages):
+    return [
+        "## Design point\n",
+        "Every current source (the pair's tail, the folding sinks and the follower sinks) and the pair itself are given "
+        f"{SATURATION_VT} VT to stay saturated. Each input device carries half the tail current, and its area is fixed by "
+        "the offset budget, so its current density falls with its length.\n",
+        markdown_table(["Quantity", "Value"], [
+            ["Input range", f"{RANGE_END * 1000:g} mV to vdd - {RANGE_END * 1000:g} mV"],
+            ["Tail current, one pair", f"{TAIL_CURRENT * 1e9:g} nA"],
+            ["Area of one input device", f"{INPUT_AREA:g} um2"],
+            ["Density of an input device", f"{TAIL_CURRENT / 2 * 1e9:g} nA x L / {INPUT_AREA:g} um2"],
+            ["Follower", f"nfet_01v8, one {sweep.FINGER_WIDTH:g} um finger at {FOLLOWER_CURRENT * 1e9:g} nA, body at vss"],
+            ["Saturation voltage", f"{SATURATION_VT} VT, " + ", ".join(f"{stages[name].saturation * 1000:.0f} mV at {name}" for name in names)],
+            ["Forward well bias", f"at most {FORWARD_CLAMP * 1000:g} mV"],
+        ]) + "\n",
+        "The three margins are those of the Headroom section of the architecture, in mV. A design needs all three at or "
+        "above zero at every corner.\n",
+        markdown_table(["Margin", "Definition"], [
+            ["Bottom end", "VSG + 50 mV - VDS(folding sink) - VDS(pair), with the input at 50 mV"],
+            ["No gap", "vdd - VDS(tail) - VSG(primary) - shift - VDS(follower sink), where the primary pair hands over"],
+            ["Top end", "shift - VSG(secondary) - VDS(tail) + 50 mV, with the input at vdd - 50 mV"],
+        ]) + "\n",
+        "Each VSG is taken at the device's real source-drain voltage, never from a diode connection. Where the pairs hand "
+        "over and at the top end the source sits one saturation voltage below vdd and the drain one above vss. At the "
+        "bottom end the source sits VSG above the 50 mV input. The shift is the follower's VGS with its body effect at "
+        "the same point. A value written with < or > is a bound. It appears where a device passes more than its "
+        "current at zero gate drive, so that its VSG is below 0 V, where the pair's drain comes within 10 mV of its "
+        "source at the bottom end, or where the pair does not fit under its tail. The least margins and the findings "
+        "rank a bound at its written value.\n",
+    ]
+
+
+def report(folder=tables.FOLDER, limits=corner_file.LIMITS, core_sizes="cells/bias_core.sizes.json"):
+    """The whole report as markdown text."""
+    corners = corner_file.read(limits)
+    stages, loaded = {}, {}
+    for corner in corners:
+        loaded[corner.name] = (tables.load("pfet_01v8", corner.name, folder), tables.load("nfet_01v8", corner.name, folder))
+        stages[corner.name] = Stage(corner, *loaded[corner.name])
+        print(f"headroom: loaded the tables of {corner.name}", flush=True)
+    names = [corner.name for corner in corners]
+    lengths = [float(value) for value in stages[names[0]].pfet.axes["l"]]
+    out = introduction(names, stages)
+    findings_at = len(out)
+    out += design_point(names, stages)
+
+    # Reference reading
+    out.append("## VSG at the plan's reference density\n")
+    out.append(f"VSG of one pfet_01v8 finger at {REFERENCE_DENSITY * 1e9:g} nA/um, diode-connected, well tied to the source, "
+               "in V, for comparison with the first table in the Headroom section of the architecture.\n")
+    rows = [[f"{length:g}"] + [stages[name].diode(length, REFERENCE_DENSITY).text(1, 3, sign=False) for name in names] for length in lengths]
+    out.append(markdown_table(["L (um)"] + names, rows) + "\n")
+
+    # VSG at the design density
+    out.append("## VSG of the input device at its design density\n")
+    out.append("VSG in V where the primary pair hands over to the secondary, well tied to the source.\n")
+    rows = []
+    for length in lengths:
+        density = input_density(length)
+        rows.append([f"{length:g}", f"{density * 1e9:.3g}"] + [stages[name].handover(length, density, 0.0).text(1, 3, sign=False) for name in names])
+    out.append(markdown_table(["L (um)", "nA/um"] + names, rows) + "\n")
+
+    # Margins under each well option
+    out.append("## Margins\n")
+    out.append("Each cell gives the bottom, gap and top margins in mV. The row gives the length of the primary pair. The "
+               "secondary pair and the follower take the lengths that leave the most margin over all corners, since only "
+               "the primary pair must meet the bottom end.\n")
+    best = {}
+    for option, title in OPTIONS.items():
+        print(f"headroom: margins with the {option} option", flush=True)
+        out.append(f"### {title}\n")
+        out.append({
+            "tied": "Each pair has its own n-well tied to its common source, so VSB = 0 everywhere.\n",
+            "vdd": "The n-wells sit at vdd. The pair sees one saturation voltage of reverse bias where it hands over, and far more at the bottom end.\n",
+            "generator": "A generator holds each well at a fixed voltage. At each corner the primary well takes the bias that "
+                         "leaves the most margin, from the reverse bias of a well at vdd to "
+                         f"{FORWARD_CLAMP * 1000:g} mV forward where the pairs hand over. The secondary well takes the "
+                         "least forward bias that keeps the top end off the least margin. This is the best that any well-bias generator can do, so a "
+                         "negative margin here rules the topology out.\n",
+        }[option])
+        rows, choices = [], []
+        for length in lengths:
+            choice = best_design(stages, length, lengths, option)
+            choices.append(choice)
+            cells = [f"{length:g}", f"{choice.secondary:g}", f"{choice.follower:g}"]
+            cells += [" / ".join(value.text() for value in choice.results[name][1]) for name in names]
+            rows.append(cells + [least_text(choice)])
+        out.append(markdown_table(["L (um)", "Secondary L", "Follower L"] + names + ["Least"], rows) + "\n")
+        best[option] = max(choices, key=lambda choice: choice.least()[1])
+
+    # Well current of the generator option
+    choice = best["generator"]
+    out.append("### Well bias and well current of the generator\n")
+    out.append(f"For the best design of the generator option (primary L = {choice.primary:g} um, secondary "
+               f"L = {choice.secondary:g} um, follower L = {choice.follower:g} um), the forward bias of each well at the "
+               "point where the pairs hand over (negative is reverse), and the current that one input device draws "
+               "from its well there.\n")
+    rows = []
+    for name in names:
+        _, _, forward, secondary = choice.results[name]
+        primary_current = well_current(stages[name], choice.primary, input_density(choice.primary), forward)
+        secondary_current = well_current(stages[name], choice.secondary, input_density(choice.secondary), secondary)
+        rows.append([name, f"{forward * 1000:+.0f}", f"{primary_current * 1e9:.3g}", f"{secondary * 1000:+.0f}", f"{secondary_current * 1e9:.3g}"])
+    out.append(markdown_table(["Corner", "Primary bias (mV)", "Primary well (nA)", "Secondary bias (mV)", "Secondary well (nA)"], rows) + "\n")
+
+    # Density scan
+    out.append("## Density\n")
+    out.append("The least margin over all corners in mV, with the well-bias generator, where both pairs run at a fixed "
+               "current density instead of a fixed area.\n")
+    rows = []
+    for length in lengths:
+        cells = [f"{length:g}"]
+        for density in DENSITIES:
+            cells.append(least_text(best_design(stages, length, lengths, "generator", lambda _, density=density: density)))
+        rows.append(cells)
+    out.append(markdown_table(["L (um)"] + [f"{density * 1e9:g} nA/um" for density in DENSITIES], rows) + "\n")
+
+    # Saturation voltage
+    out.append("## Saturation voltage\n")
+    out.append("The least margin over all corners of the best design under each well option, in mV, when every current "
+               "source and the pair are given 3 VT or 4 VT.\n")
+    rows = []
+    for option, title in OPTIONS.items():
+        cells = [title]
+        for count in SATURATION_CHOICES:
+            trial = stages if count == SATURATION_VT else {
+                name: Stage(stages[name].corner, *loaded[name], saturation_vt=count) for name in names}
+            cells.append(max((best_design(trial, length, lengths, option) for length in lengths), key=lambda c: c.least()[1]))
+        rows.append([cells[0]] + [f"{least_text(c)} at L = {c.primary:g} um" for c in cells[1:]])
+    out.append(markdown_table(["Well", *(f"{count} VT" for count in SATURATION_CHOICES)], rows) + "\n")
+
+    # Findings
+    findings = ["## Findings\n"] + [finding(title, best[option]) for option, title in OPTIONS.items()]
+    out.insert(findings_at, "\n".join(findings) + "\n")
+
+    out += leakage(names, stages, lengths)
+    out += bias_core(names, stages, core_sizes)
+    out += capacitor(names, folder)
+    out += pair_mismatch(folder)
+    return "\n".join(out)
+
+
+def leakage(names, stages, lengths):
+    out = ["## Off-state leakage\n",
+           "Drain current per um of width with the gate at the source and vdd across the device, well tied to the source, "
+           "in pA/um.\n"]
+    rows = []
+    for device in sweep.DEVICES:
+        for length in lengths:
+            cells = [device, f"{length:g}"]
+            for name in names:
+                table = stages[name].nfet if device.startswith("n") else stages[name].pfet
+                cells.append(f"{table.lookup('idrain_w', l=length, vds=stages[name].vdd, vsb=0.0, vgs=0.0) * 1e12:.3g}")
+            rows.append(cells)
+    out.append(markdown_table(["Device", "L (um)"] + names, rows) + "\n")
+    for device in sweep.DEVICES:
+        figures = {}
+        for name in names:
+            table = stages[name].nfet if device.startswith("n") else stages[name].pfet
+            figures[name] = table.lookup("idrain_w", l=lengths[0], vds=stages[name].vdd, vsb=0.0, vgs=0.0)
+        corner, value = tables.worst(figures, "greatest")
+        out.append(f"The greatest leakage of a minimum-length {device} is {value * 1e9:.3g} nA/um, at {corner}.\n")
+    return out
+
+
+def bias_core(names, stages, core_sizes):
+    core = sizes.load(core_sizes)
+    width = core["devices"]["mb1"]["w"]
+    out = ["## Bias core from the triode rows\n",
+           "The bias core's delta-VGS (mb3 against mb4) sits across the series units of mb1. Here ib is solved from the "
+           "tables. Each unit of mb1 takes its current from the triode rows at its own source voltage, with its gate at "
+           "vss, and eta and the body factor come from gm/ID and gmb/ID of mb4. The tables hold "
+           f"{sweep.FINGER_WIDTH:g} um fingers, so the {width:g} um units of mb1 are scaled by width, which leaves out "
+           "their narrow-width effect.\n"]
+    predictions = {name: bias_prediction(stages[name], core) for name in names}
+    reference = predictions[names[0]]["ib"]
+    rows = []
+    for name in names:
+        value = predictions[name]
+        rows.append([name, f"{value['delta'] * 1000:.1f}", f"{value['eta']:.3f}", f"{value['body']:.3f}",
+                     f"{value['resistance'] / 1e6:.2f}", f"{value['ib'] * 1e9:.2f}", f"{value['ib'] / reference:.2f}"])
+    out.append(markdown_table(["Corner", "delta-VGS (mV)", "eta", "Body factor", "R(mb1) (Mohm)", "ib (nA)", f"ib / ib({names[0]})"], rows) + "\n")
+    figures = {name: value["ib"] for name, value in predictions.items()}
+    low, high = tables.worst(figures, "least"), tables.worst(figures, "greatest")
+    out.append(f"The tables put ib between {low[1] / reference:.2f} times its {names[0]} value ({low[0]}) and "
+               f"{high[1] / reference:.2f} times ({high[0]}).\n")
+    return out
+
+
+def capacitor(names, folder):
+    out = ["## pfet_01v8 gate capacitor\n",
+           f"Gate capacitance per area of a {sweep.CAPACITOR_SIDE:g} x {sweep.CAPACITOR_SIDE:g} um pfet_01v8 with source, "
+           "drain and well tied, against the voltage of the gate above the well, in fF/um2.\n"]
+    rows = []
+    for name in names:
+        curve = tables.load_capacitor(name, folder)
+        rows.append([name] + [f"{curve.at(voltage) * 1e15:.2f}" for voltage in CAPACITOR_VOLTAGES])
+    out.append(markdown_table(["Corner"] + [f"{voltage:+g} V" for voltage in CAPACITOR_VOLTAGES], rows) + "\n")
+    return out
+
+
+def pair_mismatch(folder):
+    groups = mismatch.read(Path(folder) / "mismatch.csv")
+    out = ["## Pair mismatch\n",
+           f"Each size is {mismatch.SAMPLES} pairs of diode-connected devices in one run of the kit's tt mismatch models, "
+           f"seed {mismatch.SEED}, so each device draws its own sample. The current density is "
+           + " and ".join(f"{mismatch.DENSITY[device] * 1e9:g} nA/um for {device}" for device in sweep.DEVICES)
+           + ". The pair coefficient A gives the offset sigma as A / sqrt(W L). It is fitted over three lengths with "
+           f"{mismatch.FIT_FINGERS} fingers, and checked against a size left out of the fit.\n"]
+    rows = []
+    for device in sweep.DEVICES:
+        result = mismatch.fit(groups, device)
+        fitted = ", ".join(f"{sigma * 1000:.2f} at {fingers * sweep.FINGER_WIDTH:g}/{length:g}" for fingers, length, sigma, _ in result.points)
+        fingers, length, measured, _ = result.check
+        rows.append([device, f"{result.coefficient * 1000:.2f}", fitted, f"{fingers * sweep.FINGER_WIDTH:g}/{length:g}",
+                     f"{result.predicted * 1000:.2f}", f"{measured * 1000:.2f}", f"{result.predicted / measured:.2f}"])
+    out.append(markdown_table(["Device", "A (mV um)", "Sigma at the fit sizes (mV at W/L)", "Check size", "Predicted (mV)", "Measured (mV)", "Ratio"], rows) + "\n")
+    out.append(f"With {mismatch.SAMPLES} samples a sigma carries a standard error of about 11%.\n")
+    return out
+
+
+def write(path, folder=tables.FOLDER):
+    text = report(folder)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(text)
+    print(f"headroom: wrote {path}", flush=True)

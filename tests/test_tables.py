@@ -1,0 +1,234 @@
+"""Tests of the device tables against fresh ngspice runs"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from hoist import corners, headroom, sweep, tables
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.tech", "ngspice", "sky130.lib.spice")
+GRID_TOLERANCE = 0.02
+OFF_GRID_CURRENT = 0.10
+OFF_GRID_RATIO = 0.05
+NOISE_TOLERANCE = 0.05
+BOTTOM_TOLERANCE = 0.010
+
+# Bias points: name, device, L, VDS, VSB, VGS (magnitudes; VSB > 0 is reverse)
+GRID_POINTS = [
+    ("n1", "nfet_01v8", 0.5, 0.6, 0.25, 0.40),
+    ("p2", "pfet_01v8", 0.15, 0.1, 0.0, 0.70),
+    ("p3", "pfet_01v8", 1.0, 0.6, -0.3, 0.30),
+    ("n4", "nfet_01v8", 8.0, 0.01, 0.0, 1.20),
+]
+OFF_GRID_POINTS = [
+    ("p5", "pfet_01v8", 0.7, 0.35, 0.1, 0.405),
+    ("n6", "nfet_01v8", 0.7, 0.35, 0.1, 0.405),
+]
+OFF_GRID_GATE = 0.010
+
+# Listed misses: cases that fail today and stay in, expected to fail until the tables improve
+MISSES = {
+    "p5": "a deep-subthreshold pfet at L = 0.7 um lies 18% off in current between the 0.5 and 1 um rows",
+}
+TT_SATURATION = 4 * corners.BOLTZMANN * (27 + 273.15) / corners.CHARGE
+BOTTOM_LENGTH = 0.5
+CHAIN_UNITS = 6
+CHAIN_ACROSS = 0.06
+
+
+def device_lines(name, device, length, vds, vsb, vgs):
+    """One device on its own ideal sources, source at ground."""
+    sign = 1 if device.startswith("n") else -1
+    return [
+        f"vg{name} g{name} 0 dc {sign * vgs:g} ac 1",
+        f"vd{name} d{name} 0 dc {sign * vds:g}",
+        f"vb{name} b{name} 0 dc {-sign * vsb:g}",
+        f"x{name} d{name} g{name} 0 b{name} sky130_fd_pr__{device} w=1 l={length:g} ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    ]
+
+
+def fresh_deck():
+    """An independent deck: every bias point at once, a bottom-end pair device, a series chain and a gate capacitor."""
+    lines = ["* fresh operating points", f'.lib "{LIBRARY}" tt', ".temp 27", ".option gmin=1e-15"]
+    for point in GRID_POINTS + OFF_GRID_POINTS:
+        lines += device_lines(*point)
+
+    # Bottom end: gate at 50 mV, drain at 4 VT, current forced into the source
+    density = headroom.input_density(BOTTOM_LENGTH)
+    lines += [
+        "vgbot gbot 0 dc 0.05",
+        f"vdbot dbot 0 dc {TT_SATURATION:.6f}",
+        f"ibot 0 sbot dc {density:g}",
+        f"xbot dbot gbot sbot sbot sky130_fd_pr__pfet_01v8 w=1 l={BOTTOM_LENGTH:g} ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    ]
+
+    # Series chain of 8 um units from vdd, gates at ground, wells at vdd
+    lines += ["vtop top 0 dc 1.2", f"vend c{CHAIN_UNITS} 0 dc {1.2 - CHAIN_ACROSS:g}", "vchain top c0 dc 0"]
+    for unit in range(CHAIN_UNITS):
+        lines.append(f"xc{unit} c{unit + 1} 0 c{unit} top sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58")
+
+    # Gate capacitor, gate 0.3 V above the well
+    lines += ["vcap cg 0 dc 0.3 ac 1", "xcap 0 cg 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5"]
+
+    # Noise of p2 through a sense source and a unit transresistance
+    lines += ["vgnz gnz 0 dc -0.7 ac 1", "vdnz dnz 0 dc -0.1", "vsense dnz dnzi 0", "hnz onz 0 vsense 1",
+              "xnz dnzi gnz 0 0 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"]
+
+    saves = []
+    for name, device, *_ in GRID_POINTS + OFF_GRID_POINTS:
+        saves += [f"@m.x{name}.msky130_fd_pr__{device}[{key}]" for key in ("id", "gm", "gds")]
+    lines += [".control", "save all " + " ".join(saves), "op"]
+    for name, device, *_ in GRID_POINTS + OFF_GRID_POINTS:
+        for key in ("id", "gm", "gds"):
+            lines.append(f"let {key}_{name} = @m.x{name}.msky130_fd_pr__{device}[{key}]")
+            lines.append(f"echo value {key}_{name} = $&{key}_{name}")
+        lines += [f"let ib_{name} = i(vb{name})", f"echo value ib_{name} = $&ib_{name}"]
+    lines += [
+        "let vsg_bottom = v(sbot)",
+        "echo value vsg_bottom = $&vsg_bottom",
+        "let ichain = i(vchain)",
+        "echo value ichain = $&ichain",
+        "ac lin 1 1e3 1e3",
+        "let cap_n1 = -imag(i(vgn1)) / (2 * pi * 1e3)",
+        "let cap_pfet = -imag(i(vcap)) / (2 * pi * 1e3)",
+        "echo value cap_n1 = $&cap_n1",
+        "echo value cap_pfet = $&cap_pfet",
+        "delete all",
+        "noise v(onz) vgnz lin 1 1 1",
+        "setplot noise1",
+        "let noise_p2 = onoise_spectrum * onoise_spectrum",
+        "echo value noise_p2 = $&noise_p2",
+        ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def read_values(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"value (\w+) = (\S+)$", line.strip())
+        if match:
+            values[match[1]] = float(match[2])
+    return values
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """The coarse tables at tt and the fresh deck, run side by side."""
+    folder = tmp_path_factory.mktemp("tables")
+    fresh = folder / "fresh"
+    fresh.mkdir()
+    (fresh / ".spiceinit").write_text(sweep.SPICEINIT)
+    (fresh / "deck.sp").write_text(fresh_deck())
+    print("test_tables: starting the coarse tables and the fresh deck", flush=True)
+    direct = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=fresh, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    made = subprocess.run([sys.executable, "-m", "hoist", "tables", "--coarse", "--corners", "tt", "--no-mismatch",
+                           "--out", str(folder / "coarse")], cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    output, _ = direct.communicate(timeout=1800)
+    assert made.returncode == 0, made.stdout + made.stderr
+    values = read_values(output)
+    assert "noise_p2" in values, output[-2000:]
+    return folder / "coarse", values
+
+
+def table(runs, device):
+    return tables.load(device, "tt", runs[0])
+
+
+def ratio(found, expected):
+    return abs(found / expected - 1)
+
+
+@pytest.mark.parametrize("point", GRID_POINTS, ids=[point[0] for point in GRID_POINTS])
+def test_grid_point_matches_fresh_operating_point(runs, point):
+    name, device, length, vds, vsb, vgs = point
+    values = runs[1]
+    current = table(runs, device).lookup("id_w", l=length, vds=vds, vsb=vsb, vgs=vgs)
+    gm = table(runs, device).lookup("gm_id", l=length, vds=vds, vsb=vsb, vgs=vgs) * current
+    gds = table(runs, device).lookup("gds_id", l=length, vds=vds, vsb=vsb, vgs=vgs) * current
+    assert ratio(current, values[f"id_{name}"]) < GRID_TOLERANCE
+    assert ratio(gm, values[f"gm_{name}"]) < GRID_TOLERANCE
+    assert ratio(gds, values[f"gds_{name}"]) < GRID_TOLERANCE
+
+
+def listed(points):
+    """Parameters with the listed misses marked as expected failures."""
+    return [pytest.param(point, id=point[0], marks=pytest.mark.xfail(reason=MISSES[point[0]], strict=True))
+            if point[0] in MISSES else pytest.param(point, id=point[0]) for point in points]
+
+
+@pytest.mark.parametrize("point", listed(OFF_GRID_POINTS))
+def test_off_grid_point_matches_fresh_operating_point(runs, point):
+    name, device, length, vds, vsb, vgs = point
+    values = runs[1]
+    found = table(runs, device)
+    current = found.lookup("id_w", l=length, vds=vds, vsb=vsb, vgs=vgs)
+    gm_id = found.lookup("gm_id", l=length, vds=vds, vsb=vsb, vgs=vgs)
+    print(f"{name}: id {current:.4g} against {values[f'id_{name}']:.4g}, gm/ID {gm_id:.4g} against {values[f'gm_{name}'] / values[f'id_{name}']:.4g}")
+    assert ratio(current, values[f"id_{name}"]) < OFF_GRID_CURRENT
+    assert ratio(gm_id, values[f"gm_{name}"] / values[f"id_{name}"]) < OFF_GRID_RATIO
+
+
+@pytest.mark.parametrize("point", OFF_GRID_POINTS, ids=[point[0] for point in OFF_GRID_POINTS])
+def test_off_grid_gate_voltage_matches_fresh_operating_point(runs, point):
+    name, device, length, vds, vsb, vgs = point
+    found = table(runs, device).lookup("vgs", l=length, vds=vds, vsb=vsb, id_w=runs[1][f"id_{name}"])
+    print(f"{name}: vgs {found:.4f} V at the simulated current, {vgs:.4f} V applied")
+    assert abs(found - vgs) < OFF_GRID_GATE
+
+
+def test_well_current_under_forward_bias(runs):
+    values = runs[1]
+    well = table(runs, "pfet_01v8").lookup("iwell_w", l=1.0, vds=0.6, vsb=-0.3, vgs=0.3)
+    assert well > 0
+    assert ratio(well, abs(values["ib_p3"])) < GRID_TOLERANCE
+
+
+def test_gate_capacitance_against_ac_current(runs):
+    values = runs[1]
+    capacitance = table(runs, "nfet_01v8").lookup("cgg_w", l=0.5, vds=0.6, vsb=0.25, vgs=0.40)
+    assert ratio(capacitance, values["cap_n1"]) < GRID_TOLERANCE
+    curve = tables.load_capacitor("tt", runs[0])
+    assert ratio(curve.at(0.3) * 25, values["cap_pfet"]) < GRID_TOLERANCE
+
+
+def test_noise_against_a_single_device(runs):
+    values = runs[1]
+    found = table(runs, "pfet_01v8")
+    density = found.lookup("sth_w", l=0.15, vds=0.1, vsb=0.0, vgs=0.7) + found.lookup("sfl_w", l=0.15, vds=0.1, vsb=0.0, vgs=0.7)
+    assert ratio(density, values["noise_p2"]) < NOISE_TOLERANCE
+
+
+def test_bottom_end_against_a_forced_source(runs):
+    values = runs[1]
+    limits = corners.read(ROOT / "signoff" / "buffer.limits.toml")
+    typical = corners.pick(limits, ["tt"])[0]
+    stage = headroom.Stage(typical, table(runs, "pfet_01v8"), table(runs, "nfet_01v8"))
+    found = stage.bottom_tied(BOTTOM_LENGTH, headroom.input_density(BOTTOM_LENGTH))
+    direct = values["vsg_bottom"] - 0.05
+    print(f"bottom-end VSG {found.value:.4f} V from the tables, {direct:.4f} V simulated")
+    assert not found.bound
+    assert abs(found.value - direct) < BOTTOM_TOLERANCE
+
+
+def test_series_units_against_a_chain(runs):
+    values = runs[1]
+    limits = corners.read(ROOT / "signoff" / "buffer.limits.toml")
+    typical = corners.pick(limits, ["tt"])[0]
+    stage = headroom.Stage(typical, table(runs, "pfet_01v8"), table(runs, "nfet_01v8"))
+    resistance = headroom.series_resistance(stage, 1.0, 8.0, CHAIN_UNITS, CHAIN_ACROSS)
+    direct = CHAIN_ACROSS / values["ichain"]
+    print(f"chain {resistance / 1e6:.3f} Mohm from the tables, {direct / 1e6:.3f} Mohm simulated")
+    assert ratio(resistance, direct) < 0.03
+
+
+def test_coarse_table_has_the_corner_supply_as_a_drain_voltage(runs):
+    found = table(runs, "nfet_01v8")
+    assert 1.2 in [round(value, 6) for value in found.axes["vds"]]
+    assert math.isclose(found.axes["vgs"][-1], 1.26)

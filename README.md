@@ -1,6 +1,6 @@
 # hoist
 
-hoist is a Python sizing tool for nanopower analog circuits on SKY130. It writes a cell's netlist from a sizes file, and the same sizes file drives the cell's Magic layout. It uses only two devices of the PDK, `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, from `$PDK_ROOT/sky130A`. The block it is being proven on is a subthreshold rail-to-rail buffer that runs from a 1.2 V rail at about a microamp.
+hoist is a Python sizing tool for nanopower analog circuits on SKY130. It measures gm/ID tables of both devices at every corner, writes a cell's netlist from a sizes file, and the same sizes file drives the cell's Magic layout. It uses only two devices of the PDK, `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, from `$PDK_ROOT/sky130A`. The block it is being proven on is a subthreshold rail-to-rail buffer that runs from a 1.2 V rail at about a microamp.
 
 ## The bias core
 
@@ -16,16 +16,20 @@ The first cell is `bias_core`, the self-biased current reference of the buffer. 
 
 The device sizes live in `cells/bias_core.sizes.json`. The netlist `cells/bias_core.spice` is generated from it and committed, and a test checks that it matches a fresh render. Edit the sizes file, never the netlist.
 
+## Device tables
+
+`make tables` sweeps `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` at the five corners of the specification, one ngspice process per corner, and writes CSV tables to `build/tables/`. `hoist.tables` looks up any column against any other in the manner of the gm/ID method. `make headroom` writes `doc/headroom.md`, which gives the margins of the input stage at every corner from those tables. `doc/tables.md` tells you how to use them.
+
 ## Getting started
 
 Run both commands from the root of the repository.
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages, regenerates the netlist, draws the layout with Magic into `build/gds/bias_core.gds`, runs the sign-off and then the hand calculation of the bias current |
+| `make` | Installs the Python packages, regenerates the netlist, draws the layout with Magic into `build/gds/bias_core.gds`, runs the sign-off and the hand calculation of the bias current, then makes the device tables and checks `doc/headroom.md` against them |
 | `make test` | Installs the Python packages and runs the pytest tests in `tests/` |
 
-Both commands install the Python packages with `python3 -m pip install -e '.[test]'` the first time, which brings NumPy, SciPy, SymPy, Jinja2 and pytest. The CI script `.ci/run` runs the tests, the build, the sign-off and the hand calculation on a fresh machine, and prints `signoff/pending` whatever the verdict.
+Both commands install the Python packages with `python3 -m pip install -e '.[test]'` the first time, which brings NumPy, SciPy, SymPy, Jinja2 and pytest. The CI script `.ci/run` runs the tests, the build, the sign-off, the hand calculation, the device tables and the headroom check on a fresh machine, and prints `signoff/pending` whatever the verdict.
 
 You also need these tools on your PATH.
 
@@ -49,6 +53,10 @@ You also need these tools on your PATH.
 | `make layout` | Draws `build/gds/bias_core.gds` from `layout/bias_core.tcl`, again whenever the sizes, the netlist or a layout script changes |
 | `make signoff` | Builds the netlist and layout if needed, then runs `signoff run signoff/buffer.toml` |
 | `make check-bias` | Compares the hand calculation of the bias current with the extracted bench at tt |
+| `make tables` | Writes the device tables and the pair mismatch samples to `build/tables/` |
+| `make headroom` | Writes `doc/headroom.md` from the tables |
+| `make check-headroom` | Writes the report to `build/headroom.md` and fails when it differs from `doc/headroom.md` |
+| `make bench-tables` | Times the tables against one ngspice operating point and prints the ratio (a benchmark, not a test) |
 | `make clean` | Removes `build/` |
 
 You can also run the netlist writer yourself, as `python3 -m hoist netlist SIZES -o OUT`. hoist checks the sizes file first. It stops with a message starting `hoist:` and exit status 1 when the file is missing or not valid JSON, names an unknown model, has a width or length off the 5 nm grid or below the minimum, has a length past the 20 um that the models cover, or names a kit that is not installed.
@@ -76,4 +84,4 @@ The full report of the last run is in `build/signoff/buffer/report.json`.
 | `benches/` | SPICE testbenches that the sign-off runs |
 | `signoff/` | Sign-off configuration, the locked limits and the list of open items |
 | `tests/` | pytest tests and their input files |
-| `doc/` | Design notes |
+| `doc/` | Design notes and the generated headroom report |

@@ -1,0 +1,61 @@
+# Device tables
+
+The device tables are the measured ground of every size that hoist chooses. They hold the gm/ID data of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` at the five corners of `signoff/buffer.limits.toml`, each corner at its own temperature, and they are read through `hoist.tables`.
+
+## Making the tables
+
+Run `make tables`. It starts one ngspice process per corner and one mismatch process at tt, all at once, each single-threaded in its own folder under `build/tables/run/`. Each process loads `sky130.lib.spice` from the PDK's ngspice folder once and runs all its sweeps. The CSV files go to `build/tables/` and are never committed.
+
+| File | Contents |
+|---|---|
+| `nfet_01v8_CORNER.csv`, `pfet_01v8_CORNER.csv` | One row per bias point of one 1 um finger |
+| `pfet_capacitor_CORNER.csv` | Gate capacitance per um2 of a 5 x 5 um pfet_01v8 against its gate-to-well voltage |
+| `mismatch.csv` | Offsets of 40 diode-connected pairs at each of four sizes per device, tt mismatch models, seed 1 |
+
+The grid is set by `sweep.FULL` in `hoist/sweep.py`. It covers VGS from 0 V to 1.26 V in 10 mV steps, nine lengths from 0.15 um to 8 um, drain voltages from 10 mV up to the corner's supply, and body voltages from 0.4 V forward to 1.26 V reverse. The smallest drain voltage holds the triode rows of the bias resistor. The decks lower ngspice's junction conductance floor to 1e-15 S, because the default of 1e-12 S would pass 1 pA per um at vdd and hide the off-state current of a cold device.
+
+All voltages in the tables are magnitudes, so a pfet row reads like an nfet row. A positive vsb is reverse body bias and a negative one is forward bias.
+
+| Column | Meaning | Unit |
+|---|---|---|
+| l, vds, vsb, vgs | Bias point | um, V |
+| id_w | Channel current per width | A/um |
+| idrain_w | Current at the drain terminal per width, junction leakage included | A/um |
+| gm_id, gds_id, gmb_id | Conductances over the channel current | 1/V |
+| vth, vdsat | Threshold and saturation voltage of the model | V |
+| cgg_w | Total gate capacitance per width, overlap included | F/um |
+| cgs_w, cgd_w | Gate-source and gate-drain capacitance per width, overlap included | F/um |
+| cdb_w, csb_w | Drain and source junction capacitance per width, with 0.29 um of diffusion | F/um |
+| iwell_w | Current drawn from the body terminal per width, positive under forward bias | A/um |
+| sth_w | Channel thermal noise of the drain current per width | A2/Hz/um |
+| sfl_w | Flicker noise of the drain current at 1 Hz per width | A2/Hz/um |
+
+## Looking up a value
+
+You load one device at one corner and ask for any column at a length, a drain voltage and a body voltage, giving either vgs or one other column.
+
+```python
+from hoist import tables
+
+pfet = tables.load("pfet_01v8", "ss_cold")
+vsg = pfet.lookup("vgs", l=0.15, vds=0.9, vsb=-0.25, id_w=0.33e-9)
+gm_id = pfet.lookup("gm_id", l=0.15, vds=0.9, vsb=0.0, id_w=2.5e-9)
+current = pfet.lookup("id_w", l=0.5, vds=0.6, vsb=0.0, vgs=0.4)
+corner, margin = tables.worst({"tt": 0.12, "ss_cold": -0.04}, "least")
+```
+
+Between grid points the lookup interpolates linearly, on a log scale for id_w and the noise columns and for the length. When you give a column other than vgs, the lookup inverts it along the stretch of the gate sweep that is monotonic up to 1.26 V. A short pfet has a hump in gm/ID in weak inversion, so a gm/ID value below the hump is refused with a message that says so. A point outside the grid, an unknown column or a value that the curve never reaches raises `TablesError` with the device, the corner and the range. `tables.worst` gives the corner of the least or the greatest figure and refuses an empty or non-finite set.
+
+## Errors
+
+`make tables` stops with a message starting `hoist:` and exit status 1 when the kit is not installed under `$PDK_ROOT` (the tests use the made-up kit `nokit`), when a corner is unknown, when an ngspice process fails or ends without its closing line, or when an output file is missing or has the wrong shape. Loading a table fails on a missing file, a row with the wrong number of values, a value that is not a number, a missing column, and a grid with a point missing or repeated.
+
+## How the tables are checked
+
+`tests/test_tables.py` regenerates tt on a coarse grid and runs a separate deck that sets each bias point with its own ideal sources. It compares ID, gm and gds at four grid points, two off-grid points, the well current under forward bias, the gate capacitance from an AC current, the noise of one device, the VSG of a pair device with its source driven at the bottom of the input range, and the resistance of a chain of six series units. The tolerances are written in that file. One case is a listed miss that does not fail CI: a deep-subthreshold pfet at L = 0.7 um lies 18% off in current between the 0.5 um and 1 um rows, which is about 6 mV in VSG. The gate voltage found at the simulated current of the same point is checked separately and passes. `tests/test_lookup.py` checks the lookup and its errors on a synthetic device whose interpolated values are known exactly.
+
+## Limits of the tables
+
+The tables hold one finger width. A device drawn with a narrower finger, such as the 0.42 um units of mb1 in the bias core, is not described by them, because its threshold differs. `doc/headroom.md` shows the effect on the bias current. Draw devices from whole 1 um fingers when you want the tables to predict them.
+
+`make bench-tables` prints the time of all six table processes as a ratio to one ngspice process that loads the same models and solves one operating point.
