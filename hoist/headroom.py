@@ -406,6 +406,15 @@ def report(folder=tables.FOLDER, limits=corner_file.LIMITS, core_sizes="cells/bi
         secondary_current = well_current(stages[name], choice.secondary, input_density(choice.secondary), secondary)
         rows.append([name, f"{forward * 1000:+.0f}", f"{primary_current * 1e9:.3g}", f"{secondary * 1000:+.0f}", f"{secondary_current * 1e9:.3g}"])
     out.append(markdown_table(["Corner", "Primary bias (mV)", "Primary well (nA)", "Secondary bias (mV)", "Secondary well (nA)"], rows) + "\n")
+    out.append(f"The well current per um of width at L = {choice.primary:g} um, in pA/um, at the forward biases a generator "
+               "may choose.\n")
+    biases = [round(BIAS_STEP * step, 6) for step in range(10, round(FORWARD_CLAMP / BIAS_STEP) + 1, 10)]
+    rows = []
+    for name in names:
+        stage = stages[name]
+        rows.append([name] + [f"{stage.pfet.lookup('iwell_w', l=choice.primary, vds=stage.vdd - 2 * stage.saturation, vsb=-bias, vgs=0.0) * 1e12:.3g}"
+                              for bias in biases])
+    out.append(markdown_table(["Corner"] + [f"{bias * 1000:g} mV" for bias in biases], rows) + "\n")
 
     # Density scan
     out.append("## Density\n")

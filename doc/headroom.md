@@ -131,6 +131,16 @@ For the best design of the generator option (primary L = 0.18 um, secondary L = 
 | sf | +300 | 0.277 | +290 | 0.301 |
 | fs | -100 | -0.000171 | -100 | -0.000623 |
 
+The well current per um of width at L = 0.18 um, in pA/um, at the forward biases a generator may choose.
+
+| Corner | 100 mV | 200 mV | 300 mV |
+|---|---|---|---|
+| tt | 0.0123 | 0.253 | 4.35 |
+| ss_cold | -0.000807 | -0.000566 | 0.00083 |
+| ff_hot | 3.64 | 47.4 | 519 |
+| sf | 0.0129 | 0.263 | 4.53 |
+| fs | 0.0116 | 0.243 | 4.18 |
+
 ## Density
 
 The least margin over all corners in mV, with the well-bias generator, where both pairs run at a fixed current density instead of a fixed area.
