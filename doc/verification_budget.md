@@ -15,9 +15,21 @@ All figures were measured on 2026-12-24 at commit 36d0004, on the extracted netl
 
 Each wall time includes signoff's own start, the model load and the deck. The combined model library of the PDK loads in well under the 16 s that the plan assumed for `sky130.lib.spice` of `libs.tech/ngspice`, so a bench run costs seconds and the model load no longer dominates.
 
+## Device tables
+
+The device tables load `sky130.lib.spice` of the PDK's ngspice folder, which still costs about 16 s per process. Each of the six table processes loads it once. `make bench-tables` at commit 83da348, pinned to 2 cores, measured the following.
+
+| Run | Cores | Wall time |
+|---|---|---|
+| One ngspice process that loads the models and solves one operating point | 2 | 17.4 s |
+| `make tables` work: five corner processes and the mismatch run, all started at once | 2 | 188.3 s |
+| Ratio of the two | | 10.8 |
+
+`make check-headroom` then reads the tables back and writes the report on one core, in about a minute on this machine.
+
 ## Where the time goes in CI
 
-`.ci/run` prints the wall time of each step (system tools, install, versions, test, build, sign-off, pending, hand check) and the total. The pytest suite runs two kit decks in `tests/test_handcalc.py`, one model load each, and runs ngspice without models against stub cells in the 18 cases of `tests/test_benches.py`.
+`.ci/run` prints the wall time of each step (system tools, install, versions, test, build, sign-off, pending, hand check, tables, headroom check) and the total. The pytest suite runs two kit decks in `tests/test_handcalc.py`, one model load each, runs ngspice without models against stub cells in the 18 cases of `tests/test_benches.py`, and in `tests/test_tables.py` runs a coarse table at tt beside one fresh deck, one model load each.
 
 ## Rules for new benches
 
