@@ -210,7 +210,7 @@ def test_bottom_end_against_a_forced_source(runs):
     limits = corners.read(ROOT / "signoff" / "buffer.limits.toml")
     typical = corners.pick(limits, ["tt"])[0]
     stage = headroom.Stage(typical, table(runs, "pfet_01v8"), table(runs, "nfet_01v8"))
-    found = stage.bottom_tied(BOTTOM_LENGTH, headroom.input_density(BOTTOM_LENGTH))
+    found = stage.bottom(BOTTOM_LENGTH, headroom.input_density(BOTTOM_LENGTH))
     direct = values["vsg_bottom"] - 0.05
     print(f"bottom-end VSG {found.value:.4f} V from the tables, {direct:.4f} V simulated")
     assert not found.bound
