@@ -10,6 +10,10 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + 273.15) / CHARGE
+
+
 class CornerError(ValueError):
     """A corner list that can't be used."""
 
@@ -23,7 +27,7 @@ class Corner:
 
     @property
     def thermal_voltage(self):
-        return BOLTZMANN * (self.temp + 273.15) / CHARGE
+        return thermal_voltage(self.temp)
 
 
 def read(path=LIMITS):

@@ -8,19 +8,14 @@ import tempfile
 from pathlib import Path
 
 from . import sizes as sizes_file
+from .corners import thermal_voltage
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 TOLERANCE = 0.15
 FIGURE = re.compile(r"([A-Za-z_]\w*)=(-?[0-9.]+(?:[eE][-+]?\d+)?)$")
 
 
 class HandCalcError(RuntimeError):
     """A hand calculation that can't be made."""
-
-
-def thermal_voltage(celsius):
-    return BOLTZMANN * (celsius + 273.15) / CHARGE
 
 
 def parse_bench_line(text, bench, corner):

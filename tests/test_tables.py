@@ -36,7 +36,7 @@ OFF_GRID_GATE = 0.010
 MISSES = {
     "p5": "a deep-subthreshold pfet at L = 0.7 um lies 18% off in current between the 0.5 and 1 um rows",
 }
-TT_SATURATION = 4 * corners.BOLTZMANN * (27 + 273.15) / corners.CHARGE
+TT_SATURATION = 4 * corners.thermal_voltage(27)
 BOTTOM_LENGTH = 0.5
 CHAIN_UNITS = 6
 CHAIN_ACROSS = 0.06
