@@ -10,15 +10,10 @@ from .sizes import SizesError
 
 def make_tables(arguments):
     """Run the corner sweeps and the mismatch run side by side."""
-    chosen = corners.read(arguments.limits)
-    if arguments.corners:
-        chosen = corners.pick(chosen, arguments.corners.split(","))
+    every = corners.read(arguments.limits)
+    chosen = corners.pick(every, arguments.corners.split(",")) if arguments.corners else every
     grid = sweep.COARSE if arguments.coarse else sweep.FULL
-    extra = {}
-    if not arguments.no_mismatch:
-        typical = corners.pick(chosen if any(c.name == "tt" for c in chosen) else corners.read(arguments.limits), ["tt"])[0]
-        extra["mismatch"] = (mismatch.deck(typical, arguments.kit), sweep.SPICEINIT,
-                             lambda folder, out: mismatch.collect(folder, out))
+    extra = {} if arguments.no_mismatch else mismatch.run(every, arguments.kit)
     sweep.generate(chosen, out=arguments.out, grid=grid, kit=arguments.kit, extra=extra)
 
 

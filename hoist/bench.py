@@ -28,10 +28,8 @@ def main():
     seconds_op = one_operating_point()
     print(f"bench: one operating point took {seconds_op:.1f} s", flush=True)
     chosen = corners.read()
-    typical = corners.pick(chosen, ["tt"])[0]
-    extra = {"mismatch": (mismatch.deck(typical, "sky130A"), sweep.SPICEINIT, lambda folder, out: mismatch.collect(folder, out))}
     start = time.monotonic()
-    sweep.generate(chosen, out=FOLDER / "tables", extra=extra)
+    sweep.generate(chosen, out=FOLDER / "tables", extra=mismatch.run(chosen, "sky130A"))
     seconds_tables = time.monotonic() - start
     print(f"bench: the tables took {seconds_tables:.1f} s")
     print(f"bench: tables / one operating point = {seconds_tables / seconds_op:.1f}")

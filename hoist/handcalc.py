@@ -9,6 +9,7 @@ from pathlib import Path
 
 from . import sizes as sizes_file
 from .corners import thermal_voltage
+from .sweep import SPICEINIT
 
 TOLERANCE = 0.15
 FIGURE = re.compile(r"([A-Za-z_]\w*)=(-?[0-9.]+(?:[eE][-+]?\d+)?)$")
@@ -58,7 +59,7 @@ def run_ngspice(deck, names):
     with tempfile.TemporaryDirectory(prefix="handcalc") as folder:
         path = Path(folder, "deck.sp")
         path.write_text(deck)
-        Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+        Path(folder, ".spiceinit").write_text(SPICEINIT)
         try:
             done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
         except FileNotFoundError:

@@ -79,6 +79,14 @@ def deck(corner, kit, samples=SAMPLES):
     return "\n".join(lines)
 
 
+def run(corners, kit):
+    """The mismatch run at tt, as an extra run of the table generator."""
+    typical = next((corner for corner in corners if corner.name == "tt"), None)
+    if typical is None:
+        raise MismatchError("the limits name no tt corner for the mismatch run")
+    return {"mismatch": (deck(typical, kit), collect)}
+
+
 def collect(folder, out, samples=SAMPLES):
     """Read the pair voltages from the run's log and write mismatch.csv."""
     log = Path(folder) / "ngspice.log"

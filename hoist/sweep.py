@@ -188,13 +188,13 @@ def read_columns(path, rows, columns, log):
     return data
 
 
-def start(folder, deck, spiceinit=SPICEINIT):
+def start(folder, deck):
     """Start ngspice on a deck in a fresh folder of its own."""
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.iterdir():
         if old.is_file():
             old.unlink()
-    (folder / ".spiceinit").write_text(spiceinit)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck)
     log = open(folder / "ngspice.log", "w")
     try:
@@ -297,15 +297,15 @@ def capacitor_path(folder, corner_name):
 def generate(corners, out="build/tables", grid=FULL, kit="sky130A", extra=None):
     """Run one ngspice process per corner in parallel and write the CSV tables.
 
-    extra maps a name to (deck, spiceinit, collector) for further runs that share the wait."""
+    extra maps a name to (deck, collector) for further runs that share the wait."""
     out = Path(out)
     decks = {corner.name: corner_deck(corner, grid, kit) for corner in corners}
     runs = {}
     for name, deck in decks.items():
         runs[name] = (start(out / "run" / name, deck), out / "run" / name)
         print(f"tables: started {name} in {out / 'run' / name}", flush=True)
-    for name, (deck, spiceinit, _) in (extra or {}).items():
-        runs[name] = (start(out / "run" / name, deck, spiceinit), out / "run" / name)
+    for name, (deck, _) in (extra or {}).items():
+        runs[name] = (start(out / "run" / name, deck), out / "run" / name)
         print(f"tables: started {name} in {out / 'run' / name}", flush=True)
     wait(runs)
 
@@ -319,7 +319,7 @@ def generate(corners, out="build/tables", grid=FULL, kit="sky130A", extra=None):
                   f"at {corner.name}, source, drain and well together")
         write_csv(capacitor_path(out, corner.name), header, CAPACITOR_COLUMNS, curve)
         print(f"tables: wrote {corner.name} tables to {out}", flush=True)
-    for name, (_, _, collector) in (extra or {}).items():
+    for name, (_, collector) in (extra or {}).items():
         collector(out / "run" / name, out)
     return out
 

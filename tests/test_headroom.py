@@ -5,6 +5,7 @@ import math
 import pytest
 
 from hoist import headroom, mismatch
+from hoist.corners import Corner
 from hoist.headroom import Choice, Value
 
 
@@ -115,3 +116,8 @@ def test_mismatch_log_without_a_voltage_fails(tmp_path):
     (tmp_path / "ngspice.log").write_text("v(m0_0a) = 4.2e-01\n")
     with pytest.raises(mismatch.MismatchError, match="no voltage"):
         mismatch.collect(tmp_path, tmp_path)
+
+
+def test_mismatch_run_needs_a_typical_corner():
+    with pytest.raises(mismatch.MismatchError, match="no tt corner"):
+        mismatch.run([Corner("ss_cold", "ss", 1.14, -40)], "sky130A")
