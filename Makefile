@@ -1,17 +1,21 @@
-# hoist build of the bias core and the device tables
+# hoist build of the bias core, the device tables and the buffer
 
 PYTHON ?= python3
 
 SIZES = cells/bias_core.sizes.json
 NETLIST = cells/bias_core.spice
+BUFFER_SIZES = cells/buffer.sizes.json
+BUFFER = cells/buffer.spice
+PREDICTIONS = build/buffer/predictions.json
+TEMPLATES = $(wildcard hoist/templates/*.j2)
 GDS = build/gds/bias_core.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install netlist layout signoff check-bias tables headroom check-headroom bench-tables test clean
+.PHONY: all install netlist layout signoff check-bias tables headroom check-headroom bench-tables size check-size predict check-predictions bench-size test clean
 
 TABLES = build/tables/.done
 
-all: install netlist layout signoff check-bias tables check-headroom
+all: install netlist layout signoff check-bias tables check-headroom check-size check-predictions
 
 # Python packages
 # Install once per checkout; the stamp lives in build/ so that a clean clone installs again.
@@ -23,10 +27,13 @@ build/.installed: pyproject.toml
 	@touch $@
 
 # Netlist
-netlist: $(NETLIST)
+netlist: $(NETLIST) $(BUFFER)
 
-$(NETLIST): build/.installed $(SIZES) hoist/templates/bias_core.spice.j2 hoist/netlist.py hoist/sizes.py
+$(NETLIST): build/.installed $(SIZES) $(TEMPLATES) hoist/netlist.py hoist/sizes.py
 	$(PYTHON) -m hoist netlist $(SIZES) -o $@
+
+$(BUFFER): build/.installed $(BUFFER_SIZES) $(SIZES) $(TEMPLATES) hoist/netlist.py hoist/sizes.py
+	$(PYTHON) -m hoist netlist $(BUFFER_SIZES) -o $@
 
 # Layout
 # Magic can end with status 0 after a script error, so the old GDS is removed first and a missing one fails.
@@ -61,6 +68,26 @@ headroom: $(TABLES)
 check-headroom: $(TABLES)
 	$(PYTHON) -m hoist headroom --tables build/tables -o build/headroom.md
 	diff -u doc/headroom.md build/headroom.md
+
+# Sizing
+# The sizes file is committed; check-size sizes afresh into build/ and fails when the two differ.
+size: $(TABLES)
+	$(PYTHON) -m hoist size -o $(BUFFER_SIZES) --predictions $(PREDICTIONS)
+
+check-size: $(TABLES)
+	$(PYTHON) -m hoist size -o build/buffer/fresh.sizes.json --predictions build/buffer/fresh.predictions.json
+	diff -u $(BUFFER_SIZES) build/buffer/fresh.sizes.json
+
+# Predictions of the committed sizes against ngspice
+predict: $(TABLES)
+	$(PYTHON) -m hoist predict $(BUFFER_SIZES) -o $(PREDICTIONS)
+
+check-predictions: predict $(BUFFER)
+	$(PYTHON) -m hoist.check --predictions $(PREDICTIONS) --netlist $(BUFFER)
+
+# Sizing time against one operating point
+bench-size: $(TABLES)
+	$(PYTHON) -m hoist.bench --size
 
 # Table time against one operating point
 bench-tables: install

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import corners, headroom, mismatch, netlist, sweep, tables
+from . import corners, headroom, mismatch, netlist, size, spec, sweep, tables
 from .mismatch import MismatchError
 from .sizes import SizesError
 
@@ -33,6 +33,16 @@ def main(argv=None):
     report = commands.add_parser("headroom", help="write the headroom report from the tables")
     report.add_argument("--tables", default="build/tables", help="folder of the tables")
     report.add_argument("-o", "--output", required=True, help="report to write")
+    sizing = commands.add_parser("size", help="size the buffer from the specification and the tables")
+    sizing.add_argument("--spec", default=str(spec.SPEC), help="sizing specification")
+    sizing.add_argument("--tables", default="build/tables", help="folder of the tables")
+    sizing.add_argument("-o", "--output", default=str(size.SIZES), help="sizes file to write")
+    sizing.add_argument("--predictions", default=str(size.PREDICTIONS), help="predictions to write")
+    guess = commands.add_parser("predict", help="predict every figure of a sizes file without sizing again")
+    guess.add_argument("sizes", nargs="?", default=str(size.SIZES), help="sizes file")
+    guess.add_argument("--spec", default=str(spec.SPEC), help="sizing specification")
+    guess.add_argument("--tables", default="build/tables", help="folder of the tables")
+    guess.add_argument("-o", "--output", default=str(size.PREDICTIONS), help="predictions to write")
     arguments = parser.parse_args(argv)
 
     try:
@@ -43,7 +53,13 @@ def main(argv=None):
             make_tables(arguments)
         elif arguments.command == "headroom":
             headroom.write(arguments.output, arguments.tables)
-    except (SizesError, corners.CornerError, sweep.SweepError, tables.TablesError, MismatchError) as error:
+        elif arguments.command == "size":
+            size.size(arguments.spec, arguments.output, arguments.predictions, arguments.tables)
+        elif arguments.command == "predict":
+            size.predict(arguments.sizes, arguments.spec, arguments.output, arguments.tables)
+            print(f"hoist: wrote {arguments.output} from {arguments.sizes}")
+    except (SizesError, corners.CornerError, sweep.SweepError, tables.TablesError, MismatchError, size.SizingError,
+            spec.SpecError) as error:
         print(f"hoist: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,10 +1,10 @@
-"""Benchmark of the device tables"""
+"""Benchmarks of the device tables and the sizing"""
 
 import sys
 import time
 from pathlib import Path
 
-from . import corners, mismatch, sweep
+from . import corners, mismatch, size, sweep
 
 FOLDER = Path("build/bench")
 
@@ -24,9 +24,20 @@ def one_operating_point(kit="sky130A"):
     return time.monotonic() - start
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     seconds_op = one_operating_point()
     print(f"bench: one operating point took {seconds_op:.1f} s", flush=True)
+
+    # Time the sizing on the tables of build/
+    if "--size" in argv:
+        start = time.monotonic()
+        size.size(out=FOLDER / "buffer.sizes.json", predictions=FOLDER / "predictions.json")
+        seconds_size = time.monotonic() - start
+        print(f"bench: make size took {seconds_size:.1f} s")
+        print(f"bench: make size / one operating point = {seconds_size / seconds_op:.1f}")
+        return 0
+
     chosen = corners.read()
     start = time.monotonic()
     sweep.generate(chosen, out=FOLDER / "tables", extra=mismatch.run(chosen, "sky130A"))

@@ -65,10 +65,11 @@ def gate_voltage(table, length, vds, vsb, density):
 class Stage:
     """The input stage at one corner: two PMOS pairs, the NMOS followers and a set saturation voltage."""
 
-    def __init__(self, corner, pfet, nfet, saturation_vt=SATURATION_VT):
+    def __init__(self, corner, pfet, nfet, saturation_vt=SATURATION_VT, narrow=None):
         self.corner = corner
         self.pfet = pfet
         self.nfet = nfet
+        self.narrow = narrow
         self.saturation = saturation_vt * corner.thermal_voltage
         self.vdd = corner.vdd
         self.cache = {}
@@ -120,10 +121,11 @@ class Stage:
             return Value(found.value, "?")
         return self.remember(("bottom", length, density, well_above), compute)
 
-    def shift(self, length, top):
+    def shift(self, length, top, density=None):
         """VGS of an NMOS follower with its body at vss, where the pairs hand over or at the top end."""
+        density = FOLLOWER_CURRENT / sweep.FINGER_WIDTH if density is None else density
+
         def compute():
-            density = FOLLOWER_CURRENT / sweep.FINGER_WIDTH
             if not top:
                 return gate_voltage(self.nfet, length, self.vdd - self.saturation, self.saturation, density)
             found = Value(0.6)
@@ -134,7 +136,7 @@ class Stage:
                 if found.bound or abs(found.value - guess.value) < TOLERANCE:
                     return found
             return Value(found.value, "?")
-        return self.remember(("shift", length, top), compute)
+        return self.remember(("shift", length, top, density), compute)
 
     def well_biases(self, option):
         """Forward bias of the well at the handover point that an option allows; negative is reverse."""
@@ -179,6 +181,35 @@ class Stage:
         return min(value.value for value in result), result, forward, secondary_bias
 
 
+def self_biased_diode(stage, length, density):
+    """VSG of a pfet whose gate, drain and well are one node and whose source is at vdd.
+
+    Its own well takes the forward bias VSG, which lowers VSG in turn."""
+    found = Value(0.3)
+    for _ in range(ITERATIONS):
+        vsb = -min(found.value, -float(stage.pfet.axes["vsb"][0]))
+        guess = found
+        found = gate_voltage(stage.pfet, length, max(found.value, float(stage.pfet.axes["vds"][0])), vsb, density)
+        if found.bound:
+            return found
+        if abs(found.value - guess.value) < TOLERANCE:
+            return found
+        found = Value(0.5 * (found.value + guess.value))
+    return Value(found.value, "?")
+
+
+def fixed_well_margins(stage, primary, primary_density, secondary, secondary_density, follower, follower_density, forward):
+    """Bottom, gap and top margins with the primary well at a given forward bias and the secondary well at vdd."""
+    vsg_gap = stage.handover(primary, primary_density, -forward)
+    vsg_bottom = stage.bottom(primary, primary_density, -forward)
+    bottom = Value(vsg_bottom.value + RANGE_END - 2 * stage.saturation, vsg_bottom.bound)
+    room = Value(stage.vdd - 2 * stage.saturation)
+    gap = difference(difference(room, vsg_gap), stage.shift(follower, False, follower_density))
+    top = difference(stage.shift(follower, True, follower_density),
+                     stage.handover(secondary, secondary_density, stage.saturation), RANGE_END - stage.saturation)
+    return bottom, gap, top
+
+
 @dataclass
 class Choice:
     primary: float
@@ -216,12 +247,17 @@ def well_current(stage, length, density, forward):
 def series_resistance(stage, width, length, units, across):
     """Resistance of series pfet units from the triode rows, gates at vss and wells at vdd.
 
-    Each unit sits at its own source voltage, taking an equal share of the voltage across the chain."""
-    triode = float(stage.pfet.axes["vds"][0])
+    Each unit sits at its own source voltage, taking an equal share of the voltage across the chain. Units of the
+    narrow sweep's size take the narrow rows, since 1 um rows scaled by width miss their narrow-width threshold."""
+    narrow = stage.narrow is not None and math.isclose(width, sweep.NARROW_WIDTH) and math.isclose(length, sweep.NARROW_LENGTH)
+    triode = sweep.NARROW_VDS if narrow else float(stage.pfet.axes["vds"][0])
     resistance = 0.0
     for unit in range(units):
         drop = across * unit / units
-        per_width = stage.pfet.lookup("id_w", l=length, vds=triode, vsb=drop, vgs=stage.vdd - drop)
+        if narrow:
+            per_width = stage.narrow.lookup("id_w", vsb=drop, vgs=stage.vdd - drop)
+        else:
+            per_width = stage.pfet.lookup("id_w", l=length, vds=triode, vsb=drop, vgs=stage.vdd - drop)
         resistance += triode / (per_width * width)
     return resistance
 
@@ -326,7 +362,7 @@ def report(folder=tables.FOLDER, limits=corner_file.LIMITS, core_sizes="cells/bi
     stages, loaded = {}, {}
     for corner in corners:
         loaded[corner.name] = (tables.load("pfet_01v8", corner.name, folder), tables.load("nfet_01v8", corner.name, folder))
-        stages[corner.name] = Stage(corner, *loaded[corner.name])
+        stages[corner.name] = Stage(corner, *loaded[corner.name], narrow=tables.load_narrow(corner.name, folder))
         print(f"headroom: loaded the tables of {corner.name}", flush=True)
     names = [corner.name for corner in corners]
     lengths = [float(value) for value in stages[names[0]].pfet.axes["l"]]
@@ -468,9 +504,10 @@ def bias_core(names, stages, core_sizes):
     out = ["## Bias core from the triode rows\n",
            "The bias core's delta-VGS (mb3 against mb4) sits across the series units of mb1. Here ib is solved from the "
            "tables. Each unit of mb1 takes its current from the triode rows at its own source voltage, with its gate at "
-           "vss, and eta and the body factor come from gm/ID and gmb/ID of mb4. The tables hold "
-           f"{sweep.FINGER_WIDTH:g} um fingers, so the {width:g} um units of mb1 are scaled by width, which leaves out "
-           "their narrow-width effect.\n"]
+           "vss, and eta and the body factor come from gm/ID and gmb/ID of mb4. The "
+           f"{width:g} um units of mb1 take the narrow triode rows, a sweep of one {sweep.NARROW_WIDTH:g} x "
+           f"{sweep.NARROW_LENGTH:g} um pfet_01v8 with 10 mV across it, since {sweep.FINGER_WIDTH:g} um rows scaled "
+           "by width miss its narrow-width threshold.\n"]
     predictions = {name: bias_prediction(stages[name], core) for name in names}
     reference = predictions[names[0]]["ib"]
     rows = []

@@ -9,7 +9,7 @@ MODELS = {"nfet_01v8", "pfet_01v8"}
 MIN_W_UM = 0.42
 MIN_L_UM = 0.15
 MAX_L_UM = 20.0
-FIELDS = {"model", "w", "l", "units", "role"}
+FIELDS = {"model", "w", "l", "units", "fingers", "role"}
 
 
 class SizesError(ValueError):
@@ -82,6 +82,7 @@ def check_device(name, device, where):
             raise SizesError(f"{where}: device {name} {key} = {value} um is off the {GRID_UM} um grid")
     if device["l"] > MAX_L_UM + 1e-9:
         raise SizesError(f"{where}: device {name} l = {device['l']} um is past the {MAX_L_UM} um that the models cover")
-    units = device["units"]
-    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
-        raise SizesError(f"{where}: device {name} units = {units!r} must be a whole number of at least 1")
+    for key in ("units", "fingers"):
+        count = device.get(key, 1)
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise SizesError(f"{where}: device {name} {key} = {count!r} must be a whole number of at least 1")

@@ -94,10 +94,10 @@ class Table:
         self.source = source
 
     @classmethod
-    def read(cls, path, device="", corner=""):
+    def read(cls, path, device="", corner="", names=sweep.COLUMNS):
         path = Path(path)
-        header, rows = _read_rows(path, sweep.COLUMNS)
-        columns = {name: rows[:, header.index(name)] for name in sweep.COLUMNS}
+        header, rows = _read_rows(path, names)
+        columns = {name: rows[:, header.index(name)] for name in names}
         axes = {name: np.unique(columns[name]) for name in AXES}
         shape = tuple(len(axes[name]) for name in AXES)
         if len(rows) != math.prod(shape):
@@ -107,7 +107,7 @@ class Table:
         expected = np.stack(np.meshgrid(*(axes[name] for name in AXES), indexing="ij"), axis=-1).reshape(-1, len(AXES))
         if not np.array_equal(points, expected):
             raise TablesError(f"{path} repeats a bias point and lacks another")
-        data = {name: columns[name][keys].reshape(shape) for name in sweep.COLUMNS if name not in AXES}
+        data = {name: columns[name][keys].reshape(shape) for name in names if name not in AXES}
         return cls(device or path.stem, corner, axes, data, path)
 
     def describe(self):
@@ -163,6 +163,15 @@ class Table:
         return float(np.interp(value, source, result))
 
 
+class NarrowTable(Table):
+    """Triode rows of one narrow unit at its single length and drain voltage, looked up at vsb and vgs."""
+
+    def lookup(self, out, vsb=0.0, l=None, vds=None, **given):
+        l = self.axes["l"][0] if l is None else l
+        vds = self.axes["vds"][0] if vds is None else vds
+        return super().lookup(out, l, vds, vsb, **given)
+
+
 class Capacitor:
     """The gate capacitance per area of a pfet_01v8 against its gate-to-well voltage."""
 
@@ -195,6 +204,17 @@ def load(device, corner, folder=FOLDER):
 
 def load_capacitor(corner, folder=FOLDER):
     return Capacitor.read(sweep.capacitor_path(folder, corner), corner)
+
+
+def load_narrow(corner, folder=FOLDER):
+    """The narrow triode rows of one corner, refused unless they hold the sweep's one length and drain voltage."""
+    path = sweep.narrow_path(folder, corner)
+    found = NarrowTable.read(path, f"narrow {sweep.NARROW_DEVICE}", corner, sweep.NARROW_COLUMNS)
+    for axis, expected in (("l", sweep.NARROW_LENGTH), ("vds", sweep.NARROW_VDS)):
+        values = found.axes[axis]
+        if len(values) != 1 or not math.isclose(values[0], expected, rel_tol=EDGE):
+            raise TablesError(f"{path} should hold {axis} = {expected:g} only, not {', '.join(f'{value:g}' for value in values)}")
+    return found
 
 
 def worst(figures, sense):

@@ -12,7 +12,7 @@ import pytest
 from hoist import corners, headroom, sweep, tables
 
 ROOT = Path(__file__).resolve().parents[1]
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.tech", "ngspice", "sky130.lib.spice")
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 GRID_TOLERANCE = 0.02
 OFF_GRID_CURRENT = 0.10
 OFF_GRID_RATIO = 0.05
@@ -40,6 +40,10 @@ TT_SATURATION = 4 * corners.thermal_voltage(27)
 BOTTOM_LENGTH = 0.5
 CHAIN_UNITS = 6
 CHAIN_ACROSS = 0.06
+
+# Narrow unit of mb1: VSB and VSG (magnitudes), drain at sweep.NARROW_VDS
+NARROW_BIAS = (0.0, 1.2)
+NARROW_DIFFERENCE = 0.10
 
 
 def device_lines(name, device, length, vds, vsb, vgs):
@@ -73,6 +77,18 @@ def fresh_deck():
     for unit in range(CHAIN_UNITS):
         lines.append(f"xc{unit} c{unit + 1} 0 c{unit} top sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58")
 
+    # Narrow unit of mb1 in triode, well at the source
+    narrow_vsb, narrow_vsg = NARROW_BIAS
+    narrow_area = 0.29 * sweep.NARROW_WIDTH
+    narrow_perimeter = 2 * (sweep.NARROW_WIDTH + 0.29)
+    lines += [
+        f"vgnw gnw 0 dc {-narrow_vsg:g}",
+        f"vdnw dnw 0 dc {-sweep.NARROW_VDS:g}",
+        f"vbnw bnw 0 dc {narrow_vsb:g}",
+        f"xnw dnw gnw 0 bnw sky130_fd_pr__{sweep.NARROW_DEVICE} w={sweep.NARROW_WIDTH:g} l={sweep.NARROW_LENGTH:g} "
+        f"ad={narrow_area:g} as={narrow_area:g} pd={narrow_perimeter:g} ps={narrow_perimeter:g}",
+    ]
+
     # Gate capacitor, gate 0.3 V above the well
     lines += ["vcap cg 0 dc 0.3 ac 1", "xcap 0 cg 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5"]
 
@@ -83,6 +99,7 @@ def fresh_deck():
     saves = []
     for name, device, *_ in GRID_POINTS + OFF_GRID_POINTS:
         saves += [f"@m.x{name}.msky130_fd_pr__{device}[{key}]" for key in ("id", "gm", "gds")]
+    saves.append(f"@m.xnw.msky130_fd_pr__{sweep.NARROW_DEVICE}[id]")
     lines += [".control", "save all " + " ".join(saves), "op"]
     for name, device, *_ in GRID_POINTS + OFF_GRID_POINTS:
         for key in ("id", "gm", "gds"):
@@ -90,6 +107,8 @@ def fresh_deck():
             lines.append(f"echo value {key}_{name} = $&{key}_{name}")
         lines += [f"let ib_{name} = i(vb{name})", f"echo value ib_{name} = $&ib_{name}"]
     lines += [
+        f"let id_narrow = @m.xnw.msky130_fd_pr__{sweep.NARROW_DEVICE}[id]",
+        "echo value id_narrow = $&id_narrow",
         "let vsg_bottom = v(sbot)",
         "echo value vsg_bottom = $&vsg_bottom",
         "let ichain = i(vchain)",
@@ -232,3 +251,62 @@ def test_coarse_table_has_the_corner_supply_as_a_drain_voltage(runs):
     found = table(runs, "nfet_01v8")
     assert 1.2 in [round(value, 6) for value in found.axes["vds"]]
     assert math.isclose(found.axes["vgs"][-1], 1.26)
+
+
+def test_narrow_triode_current_matches_fresh_operating_point(runs):
+    vsb, vsg = NARROW_BIAS
+    narrow = tables.load_narrow("tt", runs[0])
+    current = narrow.lookup("id_w", vsb=vsb, vgs=vsg) * sweep.NARROW_WIDTH
+    direct = runs[1]["id_narrow"]
+    print(f"narrow unit: id {current:.4g} A from the tables, {direct:.4g} A simulated")
+    assert ratio(current, direct) < GRID_TOLERANCE
+
+
+def test_narrow_rows_differ_from_scaled_fingers(runs):
+    vsb, vsg = NARROW_BIAS
+    narrow = tables.load_narrow("tt", runs[0]).lookup("id_w", vsb=vsb, vgs=vsg)
+    scaled = table(runs, sweep.NARROW_DEVICE).lookup("id_w", l=sweep.NARROW_LENGTH, vds=sweep.NARROW_VDS, vsb=vsb, vgs=vsg)
+    print(f"narrow unit: {narrow:.4g} A/um against {scaled:.4g} A/um from the {sweep.FINGER_WIDTH:g} um rows")
+    assert ratio(scaled, narrow) > NARROW_DIFFERENCE
+
+
+def test_narrow_lookup_outside_the_grid_fails(runs):
+    narrow = tables.load_narrow("tt", runs[0])
+    with pytest.raises(tables.TablesError, match="vsb = 2 is outside"):
+        narrow.lookup("id_w", vsb=2.0, vgs=1.2)
+    with pytest.raises(tables.TablesError, match="l = 1 is outside"):
+        narrow.lookup("id_w", l=1.0, vsb=0.0, vgs=1.2)
+
+
+def test_missing_narrow_table_says_make_tables(tmp_path):
+    with pytest.raises(tables.TablesError, match="run make tables"):
+        tables.load_narrow("tt", tmp_path)
+
+
+def test_garbled_narrow_table_fails(runs, tmp_path):
+    lines = sweep.narrow_path(runs[0], "tt").read_text().splitlines()
+    lines[5] = lines[5].rsplit(",", 1)[0] + ",abc"
+    sweep.narrow_path(tmp_path, "tt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(tables.TablesError, match="can't read 'abc' in column id_w"):
+        tables.load_narrow("tt", tmp_path)
+
+
+def test_narrow_table_of_a_finger_is_refused(runs, tmp_path):
+    text = sweep.narrow_path(runs[0], "tt").read_text().replace("\n8,", "\n1,")
+    sweep.narrow_path(tmp_path, "tt").write_text(text)
+    with pytest.raises(tables.TablesError, match="should hold l = 8 only"):
+        tables.load_narrow("tt", tmp_path)
+
+
+def test_missing_narrow_sweep_fails(tmp_path):
+    with pytest.raises(sweep.SweepError, match="wrote no narrow_0.txt"):
+        sweep.collect_narrow(sweep.COARSE, tmp_path)
+
+
+def test_garbled_narrow_sweep_fails(runs, tmp_path):
+    run = runs[0] / "run" / "tt"
+    for index in range(len(sweep.COARSE.vsb)):
+        text = (run / f"narrow_{index}.txt").read_text()
+        (tmp_path / f"narrow_{index}.txt").write_text(text.replace("e-", "x-", 1) if index == 1 else text)
+    with pytest.raises(sweep.SweepError, match="narrow_1.txt is garbled"):
+        sweep.collect_narrow(sweep.COARSE, tmp_path)

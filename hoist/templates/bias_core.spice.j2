@@ -1,17 +1,4 @@
-{%- macro fet(name, d, g, s, b) -%}
-{%- set dev = devices[name] -%}
-{%- for unit in range(1, dev.units + 1) %}
-x{{ name }}_{{ unit }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ dev.model }} w={{ dev.w }} l={{ dev.l }}
-{%- endfor %}
-{%- endmacro -%}
-{%- macro chain(name, d, g, s, b) -%}
-{%- set dev = devices[name] -%}
-{%- for unit in range(1, dev.units + 1) %}
-{%- set top = s if unit == 1 else name ~ "_" ~ (unit - 1) %}
-{%- set bottom = d if unit == dev.units else name ~ "_" ~ unit %}
-x{{ name }}_{{ unit }} {{ bottom }} {{ g }} {{ top }} {{ b }} sky130_fd_pr__{{ dev.model }} w={{ dev.w }} l={{ dev.l }}
-{%- endfor %}
-{%- endmacro -%}
+{%- from "devices.j2" import fet, chain with context -%}
 * bias_core: self-biased delta-VGS reference
 .subckt bias_core vdd vss pd isrc isnk
 

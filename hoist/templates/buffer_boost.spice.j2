@@ -1,0 +1,40 @@
+{%- from "devices.j2" import fet with context -%}
+* boost replica pairs
+{{- fet("ms19", "ts2", "vbp", "vdd", "vdd") }}
+{{- fet("ms2", "dr", "inp", "ts2", "wp") }}
+{{- fet("ms3", "dl", "inn", "ts2", "wp") }}
+{{- fet("ms29", "nsw2", "vsw", "ts2", "vdd") }}
+{{- fet("ms28", "nsw2", "nsw2", "vss", "vss") }}
+{{- fet("ms27", "psw2", "nsw2", "vss", "vss") }}
+{{- fet("ms30", "psw2", "psw2", "vdd", "vdd") }}
+{{- fet("ms20", "ts3", "psw2", "vdd", "vdd") }}
+{{- fet("ms36", "psw2", "pdb", "vdd", "vdd") }}
+{{- fet("ms8", "dr", "sp", "ts3", "vdd") }}
+{{- fet("ms9", "dl", "sn", "ts3", "vdd") }}
+
+* replica loads
+{{- fet("ms10", "dl", "dl", "vss", "vss") }}
+{{- fet("ms13", "dr", "dr", "vss", "vss") }}
+
+* minimum-current selector and threshold
+{{- fet("ms12", "vb", "dl", "ms12", "vss") }}
+{{- fet("ms15", "ms12", "dr", "vss", "vss") }}
+{{- fet("ms18", "vb", "vbp", "vdd", "vdd") }}
+
+* hysteresis while the boost is on
+{{- fet("ms31", "vbi", "vb", "vdd", "vdd") }}
+{{- fet("ms32", "vbi", "vb", "vss", "vss") }}
+{{- fet("ms11", "ms11", "vbp", "vdd", "vdd") }}
+{{- fet("ms14", "vb", "vbi", "ms11", "vdd") }}
+
+* boost current, inhibited unless enabled
+{{- fet("ms23", "ms23", "vbp", "vdd", "vdd") }}
+{{- fet("ms33", "ms33", "bstb", "ms23", "vdd") }}
+{{- fet("ms24", "ms33", "vb", "vbb", "vss") }}
+{{- fet("ms25", "vbb", "vbb", "vss", "vss") }}
+{{- fet("ms34", "vbb", "bstb", "vss", "vss") }}
+{{- fet("ms35", "vb", "bstb", "vss", "vss") }}
+
+* boost into both rails
+{{- fet("ms26", "vbp", "vbb", "vss", "vss") }}
+{{- fet("ms26p", "vbq", "vbb", "vss", "vss") }}
