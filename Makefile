@@ -94,7 +94,8 @@ bench-tables: install
 	$(PYTHON) -m hoist.bench
 
 # Tests
-test: install
+# The sizing tests read the device tables, so a fresh checkout makes them first.
+test: install $(TABLES)
 	$(PYTHON) -m pytest -q tests
 
 clean:

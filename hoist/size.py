@@ -33,6 +33,8 @@ GENERATOR_LENGTH = 0.15
 SATURATION_VT = 3
 BOOST_SOURCE = 2
 BOOST_THRESHOLD_MV = 60
+NOISE_FREQUENCY = 1e3
+CUSHION = 0.02
 
 # Switches and logic use long channels so that they do not leak at ff_hot
 SWITCH_LENGTH = 2.0
@@ -71,9 +73,9 @@ class Ratios:
 
 
 def ratios_from_budget(budget, ib_na):
-    """Whole multiples of ib nearest the budget's branch currents at tt."""
+    """Whole multiples of ib that keep each branch within the budget at tt, one ib at least."""
     def whole(current):
-        return max(1, round(current / ib_na))
+        return max(1, math.floor(current / ib_na + 1e-9))
     return Ratios(tail=whole(budget["input_tail"]), follower=whole(budget["followers"] / 2),
                   branch=whole(budget["folded_cascode"] / 2), output_sense=1)
 
@@ -242,9 +244,11 @@ def gate_area(entry):
 
 # Bias current
 
-def slope_factor(pfet, thermal, length, density, vds):
-    """Eta of a pfet from gm/ID of the tables."""
-    return 1 / (thermal * pfet.lookup("gm_id", l=length, vds=vds, vsb=0.0, id_w=density))
+def slope_factor(pfet, thermal, length, density, vds, ratio):
+    """Eta of a pfet from the tables: the VSG that a density ratio moves, over VT ln(ratio)."""
+    strong = pfet.lookup("vgs", l=length, vds=vds, vsb=0.0, id_w=density * ratio)
+    weak = pfet.lookup("vgs", l=length, vds=vds, vsb=0.0, id_w=density)
+    return (strong - weak) / (thermal * math.log(ratio))
 
 
 def triode_resistance(stage, core, across):
@@ -262,7 +266,7 @@ def bias_current(stage, core):
     current = 10e-9
     for _ in range(60):
         density = current / (mb4["w"] * mb4["units"])
-        eta = slope_factor(pfet, thermal, mb4["l"], density, stage.vdd / 2)
+        eta = slope_factor(pfet, thermal, mb4["l"], density, stage.vdd / 2, b)
         delta = equations.DELTA_VGS(eta=eta, V_T=thermal, b=b)
         resistance = triode_resistance(stage, core, delta)
         found = equations.BIAS_CURRENT(eta=eta, V_T=thermal, b=b, R_mb1=resistance)
@@ -287,10 +291,15 @@ class Corner:
         self.bias = bias_current(self.stage, core)
         self.vt = corner.thermal_voltage
 
+    def floor(self, device, length, vds, vsb=0.0):
+        """Current density at zero gate drive, the weak-inversion end of the tables."""
+        table = self.stage.pfet if device == "pfet_01v8" else self.stage.nfet
+        return float(table.curve("id_w", length, vds, vsb)[0])
+
     def look(self, device, out, length, vds, current_density, vsb=0.0):
         """A column at a current density; below the current at zero gate drive the weak-inversion end stands in."""
         table = self.stage.pfet if device == "pfet_01v8" else self.stage.nfet
-        floor = float(table.curve("id_w", length, vds, vsb)[0])
+        floor = self.floor(device, length, vds, vsb)
         return table.lookup(out, l=length, vds=vds, vsb=vsb, id_w=max(current_density, floor * 1.001))
 
 
@@ -313,29 +322,33 @@ def tail_split(corner, design, ratios, ib, vin):
     well = vdd - max(headroom.self_biased_diode(stage, GENERATOR_LENGTH, ib / (design.generator_fingers * FINGER)).value, 0.0)
     gate = vdd - stage.diode(1.0, ib / FINGER).value
     steering = devices(design, ratios)["mb20"]
-    vgs_top = float(stage.pfet.axes["vgs"][-1])
-    vsb_low = float(stage.pfet.axes["vsb"][0])
+    table = stage.pfet
+    gates = table.axes["vgs"]
+    vds_range = (float(table.axes["vds"][0]), float(table.axes["vds"][-1]))
+    vsb_range = (float(table.axes["vsb"][0]), float(table.axes["vsb"][-1]))
 
-    def density(length, vgs, vds, vsb):
-        vgs = min(max(vgs, 0.0), vgs_top)
-        vds = min(max(vds, float(stage.pfet.axes["vds"][0])), float(stage.pfet.axes["vds"][-1]))
-        return stage.pfet.lookup("id_w", l=length, vds=vds, vsb=max(vsb, vsb_low), vgs=vgs)
+    def log_current(length, width_um, vds, vsb):
+        found = table.curve("id_w", length, min(max(vds, vds_range[0]), vds_range[1]), min(max(vsb, vsb_range[0]), vsb_range[1]))
+        return np.log(np.maximum(found * width_um, 1e-30))
 
-    def currents(source):
-        primary = 2 * design.primary_fingers * FINGER * density(
-            design.primary_length, source - vin, source - 2 * sat, well - source)
-        steered = width(steering) * density(steering["l"], source - gate, source - sat, vdd - source)
-        return primary, steered
+    # Bisect on the common source with the curves of the last estimate, three times over
+    source = 0.5 * (vin + vdd)
+    for _ in range(3):
+        pair = log_current(design.primary_length, 2 * design.primary_fingers * FINGER, source - 2 * sat, well - source)
+        steer = log_current(steering["l"], width(steering), source - sat, vdd - source)
 
-    low, high = vin, vdd
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        primary, steered = currents(middle)
-        if primary + steered > tail:
-            high = middle
-        else:
-            low = middle
-    primary, steered = currents(0.5 * (low + high))
+        def currents(node):
+            return (math.exp(np.interp(node - vin, gates, pair)), math.exp(np.interp(node - gate, gates, steer)))
+
+        low, high = vin, vdd
+        for _ in range(50):
+            middle = 0.5 * (low + high)
+            if sum(currents(middle)) > tail:
+                high = middle
+            else:
+                low = middle
+        source = 0.5 * (low + high)
+    primary, steered = currents(source)
     share = primary / (primary + steered)
     return tail * share, tail * (1 - share)
 
@@ -491,8 +504,20 @@ def predict_corner(corner, design, ratios, specification, coefficients):
     figures["offset_shift_mv"] = (vdd - 2 * 0.05) / gain * 1e3
 
     # Noise, supply rejection and area
-    thermal = 2 * 4 * 1.380649e-23 * (corner.corner.temp + 273.15) * eta / (2 * gm1) * 2
-    figures["noise_1k_uv"] = math.sqrt(thermal) * 1e6
+    def current_noise(entry, current, vds):
+        # Scale a device below the table's weak-inversion end down with its current, as shot noise goes
+        density = current / width(entry)
+        floor = corner.floor(entry["model"], entry["l"], vds)
+        thermal = corner.look(entry["model"], "sth_w", entry["l"], vds, density)
+        flicker = corner.look(entry["model"], "sfl_w", entry["l"], vds, density) / NOISE_FREQUENCY
+        return (thermal + flicker) * width(entry) * min(1.0, density / floor)
+
+    # Refer the drain noise of each side's pair, sink, mirror and feedback device to the input
+    noise_sources = [(found["mi2"], primary / 2, vdd - 2 * sat), (found["mi8"], secondary / 2, vdd - 2 * sat),
+                     (found["mf1"], sink_current, sat), (found["mf3"], branch, 2 * sat),
+                     (found["mo15"], branch, sat), (found["mo18"], branch, sat)]
+    drain_noise = 2 * sum(current_noise(entry, current, vds) for entry, current, vds in noise_sources if current > 0)
+    figures["noise_1k_uv"] = math.sqrt(drain_noise) / gm1 * 1e6
     figures["psrr_db"] = 20 * math.log10(gain) - 20 * math.log10(max(1.0, gds_out * specification["load"]["resistance"]))
     figures["area_um2"] = sum(gate_area(entry) for entry in found.values())
 
@@ -560,6 +585,16 @@ class Engine:
             found += [(row, corner, value) for row, value in constraints(figures, self.specification)]
         return found
 
+    def headroom_rows(self, design):
+        """The three headroom margins at every corner, as (row, corner, value in mV past the engine's margin)."""
+        need = self.specification["margins"]["headroom_mv"]
+        found = []
+        for name, state in self.state.items():
+            values = margins(state, design, self.ratios, state.bias["ib"])
+            found += [(f"headroom {label}", name, value.value * 1e3 - need)
+                      for label, value in zip(("bottom", "gap", "top"), values)]
+        return found
+
     def least(self, design):
         try:
             rows = self.rows(self.predict(design))
@@ -579,15 +614,45 @@ def snap(values, lengths):
                   boost_mirror=max(1, int(round(values[6]))))
 
 
-START = np.array([800.0, 300.0, 50.0, 400.0, 28.0, 25.0, 4.0])
+START = np.array([800.0, 300.0, 50.0, 400.0, 40.0, 30.0, 12.0])
 LOWER = np.array([50.0, 20.0, 4.0, 20.0, 4.0, 8.0, 1.0])
-UPPER = np.array([4000.0, 2000.0, 400.0, 2000.0, 200.0, 60.0, 12.0])
+UPPER = np.array([4000.0, 2000.0, 400.0, 2000.0, 200.0, 60.0, 24.0])
+
+
+def grid():
+    return [(p, s, f) for p in PRIMARY_LENGTHS for s in SECONDARY_LENGTHS for f in FOLLOWER_LENGTHS]
+
+
+def bounds():
+    found = [{"type": "ineq", "fun": (lambda x, i=i: x[i] - math.log(LOWER[i]))} for i in range(len(START))]
+    return found + [{"type": "ineq", "fun": (lambda x, i=i: math.log(UPPER[i]) - x[i])} for i in range(len(START))]
+
+
+def check_headroom(engine):
+    """Stop before the search when no input stage of the grid opens every headroom margin at every corner."""
+    best = None
+    for lengths in grid():
+        def least(x):
+            return min(value for _, _, value in engine.headroom_rows(snap(np.exp(x), lengths)))
+
+        raised = optimize.minimize(lambda x: -least(x), np.log(START), method="COBYLA", constraints=bounds(),
+                                   options={"maxiter": 80, "rhobeg": 0.5, "tol": 1e-3})
+        design = snap(np.exp(raised.x), lengths)
+        rows = engine.headroom_rows(design)
+        value = min(value for _, _, value in rows)
+        if best is None or value > best[0]:
+            best = (value, rows)
+    if best[0] < 0:
+        missed = sorted((item for item in best[1] if item[2] < 0), key=lambda item: item[2])
+        raise SizingError("no size meets the specification: " + "; ".join(describe(*item) for item in missed))
+    print(f"size: headroom opens with {best[0]:.1f} mV to spare at the least corner", flush=True)
 
 
 def search(engine):
     """Lengths from the grid, counts by constrained minimisation, deterministic for the same tables."""
+    check_headroom(engine)
     best = None
-    for lengths in [(p, s, f) for p in PRIMARY_LENGTHS for s in SECONDARY_LENGTHS for f in FOLLOWER_LENGTHS]:
+    for lengths in grid():
         def to_design(x):
             return snap(np.exp(x), lengths)
 
@@ -595,17 +660,16 @@ def search(engine):
             return engine.least(to_design(x))
 
         start = np.log(START)
-        bounds = [{"type": "ineq", "fun": (lambda x, i=i: x[i] - math.log(LOWER[i]))} for i in range(len(START))]
-        bounds += [{"type": "ineq", "fun": (lambda x, i=i: math.log(UPPER[i]) - x[i])} for i in range(len(START))]
+        limits = bounds()
 
-        # Raise the least margin first, then trade area and current against it
-        raised = optimize.minimize(lambda x: -worst(x), start, method="COBYLA", constraints=bounds,
+        # Raise the least margin first, then trade area and current against it, keeping a cushion for the snap to whole fingers
+        raised = optimize.minimize(lambda x: -worst(x), start, method="COBYLA", constraints=limits,
                                    options={"maxiter": 120, "rhobeg": 0.5, "tol": 1e-3})
         design = to_design(raised.x)
         least = engine.least(design)
         if least >= 0:
             trimmed = optimize.minimize(lambda x: engine.cost(to_design(x)), raised.x, method="COBYLA",
-                                        constraints=bounds + [{"type": "ineq", "fun": worst}],
+                                        constraints=limits + [{"type": "ineq", "fun": lambda x: worst(x) - CUSHION}],
                                         options={"maxiter": 120, "rhobeg": 0.2, "tol": 1e-3})
             candidate = to_design(trimmed.x)
             if engine.least(candidate) >= 0:

@@ -10,6 +10,7 @@ from . import sweep
 AXES = ("l", "vds", "vsb", "vgs")
 LOG_COLUMNS = {"id_w", "sth_w", "sfl_w"}
 EDGE = 1e-9
+CACHE_SIZE = 100000
 FOLDER = Path("build/tables")
 
 
@@ -119,6 +120,16 @@ class Table:
             return self.axes["vgs"].copy()
         if column not in self.data:
             raise TablesError(f"{self.describe()} has no column {column!r}")
+        key = (column, float(l), float(vds), float(vsb))
+        cache = self.__dict__.setdefault("_curves", {})
+        if key not in cache:
+            if len(cache) > CACHE_SIZE:
+                cache.clear()
+            cache[key] = self._interpolate(column, l, vds, vsb)
+            cache[key].setflags(write=False)
+        return cache[key]
+
+    def _interpolate(self, column, l, vds, vsb):
         owner = self.describe()
         length = _bracket(self.axes["l"], l, "l", owner, logarithmic=True)
         drain = _bracket(self.axes["vds"], vds, "vds", owner)
@@ -141,7 +152,13 @@ class Table:
         source = self.curve(name, l, vds, vsb)
         where = f"{self.describe()} at l={l:g}, vds={vds:g}, vsb={vsb:g}"
         whole = (float(np.nanmin(source)), float(np.nanmax(source)))
-        start = _branch(source)
+        branches = self.__dict__.setdefault("_branches", {})
+        key = (name, float(l), float(vds), float(vsb))
+        if key not in branches:
+            if len(branches) > CACHE_SIZE:
+                branches.clear()
+            branches[key] = _branch(source)
+        start = branches[key]
         source, result = source[start:], result[start:]
         if len(source) < 2:
             raise TablesError(f"{name} is not monotonic in vgs anywhere in {where}")

@@ -4,11 +4,12 @@ import copy
 import json
 import math
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from hoist import handcalc, netlist, size, sizes, spec, tables
+from hoist import handcalc, netlist, size, sizes, spec, sweep, tables
 from hoist.size import SizingError
 from hoist.sizes import SizesError
 from hoist.spec import SpecError
@@ -17,6 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 TABLES = ROOT / "build" / "tables"
 LIMITS = ROOT / "signoff" / "buffer.limits.toml"
+BOOST_ON = 0.3
+BOOST_OFF = 0.01
 
 
 @pytest.fixture(scope="module")
@@ -118,7 +121,7 @@ def test_a_row_past_reach_names_row_and_corner(engine, specification, committed,
     _, design, ratios = committed
     other = engine_with(engine, changed)
     other.ratios = ratios
-    with pytest.raises(SizingError, match=rf"{row}\S* (at \S+ )?at (tt|ss_cold|ff_hot|sf|fs) misses"):
+    with pytest.raises(SizingError, match=rf"{row}[^;]* at (tt|ss_cold|ff_hot|sf|fs) misses"):
         size.verify(other, design)
 
 
@@ -129,15 +132,14 @@ def test_committed_sizes_meet_every_row(engine, specification, committed):
     size.verify(other, design)
 
 
-def test_a_spec_that_cannot_close_the_gap_stops_sizing(tmp_path, specification):
-    # Lower the cold supply so that no input stage closes the gap between its pairs
-    limits = tmp_path / "low.limits.toml"
-    limits.write_text(LIMITS.read_text().replace("vdd = 1.14", "vdd = 0.95"))
+def test_a_spec_that_cannot_close_the_gap_stops_sizing(tmp_path):
+    # Ask 250 mV of headroom, more than any input stage of the grid leaves between its pairs at ss_cold
     changed = tmp_path / "buffer.toml"
-    changed.write_text((ROOT / "spec" / "buffer.toml").read_text().replace("low = 1.14", "low = 0.95"))
-    print("test_size: sizing against a 0.95 V cold supply", flush=True)
+    changed.write_text((ROOT / "spec" / "buffer.toml").read_text().replace("headroom_mv = 10", "headroom_mv = 250"))
+    print("test_size: sizing with 250 mV of headroom asked", flush=True)
     with pytest.raises(SizingError, match=r"headroom gap at ss_cold misses"):
-        size.size(changed, tmp_path / "out.sizes.json", tmp_path / "predictions.json", TABLES, limits)
+        size.size(changed, tmp_path / "out.sizes.json", tmp_path / "predictions.json", TABLES, LIMITS)
+    assert not (tmp_path / "out.sizes.json").exists()
 
 
 # Worst corner
@@ -216,13 +218,47 @@ def test_buffer_netlist_takes_the_core_from_its_own_sizes(tmp_path):
     assert changed and all(line.startswith("xmb1_") for line in changed)
 
 
-def test_boost_is_inhibited_unless_enabled():
-    # Read the inhibit chain from the committed netlist: bst needs en high, pd low and boost_inh low
-    text = (ROOT / "cells" / "buffer.spice").read_text()
-    assert "xms33_1 ms33 bstb ms23 vdd sky130_fd_pr__pfet_01v8" in text
-    assert "xms34_1 vbb bstb vss vss" in text and "xms35_1 vb bstb vss vss" in text
-    assert "xml6n_1 bstb ena ml6 vss" in text and "xml7n_1 ml6 inhb vss vss" in text
-    assert "xml2n_1 dis en ml2 vss" in text and "xml3n_1 ml2 pdb vss vss" in text
+BOOST_DECK = """* boost inhibit, {label}
+.lib {library} tt
+.include {netlist}
+.option gmin=1e-15
+vdd vdd 0 pwl(0 0 10u 1.2)
+ven en 0 {en}
+vpd pd 0 {pd}
+vinh boost_inh 0 {inhibit}
+vinp inp 0 0.2
+vinn inn 0 1.0
+xdut vdd 0 inp inn out pd en boost_inh buffer
+rl out 0 1e6
+.control
+tran 1u 500u 0 2u uic
+let last = length(v(xdut.vbb)) - 1
+let vbb = v(xdut.vbb)[last]
+echo "vbb = $&vbb"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("label, en, pd, inhibit, boosted", [
+    ("enabled", 1.2, 0, 0, True),
+    ("en low", 0, 0, 0, False),
+    ("pd high", 1.2, 1.2, 0, False),
+    ("boost_inh high", 1.2, 0, 1.2, False),
+])
+def test_boost_runs_only_when_enabled(tmp_path, label, en, pd, inhibit, boosted):
+    # Hold the inputs 0.8 V apart in open loop, which turns the boost on unless it is inhibited
+    library = sizes.kit_root("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+    deck = BOOST_DECK.format(label=label, library=library, netlist=ROOT / "cells" / "buffer.spice", en=en, pd=pd, inhibit=inhibit)
+    (tmp_path / ".spiceinit").write_text(sweep.SPICEINIT)
+    (tmp_path / "deck.sp").write_text(deck)
+    print(f"test_size: boost with {label}", flush=True)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    found = [line.split("=")[1] for line in done.stdout.splitlines() if line.startswith("vbb =")]
+    assert done.returncode == 0 and len(found) == 1, done.stdout + done.stderr
+    vbb = float(found[0])
+    print(f"test_size: vbb = {vbb:.4g} V", flush=True)
+    assert (vbb > BOOST_ON) if boosted else (abs(vbb) < BOOST_OFF)
 
 
 # Determinism
