@@ -318,7 +318,7 @@ def introduction():
         "rows predict it, the gate capacitance of a pfet_01v8 used as a capacitor, and the pair mismatch coefficient "
         "that the offset sizing uses.\n",
         "The figures come from the run of `make tables headroom` at the commit that holds this file. `make tables` runs "
-        "one ngspice process per corner on `sky130.lib.spice` of the PDK's ngspice folder, with one finger of "
+        "one ngspice process per corner on the PDK's combined model library, the one that the sign-off benches load, with one finger of "
         f"{sweep.FINGER_WIDTH:g} um, and one process at tt with the mismatch models. CI makes the report again and fails "
         "when it differs from this file.\n",
     ]

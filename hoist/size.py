@@ -376,6 +376,20 @@ def margins(corner, design, ratios, ib):
                                        secondary_density, design.follower_length, follower_density, forward)
 
 
+def cascode_sources(corner, found, ib, branch, gain_node):
+    """Drain voltages of the folding sinks and of the mirror sources, from the cascode gate diodes.
+
+    The four series units of mb18 act as one unit a quarter as wide, and mb16 is a single diode."""
+    chain = found["mb18"]
+    vcn = corner.look("nfet_01v8", "vgs", chain["l"], corner.corner.vdd / 4, chain["units"] * ib / (chain["w"] * chain.get("fingers", 1)))
+    vsg_cp = corner.look("pfet_01v8", "vgs", found["mb16"]["l"], corner.corner.vdd / 4, ib / width(found["mb16"]))
+    low = high = 3 * corner.vt
+    for _ in range(20):
+        low = vcn - corner.look("nfet_01v8", "vgs", found["mc2"]["l"], max(gain_node - low, 0.05), branch / width(found["mc2"]), vsb=max(low, 0.0))
+        high = vsg_cp - corner.look("pfet_01v8", "vgs", found["mc4"]["l"], max(gain_node - high, 0.05), branch / width(found["mc4"]), vsb=max(high, 0.0))
+    return max(low, float(corner.stage.nfet.axes["vds"][0])), max(high, float(corner.stage.pfet.axes["vds"][0]))
+
+
 def predict_corner(corner, design, ratios, specification, coefficients):
     """Every predicted figure at one corner."""
     vt, vdd = corner.vt, corner.corner.vdd
@@ -427,12 +441,15 @@ def predict_corner(corner, design, ratios, specification, coefficients):
     found = devices(design, ratios)
     cascode_vds = vdd / 2 - 2 * sat
     sink_current = pair + branch
-    r_sink = 1 / (1 / ro(found["mf2"], sink_current, sat) + 1 / ro(found["mi2"], pair, vdd - 2 * sat))
+
+    # Place the folding nodes under the cascode gates; gds/ID of an 8 um sink is steep near saturation
+    low_node, high_node = cascode_sources(corner, found, ib, branch, vdd / 2 - 2 * sat)
+    r_sink = 1 / (1 / ro(found["mf2"], sink_current, low_node) + 1 / ro(found["mi2"], pair, vdd - 2 * sat))
     r_n = ro(found["mc2"], branch, cascode_vds) * gm(found["mc2"], branch, cascode_vds) * r_sink
-    r_n22 = ro(found["mo22"], branch, cascode_vds) * gm(found["mo22"], branch, cascode_vds) * ro(found["mo18"], branch, sat)
+    r_n22 = ro(found["mo22"], branch, cascode_vds) * gm(found["mo22"], branch, cascode_vds) * ro(found["mo18"], branch, high_node)
     r_vo2 = 1 / (1 / r_n + 1 / r_n22)
-    r_p = ro(found["mc4"], branch, cascode_vds) * gm(found["mc4"], branch, cascode_vds) * ro(found["mf4"], branch, 2 * sat)
-    r_p21 = ro(found["mo21"], branch, cascode_vds) * gm(found["mo21"], branch, cascode_vds) * ro(found["mo15"], branch, sat)
+    r_p = ro(found["mc4"], branch, cascode_vds) * gm(found["mc4"], branch, cascode_vds) * ro(found["mf4"], branch, high_node)
+    r_p21 = ro(found["mo21"], branch, cascode_vds) * gm(found["mo21"], branch, cascode_vds) * ro(found["mo15"], branch, low_node)
     r_vo1 = 1 / (1 / r_p + 1 / r_p21)
     gm_out = gm_o1 + gm_o2
     rout1 = (gm_o1 * r_vo1 + gm_o2 * r_vo2) / gm_out
@@ -468,7 +485,16 @@ def predict_corner(corner, design, ratios, specification, coefficients):
     targets = specification["targets"]
     step = targets["step_high"] - targets["step_low"]
     band = targets["settle_band_mv"] / 1000
-    slew = equations.SLEW(I=tail, C_c=cc)
+
+    # Average each MOS capacitor over the middle 80% of the step, since it swings with out
+    swing = np.linspace(targets["step_low"] + 0.1 * step, targets["step_high"] - 0.1 * step, 17)
+    to_vo2 = float(np.mean([corner.capacitor.at(level - vo2) for level in swing]))
+    to_vo1 = float(np.mean([corner.capacitor.at(vo1 - level) for level in swing]))
+
+    # Slew with half the tail into each gain node, so the larger capacitor sets the pace
+    cc_swing = 2 * max(to_vo2, to_vo1) * area
+    figures["cc_swing_pf"] = cc_swing * 1e12
+    slew = equations.SLEW(I=tail, C_c=cc_swing)
     figures["slew_v_per_us"] = slew / 1e6
     figures["settle_noboost_us"] = equations.SETTLING(Delta_V=step, v_band=band, SR=slew, f=ugf) * 1e6
     boost = design.boost_mirror * BOOST_SOURCE
@@ -481,7 +507,7 @@ def predict_corner(corner, design, ratios, specification, coefficients):
 
     # Slew boosted down to the release threshold, then settle linearly while the boost decays
     threshold = BOOST_THRESHOLD_MV / 1000
-    boosted_slew = equations.SLEW(I=tail * (1 + boost), C_c=cc)
+    boosted_slew = equations.SLEW(I=tail * (1 + boost), C_c=cc_swing)
     unboosted_tau = 1 / (2 * math.pi * ugf)
     linear = unboosted_tau * math.log(threshold / band)
     helped = 1 + boost * min(1.0, decay / linear)

@@ -1,6 +1,6 @@
 # hoist
 
-hoist is a Python sizing tool for nanopower analog circuits on SKY130. It measures gm/ID tables of both devices at every corner, writes a cell's netlist from a sizes file, and the same sizes file drives the cell's Magic layout. It uses only two devices of the PDK, `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, from `$PDK_ROOT/sky130A`. The block it is being proven on is a subthreshold rail-to-rail buffer that runs from a 1.2 V rail at about a microamp.
+hoist is a Python sizing tool for nanopower analog circuits on SKY130. It measures gm/ID tables of both devices at every corner, sizes a cell against a written specification from those tables, writes the cell's netlist from the sizes file, and the same sizes file drives the cell's Magic layout. It uses only two devices of the PDK, `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, from `$PDK_ROOT/sky130A`. The block it is being proven on is a subthreshold rail-to-rail buffer that runs from a 1.2 V rail at about a microamp.
 
 ## The bias core
 
@@ -16,6 +16,19 @@ The first cell is `bias_core`, the self-biased current reference of the buffer. 
 
 The device sizes live in `cells/bias_core.sizes.json`. The netlist `cells/bias_core.spice` is generated from it and committed, and a test checks that it matches a fresh render. Edit the sizes file, never the netlist.
 
+## The buffer
+
+`make size` turns `spec/buffer.toml` into `cells/buffer.sizes.json`, the W, L and finger count of every device of the buffer, and `make netlist` writes `cells/buffer.spice` from it through the Jinja2 templates in `hoist/templates/`. The buffer takes the bias core as a subcell. Both files are committed, and CI checks that a fresh sizing and a fresh render give them back. `make check-predictions` holds the engine's predictions against ngspice. `doc/sizing.md` tells you how the engine works and how close its predictions come.
+
+| Port | Function |
+|---|---|
+| vdd, vss | supply and ground |
+| inp, inn | non-inverting and inverting inputs; tie inn to out for the unity-gain buffer |
+| out | output |
+| pd | power-down, asserted high |
+| en | enable, asserted high; low turns the output stage off |
+| boost_inh | boost inhibit, asserted high |
+
 ## Device tables
 
 `make tables` sweeps `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` at the five corners of the specification, one ngspice process per corner, and writes CSV tables to `build/tables/`. `hoist.tables` looks up any column against any other in the manner of the gm/ID method. `make headroom` writes `doc/headroom.md`, which gives the margins of the input stage at every corner from those tables. `doc/tables.md` tells you how to use them.
@@ -26,10 +39,10 @@ Run both commands from the root of the repository.
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages, regenerates the netlist, draws the layout with Magic into `build/gds/bias_core.gds`, runs the sign-off and the hand calculation of the bias current, then makes the device tables and checks `doc/headroom.md` against them |
-| `make test` | Installs the Python packages and runs the pytest tests in `tests/` |
+| `make` | Installs the Python packages, regenerates the netlists, draws the layout with Magic into `build/gds/bias_core.gds`, runs the sign-off and the hand calculation of the bias current, makes the device tables, checks `doc/headroom.md` against them, checks the committed buffer sizes against a fresh sizing and holds the predictions against ngspice |
+| `make test` | Installs the Python packages, makes the device tables if they are missing, and runs the pytest tests in `tests/` |
 
-Both commands install the Python packages with `python3 -m pip install -e '.[test]'` the first time, which brings NumPy, SciPy, SymPy, Jinja2 and pytest. The CI script `.ci/run` runs the tests, the build, the sign-off, the hand calculation, the device tables and the headroom check on a fresh machine, and prints `signoff/pending` whatever the verdict.
+Both commands install the Python packages with `python3 -m pip install -e '.[test]'` the first time, which brings NumPy, SciPy, SymPy, Jinja2 and pytest. The CI script `.ci/run` makes the device tables, then runs the tests, the build, the sizing check, the sign-off, the hand calculation, the headroom check and the predictions check on a fresh machine, and prints `signoff/pending` whatever the verdict.
 
 You also need these tools on your PATH.
 
@@ -49,7 +62,7 @@ You also need these tools on your PATH.
 
 | Target | What it does |
 |---|---|
-| `make netlist` | Writes `cells/bias_core.spice` from the sizes file with `python3 -m hoist netlist` |
+| `make netlist` | Writes `cells/bias_core.spice` and `cells/buffer.spice` from their sizes files with `python3 -m hoist netlist` |
 | `make layout` | Draws `build/gds/bias_core.gds` from `layout/bias_core.tcl`, again whenever the sizes, the netlist or a layout script changes |
 | `make signoff` | Builds the netlist and layout if needed, then runs `signoff run signoff/buffer.toml` |
 | `make check-bias` | Compares the hand calculation of the bias current with the extracted bench at tt |
@@ -57,6 +70,11 @@ You also need these tools on your PATH.
 | `make headroom` | Writes `doc/headroom.md` from the tables |
 | `make check-headroom` | Writes the report to `build/headroom.md` and fails when it differs from `doc/headroom.md` |
 | `make bench-tables` | Times the tables against one ngspice operating point and prints the ratio (a benchmark, not a test) |
+| `make size` | Sizes the buffer from `spec/buffer.toml` into `cells/buffer.sizes.json` and writes `build/buffer/predictions.json` |
+| `make check-size` | Sizes afresh into `build/buffer/` and fails when the result differs from the committed sizes file |
+| `make predict` | Writes the predictions of the committed sizes without a new search |
+| `make check-predictions` | Compares the predictions with ngspice at tt and at the engine's worst corner |
+| `make bench-size` | Times `make size` against one ngspice operating point and prints the ratio (a benchmark, not a test) |
 | `make clean` | Removes `build/` |
 
 You can also run the netlist writer yourself, as `python3 -m hoist netlist SIZES -o OUT`. hoist checks the sizes file first. It stops with a message starting `hoist:` and exit status 1 when the file is missing or not valid JSON, names an unknown model, has a width or length off the 5 nm grid or below the minimum, has a length past the 20 um that the models cover, or names a kit that is not installed.
@@ -83,5 +101,6 @@ The full report of the last run is in `build/signoff/buffer/report.json`.
 | `layout/` | Magic Tcl scripts that draw each cell |
 | `benches/` | SPICE testbenches that the sign-off runs |
 | `signoff/` | Sign-off configuration, the locked limits and the list of open items |
+| `spec/` | The buffer's sizing specification and the list of predictions that miss their tolerance |
 | `tests/` | pytest tests and their input files |
-| `doc/` | Design notes and the generated headroom report |
+| `doc/` | Design notes, the sizing guide and the generated headroom report |

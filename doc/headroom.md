@@ -3,13 +3,13 @@
 
 This report asks whether a primary PMOS input pair and a second PMOS pair, whose gates NMOS source followers shift down, can together cover inputs from 50 mV to vdd - 50 mV at every corner of the specification, and with which well bias, current density and length. It also gives the off-state leakage, the bias core as the triode rows predict it, the gate capacitance of a pfet_01v8 used as a capacitor, and the pair mismatch coefficient that the offset sizing uses.
 
-The figures come from the run of `make tables headroom` at the commit that holds this file. `make tables` runs one ngspice process per corner on `sky130.lib.spice` of the PDK's ngspice folder, with one finger of 1 um, and one process at tt with the mismatch models. CI makes the report again and fails when it differs from this file.
+The figures come from the run of `make tables headroom` at the commit that holds this file. `make tables` runs one ngspice process per corner on the PDK's combined model library, the one that the sign-off benches load, with one finger of 1 um, and one process at tt with the mismatch models. CI makes the report again and fails when it differs from this file.
 
 ## Findings
 
-- Well tied to the source. No length meets all three margins at every corner. The best, primary L = 0.15 um, secondary L = 0.15 um and a 0.15 um follower, leaves less than -197 mV, the bottom margin at ff_hot.
-- Well at vdd. No length meets all three margins at every corner. The best, primary L = 0.15 um, secondary L = 0.15 um and a 0.15 um follower, leaves less than -197 mV, the bottom margin at ff_hot.
-- Well-bias generator. No length meets all three margins at every corner. The best, primary L = 0.18 um, secondary L = 0.15 um and a 1 um follower, leaves -99 mV, the gap margin at ss_cold.
+- Well tied to the source. No length meets all three margins at every corner. The best, primary L = 0.18 um, secondary L = 0.15 um and a 1 um follower, leaves -124 mV, the gap margin at ss_cold.
+- Well at vdd. No length meets all three margins at every corner. The best, primary L = 0.15 um, secondary L = 0.15 um and a 0.15 um follower, leaves less than -113 mV, the bottom margin at ff_hot.
+- Well-bias generator. No length meets all three margins at every corner. The best, primary L = 0.18 um, secondary L = 0.15 um and a 1 um follower, leaves -19 mV, the gap margin at ss_cold.
 
 ## Design point
 
@@ -41,15 +41,15 @@ VSG of one pfet_01v8 finger at 2.5 nA/um, diode-connected, well tied to the sour
 
 | L (um) | tt | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|
-| 0.15 | 0.311 | 0.658 | <0.000 | 0.527 | 0.126 |
-| 0.18 | 0.397 | 0.709 | 0.089 | 0.581 | 0.225 |
-| 0.25 | 0.511 | 0.760 | 0.248 | 0.660 | 0.361 |
-| 0.35 | 0.599 | 0.823 | 0.375 | 0.708 | 0.492 |
-| 0.5 | 0.653 | 0.862 | 0.458 | 0.737 | 0.570 |
-| 1 | 0.722 | 0.914 | 0.546 | 0.782 | 0.661 |
-| 2 | 0.776 | 0.960 | 0.609 | 0.842 | 0.719 |
-| 4 | 0.813 | 0.986 | 0.652 | 0.862 | 0.760 |
-| 8 | 0.863 | 1.031 | 0.697 | 0.893 | 0.815 |
+| 0.15 | 0.311 | 0.593 | <0.000 | 0.403 | 0.220 |
+| 0.18 | 0.397 | 0.660 | 0.170 | 0.485 | 0.310 |
+| 0.25 | 0.511 | 0.721 | 0.340 | 0.589 | 0.433 |
+| 0.35 | 0.599 | 0.792 | 0.443 | 0.668 | 0.531 |
+| 0.5 | 0.653 | 0.837 | 0.506 | 0.714 | 0.593 |
+| 1 | 0.722 | 0.897 | 0.582 | 0.773 | 0.670 |
+| 2 | 0.776 | 0.939 | 0.644 | 0.823 | 0.729 |
+| 4 | 0.813 | 0.968 | 0.686 | 0.858 | 0.769 |
+| 8 | 0.863 | 1.025 | 0.726 | 0.906 | 0.820 |
 
 ## VSG of the input device at its design density
 
@@ -57,15 +57,15 @@ VSG in V where the primary pair hands over to the secondary, well tied to the so
 
 | L (um) | nA/um | tt | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|
-| 0.15 | 0.341 | 0.103 | 0.534 | <0.000 | 0.410 | <0.000 |
-| 0.18 | 0.409 | 0.251 | 0.620 | <0.000 | 0.494 | 0.014 |
-| 0.25 | 0.568 | 0.428 | 0.704 | 0.127 | 0.598 | 0.231 |
-| 0.35 | 0.795 | 0.541 | 0.778 | 0.303 | 0.661 | 0.415 |
-| 0.5 | 1.14 | 0.615 | 0.829 | 0.413 | 0.704 | 0.524 |
-| 1 | 2.27 | 0.717 | 0.910 | 0.540 | 0.778 | 0.655 |
-| 2 | 4.55 | 0.810 | 0.988 | 0.646 | 0.871 | 0.755 |
-| 4 | 9.09 | 0.889 | 1.048 | 0.737 | 0.928 | 0.839 |
-| 8 | 18.2 | 0.979 | 1.124 | 0.833 | 1.002 | 0.934 |
+| 0.15 | 0.341 | 0.103 | 0.444 | <0.000 | 0.208 | <0.000 |
+| 0.18 | 0.409 | 0.251 | 0.549 | <0.000 | 0.346 | 0.157 |
+| 0.25 | 0.568 | 0.428 | 0.643 | 0.246 | 0.510 | 0.347 |
+| 0.35 | 0.795 | 0.541 | 0.736 | 0.381 | 0.611 | 0.472 |
+| 0.5 | 1.14 | 0.615 | 0.799 | 0.464 | 0.676 | 0.554 |
+| 1 | 2.27 | 0.717 | 0.893 | 0.577 | 0.768 | 0.665 |
+| 2 | 4.55 | 0.810 | 0.968 | 0.679 | 0.857 | 0.763 |
+| 4 | 9.09 | 0.889 | 1.030 | 0.767 | 0.933 | 0.844 |
+| 8 | 18.2 | 0.979 | 1.118 | 0.858 | 1.022 | 0.936 |
 
 ## Margins
 
@@ -77,15 +77,15 @@ Each pair has its own n-well tied to its common source, so VSB = 0 everywhere.
 
 | L (um) | Secondary L | Follower L | tt | ss_cold | ff_hot | sf | fs | Least |
 |---|---|---|---|---|---|---|---|---|
-| 0.15 | 0.15 | 0.15 | +52 / +430 / +400 | +466 / -160 / +109 | <-197 / >+702 / >+369 | +304 / +220 / +10 | <-157 / >+436 / >+587 | <-197 (bottom, ff_hot) |
-| 0.18 | 0.15 | 1 | +141 / +276 / +411 | +527 / -202 / +77 | <-197 / >+633 / >+427 | +359 / +75 / +65 | <-93 / +472 / >+551 | -202 (gap, ss_cold) |
-| 0.25 | 0.15 | 1 | +289 / +99 / +411 | +600 / -286 / +77 | -28 / +505 / >+427 | +450 / -29 / +65 | +115 / +255 / >+551 | -286 (gap, ss_cold) |
-| 0.35 | 0.15 | 1 | +391 / -14 / +411 | +670 / -360 / +77 | +118 / +330 / >+427 | +508 / -92 / +65 | +269 / +70 / >+551 | -360 (gap, ss_cold) |
-| 0.5 | 0.15 | 1 | +461 / -88 / +411 | +719 / -411 / +77 | +221 / +220 / >+427 | +548 / -135 / +65 | +371 / -39 / >+551 | -411 (gap, ss_cold) |
-| 1 | 0.15 | 1 | +560 / -189 / +411 | +799 / -492 / +77 | +344 / +93 / >+427 | +621 / -209 / +65 | +498 / -169 / >+551 | -492 (gap, ss_cold) |
-| 2 | 0.15 | 1 | +653 / -283 / +411 | +877 / -570 / +77 | +449 / -13 / >+427 | +714 / -302 / +65 | +599 / -270 / >+551 | -570 (gap, ss_cold) |
-| 4 | 0.15 | 1 | +732 / -361 / +411 | >+899 / -629 / +77 | +541 / -104 / >+427 | +771 / -359 / +65 | +683 / -354 / >+551 | -629 (gap, ss_cold) |
-| 8 | 0.15 | 1 | +822 / -452 / +411 | >+899 / -705 / +77 | +636 / -200 / >+427 | +846 / -434 / +65 | +777 / -448 / >+551 | -705 (gap, ss_cold) |
+| 0.15 | 0.15 | 0.15 | +52 / +430 / +400 | +383 / -51 / +182 | <-197 / >+678 / >+387 | +145 / +389 / +241 | -37 / >+469 / >+558 | <-197 (bottom, ff_hot) |
+| 0.18 | 0.15 | 1 | +141 / +276 / +411 | +458 / -124 / +159 | <-113 / >+624 / >+437 | +230 / +217 / +275 | +53 / +333 / >+544 | -124 (gap, ss_cold) |
+| 0.25 | 0.15 | 1 | +289 / +99 / +411 | +542 / -218 / +159 | +79 / +378 / >+437 | +368 / +54 / +275 | +211 / +143 / >+544 | -218 (gap, ss_cold) |
+| 0.35 | 0.15 | 1 | +391 / -14 / +411 | +629 / -311 / +159 | +193 / +244 / >+437 | +460 / -48 / +275 | +322 / +19 / >+544 | -311 (gap, ss_cold) |
+| 0.5 | 0.15 | 1 | +461 / -88 / +411 | +690 / -375 / +159 | +272 / +160 / >+437 | +522 / -113 / +275 | +400 / -63 / >+544 | -375 (gap, ss_cold) |
+| 1 | 0.15 | 1 | +560 / -189 / +411 | +782 / -468 / +159 | +381 / +47 / >+437 | +612 / -205 / +275 | +508 / -174 / >+544 | -468 (gap, ss_cold) |
+| 2 | 0.15 | 1 | +653 / -283 / +411 | +857 / -543 / +159 | +482 / -55 / >+437 | +700 / -293 / +275 | +606 / -272 / >+544 | -543 (gap, ss_cold) |
+| 4 | 0.15 | 1 | +732 / -361 / +411 | >+899 / -605 / +159 | +570 / -143 / >+437 | +776 / -370 / +275 | +687 / -353 / >+544 | -605 (gap, ss_cold) |
+| 8 | 0.15 | 1 | +822 / -452 / +411 | >+899 / -693 / +159 | +662 / -234 / >+437 | +865 / -459 / +275 | +779 / -445 / >+544 | -693 (gap, ss_cold) |
 
 ### Well at vdd
 
@@ -93,15 +93,15 @@ The n-wells sit at vdd. The pair sees one saturation voltage of reverse bias whe
 
 | L (um) | Secondary L | Follower L | tt | ss_cold | ff_hot | sf | fs | Least |
 |---|---|---|---|---|---|---|---|---|
-| 0.15 | 0.15 | 0.15 | +202 / +400 / +371 | +559 / -183 / +86 | <-197 / >+702 / >+369 | +434 / +188 / -22 | <-93 / >+436 / >+587 | <-197 (bottom, ff_hot) |
-| 0.18 | 0.15 | 1 | +287 / +248 / +381 | +608 / -222 / +53 | -17 / >+633 / >+427 | +479 / +46 / +33 | +123 / +443 / >+551 | -222 (gap, ss_cold) |
-| 0.25 | 0.15 | 1 | +407 / +74 / +381 | +669 / -305 / +53 | +137 / +476 / >+427 | +549 / -55 / +33 | +264 / +229 / >+551 | -305 (gap, ss_cold) |
-| 0.35 | 0.15 | 1 | +502 / -41 / +381 | +730 / -380 / +53 | +279 / +298 / >+427 | +602 / -119 / +33 | +404 / +43 / >+551 | -380 (gap, ss_cold) |
-| 0.5 | 0.15 | 1 | +563 / -115 / +381 | +771 / -432 / +53 | +370 / +187 / >+427 | +637 / -163 / +33 | +489 / -66 / >+551 | -432 (gap, ss_cold) |
-| 1 | 0.15 | 1 | +645 / -216 / +381 | >+899 / -512 / +53 | +472 / +60 / >+427 | +695 / -236 / +33 | +593 / -196 / >+551 | -512 (gap, ss_cold) |
-| 2 | 0.15 | 1 | +720 / -309 / +381 | >+899 / -589 / +53 | +558 / -45 / >+427 | +772 / -330 / +33 | +675 / -295 / >+551 | -589 (gap, ss_cold) |
-| 4 | 0.15 | 1 | +783 / -387 / +381 | >+899 / -649 / +53 | +631 / -135 / >+427 | >+890 / -385 / +33 | +743 / -379 / >+551 | -649 (gap, ss_cold) |
-| 8 | 0.15 | 1 | >+890 / -478 / +381 | >+899 / -727 / +53 | +710 / -231 / >+427 | >+890 / -462 / +33 | >+890 / -473 / >+551 | -727 (gap, ss_cold) |
+| 0.15 | 0.15 | 0.15 | +202 / +400 / +371 | +487 / -73 / +160 | <-113 / >+678 / >+387 | +285 / +359 / +211 | +117 / +441 / +530 | <-113 (bottom, ff_hot) |
+| 0.18 | 0.15 | 1 | +287 / +248 / +381 | +552 / -145 / +137 | +65 / +614 / >+437 | +365 / +189 / +245 | +210 / +306 / +516 | -145 (gap, ss_cold) |
+| 0.25 | 0.15 | 1 | +407 / +74 / +381 | +621 / -238 / +137 | +228 / +350 / >+437 | +474 / +29 / +245 | +340 / +119 / +516 | -238 (gap, ss_cold) |
+| 0.35 | 0.15 | 1 | +502 / -41 / +381 | +696 / -331 / +137 | +343 / +211 / >+437 | +560 / -74 / +245 | +445 / -7 / +516 | -331 (gap, ss_cold) |
+| 0.5 | 0.15 | 1 | +563 / -115 / +381 | +747 / -395 / +137 | +414 / +127 / >+437 | +614 / -140 / +245 | +513 / -91 / +516 | -395 (gap, ss_cold) |
+| 1 | 0.15 | 1 | +645 / -216 / +381 | >+899 / -488 / +137 | +504 / +15 / >+437 | +687 / -232 / +245 | +602 / -201 / +516 | -488 (gap, ss_cold) |
+| 2 | 0.15 | 1 | +720 / -309 / +381 | >+899 / -562 / +137 | +586 / -87 / >+437 | +759 / -320 / +245 | +682 / -298 / +516 | -562 (gap, ss_cold) |
+| 4 | 0.15 | 1 | +783 / -387 / +381 | >+899 / -625 / +137 | +657 / -174 / >+437 | >+890 / -395 / +245 | +747 / -379 / +516 | -625 (gap, ss_cold) |
+| 8 | 0.15 | 1 | >+890 / -478 / +381 | >+899 / -713 / +137 | +732 / -266 / >+437 | >+890 / -485 / +245 | >+890 / -471 / +516 | -713 (gap, ss_cold) |
 
 ### Well-bias generator
 
@@ -109,15 +109,15 @@ A generator holds each well at a fixed voltage. At each corner the primary well 
 
 | L (um) | Secondary L | Follower L | tt | ss_cold | ff_hot | sf | fs | Least |
 |---|---|---|---|---|---|---|---|---|
-| 0.15 | 0.15 | 0.15 | +201 / +401 / +372 | +493 / -41 / +86 | <-197 / >+702 / >+369 | +366 / +348 / +138 | <-93 / >+436 / >+587 | <-197 (bottom, ff_hot) |
-| 0.18 | 0.15 | 1 | +274 / +273 / +382 | +541 / -99 / +54 | -18 / >+633 / >+427 | +408 / +184 / +187 | +123 / +444 / >+551 | -99 (gap, ss_cold) |
-| 0.25 | 0.15 | 1 | +343 / +184 / +382 | +599 / -199 / +54 | +137 / +477 / >+427 | +477 / +61 / +62 | +250 / +252 / >+551 | -199 (gap, ss_cold) |
-| 0.35 | 0.15 | 1 | +430 / +77 / +382 | +655 / -269 / +54 | +278 / +299 / >+427 | +525 / +2 / +34 | +333 / +166 / >+551 | -269 (gap, ss_cold) |
-| 0.5 | 0.15 | 1 | +487 / +4 / +382 | +693 / -320 / +54 | +301 / +303 / >+427 | +557 / -41 / +34 | +415 / +55 / >+551 | -320 (gap, ss_cold) |
-| 1 | 0.15 | 1 | +566 / -99 / +382 | +755 / -402 / +54 | +394 / +184 / >+427 | +614 / -118 / +34 | +517 / -79 / >+551 | -402 (gap, ss_cold) |
-| 2 | 0.15 | 1 | +639 / -193 / +382 | >+899 / -480 / +54 | +478 / +77 / >+427 | +687 / -211 / +34 | +597 / -180 / >+551 | -480 (gap, ss_cold) |
-| 4 | 0.15 | 1 | +701 / -273 / +382 | >+899 / -542 / +54 | +551 / -17 / >+427 | +732 / -272 / +34 | +663 / -267 / >+551 | -542 (gap, ss_cold) |
-| 8 | 0.15 | 1 | +772 / -365 / +382 | >+899 / -618 / +54 | +626 / -113 / >+427 | >+890 / -342 / +34 | +738 / -364 / >+551 | -618 (gap, ss_cold) |
+| 0.15 | 0.15 | 0.15 | +201 / +401 / +372 | +426 / +64 / +160 | <-113 / >+678 / >+387 | +284 / +360 / +287 | +116 / +442 / +531 | <-113 (bottom, ff_hot) |
+| 0.18 | 0.15 | 1 | +274 / +273 / +382 | +486 / -19 / +137 | +64 / +615 / >+437 | +308 / +308 / +309 | +210 / +306 / +517 | -19 (gap, ss_cold) |
+| 0.25 | 0.15 | 1 | +343 / +184 / +382 | +553 / -131 / +137 | +228 / +350 / >+437 | +409 / +139 / +246 | +278 / +228 / +517 | -131 (gap, ss_cold) |
+| 0.35 | 0.15 | 1 | +430 / +77 / +382 | +622 / -219 / +137 | +294 / +293 / >+437 | +486 / +44 / +246 | +375 / +110 / +517 | -219 (gap, ss_cold) |
+| 0.5 | 0.15 | 1 | +487 / +4 / +382 | +670 / -282 / +137 | +337 / +255 / >+437 | +536 / -21 / +246 | +439 / +29 / +517 | -282 (gap, ss_cold) |
+| 1 | 0.15 | 1 | +566 / -99 / +382 | +742 / -378 / +137 | +424 / +139 / >+437 | +607 / -114 / +246 | +525 / -84 / +517 | -378 (gap, ss_cold) |
+| 2 | 0.15 | 1 | +639 / -193 / +382 | >+899 / -456 / +137 | +505 / +36 / >+437 | +676 / -203 / +246 | +603 / -182 / +517 | -456 (gap, ss_cold) |
+| 4 | 0.15 | 1 | +701 / -273 / +382 | >+899 / -520 / +137 | +574 / -54 / >+437 | +736 / -282 / +246 | +667 / -265 / +517 | -520 (gap, ss_cold) |
+| 8 | 0.15 | 1 | +772 / -365 / +382 | >+899 / -609 / +137 | +646 / -145 / >+437 | >+890 / -371 / +246 | +738 / -358 / +517 | -609 (gap, ss_cold) |
 
 ### Well bias and well current of the generator
 
@@ -126,20 +126,20 @@ For the best design of the generator option (primary L = 0.18 um, secondary L = 
 | Corner | Primary bias (mV) | Primary well (nA) | Secondary bias (mV) | Secondary well (nA) |
 |---|---|---|---|---|
 | tt | -10 | -0.000127 | -100 | -0.000313 |
-| ss_cold | +300 | 5.07e-05 | -80 | -0.000118 |
-| ff_hot | -120 | -0.0377 | -120 | -0.0465 |
-| sf | +300 | 0.277 | +290 | 0.301 |
-| fs | -100 | -0.000171 | -100 | -0.000623 |
+| ss_cold | +300 | 4.93e-05 | -80 | -0.000121 |
+| ff_hot | -120 | -0.0388 | -120 | -0.0476 |
+| sf | +260 | 0.166 | +100 | 0.000832 |
+| fs | -100 | -0.00016 | -100 | -0.000323 |
 
 The well current per um of width at L = 0.18 um, in pA/um, at the forward biases a generator may choose.
 
 | Corner | 100 mV | 200 mV | 300 mV |
 |---|---|---|---|
 | tt | 0.0123 | 0.253 | 4.35 |
-| ss_cold | -0.000807 | -0.000566 | 0.00083 |
-| ff_hot | 3.64 | 47.4 | 519 |
-| sf | 0.0129 | 0.263 | 4.53 |
-| fs | 0.0116 | 0.243 | 4.18 |
+| ss_cold | -0.000793 | -0.000557 | 0.000806 |
+| ff_hot | 3.75 | 48.8 | 534 |
+| sf | 0.0123 | 0.253 | 4.35 |
+| fs | 0.0123 | 0.253 | 4.35 |
 
 ## Density
 
@@ -147,15 +147,15 @@ The least margin over all corners in mV, with the well-bias generator, where bot
 
 | L (um) | 0.1 nA/um | 0.33 nA/um | 1 nA/um | 2.5 nA/um | 10 nA/um |
 |---|---|---|---|---|---|
-| 0.15 | <-197 (bottom, ff_hot) | <-197 (bottom, ff_hot) | <-113 (bottom, ff_hot) | -90 (gap, ss_cold) | -162 (gap, ss_cold) |
-| 0.18 | <-197 (bottom, ff_hot) | <-113 (bottom, ff_hot) | -135 (gap, ss_cold) | -176 (gap, ss_cold) | -244 (gap, ss_cold) |
-| 0.25 | -143 (gap, ss_cold) | -181 (gap, ss_cold) | -218 (gap, ss_cold) | -251 (gap, ss_cold) | -306 (gap, ss_cold) |
-| 0.35 | -200 (gap, ss_cold) | -238 (gap, ss_cold) | -277 (gap, ss_cold) | -312 (gap, ss_cold) | -372 (gap, ss_cold) |
-| 0.5 | -234 (gap, ss_cold) | -274 (gap, ss_cold) | -315 (gap, ss_cold) | -352 (gap, ss_cold) | -415 (gap, ss_cold) |
-| 1 | -279 (gap, ss_cold) | -322 (gap, ss_cold) | -366 (gap, ss_cold) | -406 (gap, ss_cold) | -473 (gap, ss_cold) |
-| 2 | -311 (gap, ss_cold) | -358 (gap, ss_cold) | -407 (gap, ss_cold) | -451 (gap, ss_cold) | -518 (gap, ss_cold) |
-| 4 | -332 (gap, ss_cold) | -381 (gap, ss_cold) | -433 (gap, ss_cold) | -478 (gap, ss_cold) | -547 (gap, ss_cold) |
-| 8 | -375 (gap, ss_cold) | -427 (gap, ss_cold) | -479 (gap, ss_cold) | -522 (gap, ss_cold) | -588 (gap, ss_cold) |
+| 0.15 | <-197 (bottom, ff_hot) | <-113 (bottom, ff_hot) | +7 (bottom, ff_hot) | -22 (gap, ss_cold) | -105 (gap, ss_cold) |
+| 0.18 | +8 (bottom, ff_hot) | -8 (gap, ss_cold) | -69 (gap, ss_cold) | -121 (gap, ss_cold) | -200 (gap, ss_cold) |
+| 0.25 | -63 (gap, ss_cold) | -108 (gap, ss_cold) | -156 (gap, ss_cold) | -201 (gap, ss_cold) | -273 (gap, ss_cold) |
+| 0.35 | -138 (gap, ss_cold) | -182 (gap, ss_cold) | -229 (gap, ss_cold) | -272 (gap, ss_cold) | -344 (gap, ss_cold) |
+| 0.5 | -187 (gap, ss_cold) | -230 (gap, ss_cold) | -277 (gap, ss_cold) | -319 (gap, ss_cold) | -389 (gap, ss_cold) |
+| 1 | -245 (gap, ss_cold) | -291 (gap, ss_cold) | -339 (gap, ss_cold) | -383 (gap, ss_cold) | -453 (gap, ss_cold) |
+| 2 | -275 (gap, ss_cold) | -327 (gap, ss_cold) | -380 (gap, ss_cold) | -426 (gap, ss_cold) | -495 (gap, ss_cold) |
+| 4 | -298 (gap, ss_cold) | -352 (gap, ss_cold) | -407 (gap, ss_cold) | -455 (gap, ss_cold) | -525 (gap, ss_cold) |
+| 8 | -354 (gap, ss_cold) | -413 (gap, ss_cold) | -468 (gap, ss_cold) | -513 (gap, ss_cold) | -579 (gap, ss_cold) |
 
 ## Saturation voltage
 
@@ -163,9 +163,9 @@ The least margin over all corners of the best design under each well option, in 
 
 | Well | 3 VT | 4 VT |
 |---|---|---|
-| Well tied to the source | <-135 (bottom, ff_hot) at L = 0.15 um | <-197 (bottom, ff_hot) at L = 0.15 um |
-| Well at vdd | <-135 (bottom, ff_hot) at L = 0.15 um | <-197 (bottom, ff_hot) at L = 0.15 um |
-| Well-bias generator | -52 (gap, ss_cold) at L = 0.18 um | -99 (gap, ss_cold) at L = 0.18 um |
+| Well tied to the source | <-83 (bottom, ff_hot) at L = 0.18 um | -124 (gap, ss_cold) at L = 0.18 um |
+| Well at vdd | <-83 (bottom, ff_hot) at L = 0.15 um | <-113 (bottom, ff_hot) at L = 0.15 um |
+| Well-bias generator | +27 (gap, ss_cold) at L = 0.18 um | -19 (gap, ss_cold) at L = 0.18 um |
 
 ## Off-state leakage
 
@@ -173,42 +173,42 @@ Drain current per um of width with the gate at the source and vdd across the dev
 
 | Device | L (um) | tt | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|
-| nfet_01v8 | 0.15 | 0.135 | 0.00115 | 31.6 | 2.61 | 0.00551 |
-| nfet_01v8 | 0.18 | 0.00914 | 0.00114 | 4.89 | 0.252 | 0.00252 |
-| nfet_01v8 | 0.25 | 0.0294 | 0.00114 | 5.44 | 0.335 | 0.00326 |
-| nfet_01v8 | 0.35 | 0.0878 | 0.00118 | 7.81 | 0.472 | 0.0132 |
-| nfet_01v8 | 0.5 | 0.111 | 0.00128 | 6.07 | 0.328 | 0.0379 |
-| nfet_01v8 | 1 | 0.0322 | 0.00116 | 2.5 | 0.0992 | 0.011 |
-| nfet_01v8 | 2 | 0.0415 | 0.00118 | 2.88 | 0.118 | 0.0154 |
-| nfet_01v8 | 4 | 0.0457 | 0.00123 | 2.19 | 0.0887 | 0.0249 |
-| nfet_01v8 | 8 | 0.0334 | 0.00126 | 1.36 | 0.0409 | 0.0282 |
-| pfet_01v8 | 0.15 | 75 | 0.00224 | 2.39e+04 | 0.00682 | 6e+03 |
-| pfet_01v8 | 0.18 | 1.42 | 0.00126 | 2.89e+03 | 0.00238 | 433 |
-| pfet_01v8 | 0.25 | 0.00525 | 0.00114 | 48.4 | 0.00214 | 4.45 |
-| pfet_01v8 | 0.35 | 0.00254 | 0.0012 | 1.34 | 0.00225 | 0.0298 |
-| pfet_01v8 | 0.5 | 0.00394 | 0.00159 | 0.492 | 0.00301 | 0.00673 |
-| pfet_01v8 | 1 | 0.00257 | 0.00126 | 0.424 | 0.00235 | 0.00308 |
-| pfet_01v8 | 2 | 0.00328 | 0.00144 | 0.423 | 0.0027 | 0.00452 |
-| pfet_01v8 | 4 | 0.00284 | 0.00133 | 0.421 | 0.00249 | 0.00361 |
-| pfet_01v8 | 8 | 0.00279 | 0.00132 | 0.42 | 0.00246 | 0.0035 |
+| nfet_01v8 | 0.15 | 0.135 | 0.00115 | 24.3 | 0.688 | 0.0278 |
+| nfet_01v8 | 0.18 | 0.00914 | 0.00114 | 1.51 | 0.0442 | 0.00349 |
+| nfet_01v8 | 0.25 | 0.0294 | 0.00116 | 2.51 | 0.112 | 0.009 |
+| nfet_01v8 | 0.35 | 0.0878 | 0.00123 | 5.04 | 0.282 | 0.0284 |
+| nfet_01v8 | 0.5 | 0.111 | 0.00128 | 5.57 | 0.311 | 0.0407 |
+| nfet_01v8 | 1 | 0.0322 | 0.00116 | 2.3 | 0.0893 | 0.0126 |
+| nfet_01v8 | 2 | 0.0415 | 0.00118 | 2.65 | 0.105 | 0.0173 |
+| nfet_01v8 | 4 | 0.0457 | 0.00121 | 2.29 | 0.107 | 0.0202 |
+| nfet_01v8 | 8 | 0.0334 | 0.0012 | 1.65 | 0.0765 | 0.0154 |
+| pfet_01v8 | 0.15 | 75 | 0.00527 | 1.3e+04 | 6.15 | 546 |
+| pfet_01v8 | 0.18 | 1.42 | 0.00123 | 909 | 0.102 | 17.4 |
+| pfet_01v8 | 0.25 | 0.00525 | 0.00114 | 2.23 | 0.00238 | 0.0371 |
+| pfet_01v8 | 0.35 | 0.00254 | 0.0013 | 0.516 | 0.0024 | 0.00364 |
+| pfet_01v8 | 0.5 | 0.00394 | 0.00191 | 0.449 | 0.00392 | 0.00408 |
+| pfet_01v8 | 1 | 0.00257 | 0.00139 | 0.432 | 0.00256 | 0.00258 |
+| pfet_01v8 | 2 | 0.00328 | 0.00165 | 0.432 | 0.00328 | 0.00329 |
+| pfet_01v8 | 4 | 0.00284 | 0.00146 | 0.431 | 0.00284 | 0.00284 |
+| pfet_01v8 | 8 | 0.00279 | 0.00155 | 0.43 | 0.00279 | 0.00279 |
 
-The greatest leakage of a minimum-length nfet_01v8 is 0.0316 nA/um, at ff_hot.
+The greatest leakage of a minimum-length nfet_01v8 is 0.0243 nA/um, at ff_hot.
 
-The greatest leakage of a minimum-length pfet_01v8 is 23.9 nA/um, at ff_hot.
+The greatest leakage of a minimum-length pfet_01v8 is 13 nA/um, at ff_hot.
 
 ## Bias core from the triode rows
 
-The bias core's delta-VGS (mb3 against mb4) sits across the series units of mb1. Here ib is solved from the tables. Each unit of mb1 takes its current from the triode rows at its own source voltage, with its gate at vss, and eta and the body factor come from gm/ID and gmb/ID of mb4. The tables hold 1 um fingers, so the 0.42 um units of mb1 are scaled by width, which leaves out their narrow-width effect.
+The bias core's delta-VGS (mb3 against mb4) sits across the series units of mb1. Here ib is solved from the tables. Each unit of mb1 takes its current from the triode rows at its own source voltage, with its gate at vss, and eta and the body factor come from gm/ID and gmb/ID of mb4. The 0.42 um units of mb1 take the narrow triode rows, a sweep of one 0.42 x 8 um pfet_01v8 with 10 mV across it, since 1 um rows scaled by width miss its narrow-width threshold.
 
 | Corner | delta-VGS (mV) | eta | Body factor | R(mb1) (Mohm) | ib (nA) | ib / ib(tt) |
 |---|---|---|---|---|---|---|
-| tt | 71.0 | 1.836 | 1.269 | 8.49 | 8.36 | 1.00 |
-| ss_cold | 53.9 | 1.786 | 1.270 | 42.65 | 1.26 | 0.15 |
-| ff_hot | 82.1 | 1.780 | 1.269 | 4.55 | 18.07 | 2.16 |
-| sf | 57.3 | 1.511 | 1.280 | 10.71 | 5.35 | 0.64 |
-| fs | 80.6 | 2.140 | 1.268 | 6.25 | 12.89 | 1.54 |
+| tt | 73.5 | 1.913 | 1.269 | 6.18 | 11.89 | 1.00 |
+| ss_cold | 65.5 | 2.289 | 1.267 | 11.98 | 5.47 | 0.46 |
+| ff_hot | 78.1 | 1.700 | 1.273 | 4.10 | 19.07 | 1.60 |
+| sf | 71.7 | 1.857 | 1.270 | 7.79 | 9.20 | 0.77 |
+| fs | 74.8 | 1.958 | 1.269 | 5.10 | 14.65 | 1.23 |
 
-The tables put ib between 0.15 times its tt value (ss_cold) and 2.16 times (ff_hot).
+The tables put ib between 0.46 times its tt value (ss_cold) and 1.60 times (ff_hot).
 
 ## pfet_01v8 gate capacitor
 
@@ -217,10 +217,10 @@ Gate capacitance per area of a 5 x 5 um pfet_01v8 with source, drain and well ti
 | Corner | +0.6 V | +0.3 V | +0.15 V | +0 V | -0.3 V | -0.6 V |
 |---|---|---|---|---|---|---|
 | tt | 7.55 | 6.90 | 5.33 | 3.25 | 2.04 | 1.87 |
-| ss_cold | 7.42 | 6.91 | 6.58 | 4.59 | 2.24 | 1.73 |
-| ff_hot | 7.68 | 6.14 | 3.89 | 2.73 | 1.99 | 2.40 |
-| sf | 7.16 | 6.60 | 5.38 | 3.30 | 2.05 | 1.82 |
-| fs | 8.00 | 7.19 | 5.22 | 3.19 | 2.03 | 1.97 |
+| ss_cold | 7.73 | 7.17 | 6.81 | 4.64 | 2.24 | 1.73 |
+| ff_hot | 7.37 | 5.97 | 3.84 | 2.72 | 1.97 | 2.30 |
+| sf | 7.62 | 7.00 | 6.11 | 3.58 | 2.10 | 1.83 |
+| fs | 7.49 | 6.65 | 4.62 | 3.00 | 1.98 | 1.94 |
 
 ## Pair mismatch
 
@@ -228,7 +228,7 @@ Each size is 40 pairs of diode-connected devices in one run of the kit's tt mism
 
 | Device | A (mV um) | Sigma at the fit sizes (mV at W/L) | Check size | Predicted (mV) | Measured (mV) | Ratio |
 |---|---|---|---|---|---|---|
-| nfet_01v8 | 11.26 | 8.81 at 10/0.15, 4.93 at 10/0.5, 2.71 at 10/2 | 4/1 | 5.63 | 6.01 | 0.94 |
-| pfet_01v8 | 9.66 | 9.85 at 10/0.15, 3.71 at 10/0.5, 2.24 at 10/2 | 4/1 | 4.83 | 4.90 | 0.99 |
+| nfet_01v8 | 5.72 | 5.20 at 10/0.15, 2.59 at 10/0.5, 1.17 at 10/2 | 4/1 | 2.86 | 2.93 | 0.98 |
+| pfet_01v8 | 7.75 | 6.03 at 10/0.15, 3.73 at 10/0.5, 1.71 at 10/2 | 4/1 | 3.87 | 3.41 | 1.13 |
 
 With 40 samples a sigma carries a standard error of about 11%.

@@ -4,12 +4,13 @@ The device tables are the measured ground of every size that hoist chooses. They
 
 ## Making the tables
 
-Run `make tables`. It starts one ngspice process per corner and one mismatch process at tt, all at once, each single-threaded in its own folder under `build/tables/run/`. Each process loads `sky130.lib.spice` from the PDK's ngspice folder once and runs all its sweeps. The CSV files go to `build/tables/` and are never committed.
+Run `make tables`. It starts one ngspice process per corner and one mismatch process at tt, all at once, each single-threaded in its own folder under `build/tables/run/`. Each process loads `sky130.lib.spice` from the PDK's combined folder once, the same models that the sign-off benches load, and runs all its sweeps. The CSV files go to `build/tables/` and are never committed.
 
 | File | Contents |
 |---|---|
 | `nfet_01v8_CORNER.csv`, `pfet_01v8_CORNER.csv` | One row per bias point of one 1 um finger |
 | `pfet_capacitor_CORNER.csv` | Gate capacitance per um2 of a 5 x 5 um pfet_01v8 against its gate-to-well voltage |
+| `pfet_01v8_narrow_CORNER.csv` | Triode current of one 0.42 x 8 um pfet_01v8 unit against its gate and body voltages |
 | `mismatch.csv` | Offsets of 40 diode-connected pairs at each of four sizes per device, tt mismatch models, seed 1 |
 
 The grid is set by `sweep.FULL` in `hoist/sweep.py`. It covers VGS from 0 V to 1.26 V in 10 mV steps, nine lengths from 0.15 um to 8 um, drain voltages from 10 mV up to the corner's supply, and body voltages from 0.4 V forward to 1.26 V reverse. The smallest drain voltage holds the triode rows of the bias resistor. The decks lower ngspice's junction conductance floor to 1e-15 S, because the default of 1e-12 S would pass 1 pA per um at vdd and hide the off-state current of a cold device.
@@ -56,6 +57,6 @@ Between grid points the lookup interpolates linearly, on a log scale for id_w an
 
 ## Limits of the tables
 
-The tables hold one finger width. A device drawn with a narrower finger, such as the 0.42 um units of mb1 in the bias core, is not described by them, because its threshold differs. `doc/headroom.md` shows the effect on the bias current. Draw devices from whole 1 um fingers when you want the tables to predict them.
+The tables hold one finger width. A device drawn with a narrower finger is not described by them, because its threshold differs. The one exception is the 0.42 x 8 um unit of mb1 in the bias core. Each corner process also sweeps that unit in triode, with 10 mV from drain to source, over its gate and body voltages, into `pfet_01v8_narrow_<corner>.csv`. `tables.load_narrow` reads it, and the bias current of `doc/headroom.md` and of the sizing engine takes R(mb1) from it. Draw any other device from whole 1 um fingers when you want the tables to predict it.
 
 `make bench-tables` prints the time of all six table processes as a ratio to one ngspice process that loads the same models and solves one operating point.
