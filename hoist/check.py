@@ -28,7 +28,7 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(-?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
 # Tolerances, each tight enough to catch a factor of 2 and eta set to 1
 RELATIVE = {"ib_na": 0.3, "iq_ua": 0.3, "ugf_khz": 0.3, "slew_v_per_us": 0.35, "settle_noboost_us": 0.35,
-            "settle_boost_us": 0.35,
+            "settle_boost_us": 0.35, "boost_release_mv": 0.35,
             "noise_1k_uv": 0.4}
 ABSOLUTE = {"gain_db": 4.0, "pm_deg_10p": 10.0, "pm_deg_100p": 10.0, "psrr_db": 6.0}
 
@@ -198,6 +198,13 @@ def step_deck(corner, netlist, kit, window_us, boost):
     start = START_US
     name = "settle_boost_us" if boost else "settle_noboost_us"
     inhibit = "0" if boost else ramp
+
+    # Read the input difference where the detector lets go, as the output closes on the input
+    release = "" if not boost else f"""meas tran released when v(xdut.vb)={corner.vdd / 2} fall=1 td={start}u
+meas tran out_at_release find v(out) at=released
+let boost_release_mv = ({high} - out_at_release) * 1000
+echo "boost_release_mv = $&boost_release_mv"
+"""
     return header(corner, netlist, kit, f"step {'with' if boost else 'without'} boost") + f"""vdd vdd 0 {ramp}
 ven en 0 {ramp}
 vinh boost_inh 0 {inhibit}
@@ -215,7 +222,7 @@ let slew = {0.8 * (high - low)} / (t90 - t10) / 1e6
 let settle = (last_out - {start}u) * 1e6
 echo "slew_v_per_us{'_boost' if boost else ''} = $&slew"
 echo "{name} = $&settle"
-.endc
+{release}.endc
 .end
 """
 

@@ -31,8 +31,13 @@ SECONDARY_LENGTHS = (0.15,)
 FOLLOWER_LENGTHS = (0.5, 1.0)
 GENERATOR_LENGTH = 0.15
 SATURATION_VT = 3
-BOOST_SOURCE = 2
-BOOST_THRESHOLD_MV = 60
+BOOST_SOURCE = 16
+BOOST_LENGTH = 8.0
+
+# Small, short devices where a node must follow a fast step: the class-AB sense chain and the boost detector
+FAST_NMOS = {"w": 0.5, "l": 2.0}
+SENSE_PMOS_LENGTH = 0.5
+RELEASE_SIGMAS = 4
 NOISE_FREQUENCY = 1e3
 CUSHION = 0.02
 
@@ -97,6 +102,10 @@ def fet(model, length, fingers=1, role=""):
 
 def switch(model, length=SWITCH_LENGTH, role="switch"):
     return {"model": model, "w": MINIMUM_WIDTH, "l": length, "units": 1, "role": role}
+
+
+def fast(model, role):
+    return {"model": model, "w": FAST_NMOS["w"], "l": FAST_NMOS["l"], "units": 1, "role": role}
 
 
 def source(units, role):
@@ -176,12 +185,12 @@ def devices(design, ratios):
     found["mo2"] = fet(n, OUTPUT_LENGTH, design.output_ratio * sense, "output sink")
     found["mo5"] = fet(p, OUTPUT_LENGTH, sense, "sense of mo1")
     found["mo6"] = fet(n, OUTPUT_LENGTH, sense, "sense of mo2")
-    found["mo7"] = sink(1, "selector diode of mo1")
-    found["mo8"] = source(1, "diode of mo2's sense")
-    found["mo9"] = source(1, "mirror of mo2's sense")
-    found["mo10"] = sink(1, "selector diode of mo2")
-    found["mo11"] = sink(1, "minimum-current selector")
-    found["mo12"] = sink(1, "minimum-current selector")
+    found["mo7"] = fast(n, "selector diode of mo1")
+    found["mo8"] = fet(p, SENSE_PMOS_LENGTH, 2, "diode of mo2's sense")
+    found["mo9"] = fet(p, SENSE_PMOS_LENGTH, 2, "mirror of mo2's sense")
+    found["mo10"] = fast(n, "selector diode of mo2")
+    found["mo11"] = fast(n, "minimum-current selector")
+    found["mo12"] = fast(n, "minimum-current selector")
     found["mo13"] = source(1, "selector reference")
     found["mo14"] = sink(1, "selector error diode")
     found["mo15"] = sink(2 * ratios.branch, "feedback into vo1")
@@ -210,10 +219,10 @@ def devices(design, ratios):
     secondary = max(1, design.secondary_fingers * half // ratios.tail)
     found["ms8"] = fet(p, design.secondary_length, secondary, "replica secondary pair, inp")
     found["ms9"] = fet(p, design.secondary_length, secondary, "replica secondary pair, inn")
-    found["ms10"] = sink(1, "replica load")
-    found["ms13"] = sink(1, "replica load")
-    found["ms12"] = sink(1, "boost minimum-current selector")
-    found["ms15"] = sink(1, "boost minimum-current selector")
+    found["ms10"] = fast(n, "replica load")
+    found["ms13"] = fast(n, "replica load")
+    found["ms12"] = fast(n, "boost minimum-current selector")
+    found["ms15"] = fast(n, "boost minimum-current selector")
     found["ms18"] = device(SOURCE_UNIT, 2, "boost threshold")
     found["ms31"] = switch(p, LOGIC_LENGTH, "hysteresis inverter")
     found["ms32"] = switch(n, LOGIC_LENGTH, "hysteresis inverter")
@@ -222,11 +231,11 @@ def devices(design, ratios):
     found["ms23"] = source(BOOST_SOURCE, "boost source, r")
     found["ms33"] = fet(p, 0.5, 2, "boost inhibit")
     found["ms24"] = fet(n, 1.0, 2, "boost switch")
-    found["ms25"] = sink(1, "boost diode")
+    found["ms25"] = fet(n, BOOST_LENGTH, 1, "boost diode")
     found["ms34"] = switch(n, role="boost inhibit clamp")
     found["ms35"] = switch(n, role="boost inhibit clamp")
-    found["ms26"] = sink(design.boost_mirror, "boost mirror into the pmos rail, s")
-    found["ms26p"] = sink(design.boost_mirror, "boost mirror into the nmos rail, s")
+    found["ms26"] = fet(n, BOOST_LENGTH, design.boost_mirror, "boost mirror into the pmos rail, s")
+    found["ms26p"] = fet(n, BOOST_LENGTH, design.boost_mirror, "boost mirror into the nmos rail, s")
     return found
 
 
@@ -390,6 +399,41 @@ def cascode_sources(corner, found, ib, branch, gain_node):
     return max(low, float(corner.stage.nfet.axes["vds"][0])), max(high, float(corner.stage.pfet.axes["vds"][0]))
 
 
+def boost_release(corner, found, ratios, ib, coefficients):
+    """Input difference at which the boost detector lets go, and the replica's offset sigma, in V.
+
+    The series selector ms12 and ms15 passes about I_l I_r / (I_l + I_r) in weak inversion, and the boost stays
+    on while that is below the threshold current of ms18 plus the hysteresis current of ms11."""
+    vt, vdd = corner.vt, corner.corner.vdd
+    unit = found["mb10"]
+    rail = corner.look("pfet_01v8", "vgs", unit["l"], vdd / 2, ib / width(unit))
+    table = corner.stage.pfet
+
+    def source_current(entry):
+        return width(entry) * table.lookup("id_w", l=entry["l"], vds=vdd / 2, vsb=0.0, vgs=rail)
+
+    replica_tail = source_current(found["ms19"])
+    release = source_current(found["ms18"]) + source_current(found["ms11"])
+    product = release / replica_tail
+    if product >= 0.25:
+        return 0.0, math.inf
+    share = (1 - math.sqrt(1 - 4 * product)) / 2
+    pair = found["ms2"]
+    density = replica_tail / 2 / width(pair)
+
+    # Take the input difference from the tables as the VSG between the two sides' currents
+    threshold = (corner.look("pfet_01v8", "vgs", pair["l"], vdd - 6 * vt, replica_tail * (1 - share) / width(pair))
+                 - corner.look("pfet_01v8", "vgs", pair["l"], vdd - 6 * vt, replica_tail * share / width(pair)))
+
+    # Sum the replica pair and its diode loads, the loads referred by their gm ratio
+    load = found["ms10"]
+    gm_pair = replica_tail / 2 * corner.look("pfet_01v8", "gm_id", pair["l"], vdd - 6 * vt, density)
+    gm_load = replica_tail / 2 * corner.look("nfet_01v8", "gm_id", load["l"], vdd / 4, replica_tail / 2 / width(load))
+    sigma = math.hypot(equations.PAIR_OFFSET(A_pair=coefficients["pfet_01v8"], WL=gate_area(pair), gm_ratio=1.0),
+                       equations.PAIR_OFFSET(A_pair=coefficients["nfet_01v8"], WL=gate_area(load), gm_ratio=gm_load / gm_pair))
+    return threshold, sigma
+
+
 def predict_corner(corner, design, ratios, specification, coefficients):
     """Every predicted figure at one corner."""
     vt, vdd = corner.vt, corner.corner.vdd
@@ -500,18 +544,29 @@ def predict_corner(corner, design, ratios, specification, coefficients):
     boost = design.boost_mirror * BOOST_SOURCE
     figures["boost_ratio"] = boost
     diode = found["ms25"]
-    decay_gm = gm(diode, BOOST_SOURCE * ib, vdd / 2)
-    mirror_gate = (2 * design.boost_mirror + 1) * gate_area(diode) * corner.capacitor.at(0.6)
+    boost_current = BOOST_SOURCE * ib
+    decay_gm = gm(diode, boost_current, vdd / 2)
+    gate_width = width(diode) + width(found["ms26"]) + width(found["ms26p"])
+    mirror_gate = gate_width * corner.look("nfet_01v8", "cgg_w", BOOST_LENGTH, vdd / 2, boost_current / width(diode))
     decay = mirror_gate / decay_gm
     figures["boost_decay_us"] = decay * 1e6
 
+    # Charge the mirror gate up to the diode's VGS before the boost flows, while the output slews unboosted
+    diode_vgs = corner.look("nfet_01v8", "vgs", BOOST_LENGTH, vdd / 2, boost_current / width(diode))
+    start = mirror_gate * diode_vgs / boost_current
+    figures["boost_start_us"] = start * 1e6
+
     # Slew boosted down to the release threshold, then settle linearly while the boost decays
-    threshold = BOOST_THRESHOLD_MV / 1000
+    threshold, replica_sigma = boost_release(corner, found, ratios, ib, coefficients)
+    figures["boost_release_mv"] = threshold * 1e3
+    figures["replica_sigma_mv"] = replica_sigma * 1e3
+    threshold = max(threshold, 2 * band)
     boosted_slew = equations.SLEW(I=tail * (1 + boost), C_c=cc_swing)
     unboosted_tau = 1 / (2 * math.pi * ugf)
     linear = unboosted_tau * math.log(threshold / band)
     helped = 1 + boost * min(1.0, decay / linear)
-    figures["settle_boost_us"] = ((step - threshold) / boosted_slew + linear / helped) * 1e6
+    remaining = max(step - threshold - slew * start, 0.0)
+    figures["settle_boost_us"] = (start + remaining / boosted_slew + linear / helped) * 1e6
 
     # Offset of the matched pairs referred to the input
     terms = [
@@ -570,6 +625,7 @@ def constraints(figures, specification):
         ("headroom top", figures["margin_top_mv"] - extra["headroom_mv"]),
         ("offset_sigma", extra["offset_sigma_mv"] - figures["offset_sigma_mv"]),
         ("offset_shift", targets["offset_shift_mv"] - figures["offset_shift_mv"]),
+        ("boost release", figures["boost_release_mv"] - RELEASE_SIGMAS * figures["replica_sigma_mv"]),
     ]
     for key, value in figures.items():
         if key.startswith("pm_deg_"):
@@ -640,9 +696,9 @@ def snap(values, lengths):
                   boost_mirror=max(1, int(round(values[6]))))
 
 
-START = np.array([800.0, 300.0, 50.0, 400.0, 40.0, 30.0, 12.0])
+START = np.array([800.0, 300.0, 50.0, 400.0, 30.0, 30.0, 28.0])
 LOWER = np.array([50.0, 20.0, 4.0, 20.0, 4.0, 8.0, 1.0])
-UPPER = np.array([4000.0, 2000.0, 400.0, 2000.0, 200.0, 60.0, 24.0])
+UPPER = np.array([4000.0, 2000.0, 400.0, 2000.0, 200.0, 60.0, 60.0])
 
 
 def grid():

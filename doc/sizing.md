@@ -1,0 +1,80 @@
+# Sizing the buffer
+
+`hoist size` turns the buffer's specification into the width, length and finger count of every device, from the device tables of `make tables`. This guide tells you what the engine sizes, how it searches, what it predicts, and how closely ngspice agrees.
+
+## The circuit it sizes
+
+The buffer is a two-stage amplifier in unity gain, biased from the delta-VGS bias core at about 12 nA at tt.
+
+| Stage | Devices | What the engine chooses |
+|---|---|---|
+| Bias rails and cascode gates | mb10 to mb25 | nothing, unit devices |
+| Primary input pair, well held by a self-biased diode | mi2, mi3, mw1, mw2 | length of the pair, fingers of the pair and of mw1 |
+| Tail steering and secondary pair behind NMOS followers | mb20, mi4 to mi9, mi20 to mi23 | length and fingers of the secondary pair and of the followers |
+| Folded cascode with a cascoded PMOS mirror | mf1 to mf4, mc1 to mc4 | nothing, unit devices at the branch ratio |
+| Miller capacitors from out to each gate node | mcc1, mcc2 | fingers of 5 x 5 um |
+| Class-AB output with minimum-current selection | mo1 to mo22 | ratio of the output devices to their sense devices |
+| Boost replica, detector with hysteresis, and mirror into both rails | ms2 to ms36 | the boost mirror ratio s |
+| Enable, power-down and boost-inhibit logic | ml1 to ml8 | nothing, long-channel gates |
+
+Every current source is a whole number of units of ib. A PMOS unit is eight 1 x 2 um fingers and an NMOS unit two 1 x 8 um fingers, so every source runs at about 3 VT of saturation voltage. The branch ratios come from the current budget in `spec/buffer.toml`: the largest whole multiple of ib at tt that stays inside each branch's budget, and one ib at least.
+
+The boost runs only while en is high, pd is low and boost_inh is low. The gate bstb, the NAND of the enable (en and not pd) and the inverted boost_inh, opens ms33 in the boost path and releases the clamps ms34 and ms35.
+
+## Changes from the plan
+
+The buffer differs from the plan in five places. Each one came from a run that the planned form failed.
+
+| Part | Plan | Built | Why |
+|---|---|---|---|
+| Well bias of the primary pair | a slow loop that moves the well of a replica until its VSG meets a target, clamped at 0.25 V forward | the pfet diode mw1, with gate, drain and well on the pair's well, fed by ib from mw2 | The planned stage left the gap margin negative at ss_cold in `doc/headroom.md`. The diode forward-biases the well by its own VSG less 3 VT where VSG is large (about 0.2 V at ss_cold) and leaves it at vdd where VSG is small. |
+| Compensation | cascode compensation | a Miller MOS capacitor from out to each gate node, mcc1 to vo2 and mcc2 to vo1 | With cascode compensation the class-AB loop oscillated in the transient at tt and ss. The Miller capacitors give that loop a dominant pole too. One capacitor of each pair sits in accumulation at mid-supply. |
+| Tail steering | not drawn in detail | mb20 takes the primary tail once the pair's common source rises above vsw, one PMOS diode below vdd, and mirrors it into the secondary pair | The engine solves the split at mid-supply. At ss_cold about half the tail flows in the secondary pair there. |
+| Boost detector | Ms10' and Ms13' add hysteresis | ms11 adds a small current to the threshold while the boost is on, through ms14 and the inverter ms31 and ms32. The replica loads, the selector and the class-AB sense chain are short 0.5 x 2 um devices | The long unit devices made the detector and the class-AB loop too slow. The step started late, and at ss the class-AB loop rang with the output near 1.0 V. |
+| Boost current | r ib into Ms25, mirrored s times | 16 ib from ms23 into the 1 x 8 um diode ms25, mirrored by ms26 and ms26p into both rails | The mirror gate must charge to the diode's VGS before the boost flows, so the source is made large enough to do it in a few microseconds. |
+
+## Running it
+
+| Command | What it does |
+|---|---|
+| `make size` | Searches, then writes `cells/buffer.sizes.json` and `build/buffer/predictions.json` |
+| `make netlist` | Writes `cells/buffer.spice` from the sizes file, with the bias core from its own sizes file |
+| `make check-size` | Sizes afresh into `build/buffer/` and fails when the result differs from the committed file |
+| `make predict` | Writes the predictions of the committed sizes, without a search |
+| `make check-predictions` | Runs ngspice at tt and at the engine's worst corner and compares every predicted figure |
+
+Both the sizes file and the netlist are committed. Edit `spec/buffer.toml` and run `make size netlist`, never the generated files. A test holds the targets of `spec/buffer.toml` equal to the locked rows of `signoff/buffer.limits.toml`.
+
+## How the engine works
+
+The engine loads the tables of all five corners and solves the bias current of the core at each one. ib is eta VT ln(b) over R(mb1). Eta is the VSG that the density ratio b moves on mb4, divided by VT ln(b), read from the tables. R(mb1) adds the six 0.42 x 8 um units, each from the narrow triode rows at its own source voltage.
+
+At each corner it then predicts every figure from the tables.
+
+| Figure | How it is predicted |
+|---|---|
+| Quiescent current | the sum of every branch in units of ib |
+| Tail split at mid-supply | the common source of the primary pair solved so that the pair and the steering device mb20 share the tail |
+| gm1 | gm/ID of each pair at its share, the secondary pair's through the follower gain gm/(gm + gmb + gds of the sink) |
+| Open-loop gain | gm1 times the cascoded gain-node resistance, from gds/ID with the folding nodes placed under the cascode gate diodes, times the output stage gain into 1 Mohm |
+| Unity-gain frequency and phase margin | the crossing of the loop gain with its dominant pole, the output pole at each load, the folding-node pole and the Miller zero |
+| Slew rate | half the tail into each gain node, over the larger Miller capacitor averaged across the step |
+| Unboosted and boosted step time | slewing, then linear settling from 60 mV into the 8 mV band, helped by the boost while it decays |
+| Offset sigma | the fitted mismatch coefficient of every matched pair, the pair, the folding sinks, the mirror and both feedback devices, referred to the input by their gm ratio |
+| Offset shift | the output swing over the open-loop gain |
+| Noise at 1 kHz | thermal and flicker current noise of the pairs, sinks, mirror and feedback devices from the tables, over gm1 |
+| Headroom | the bottom, gap and top margins of the input stage, as in `doc/headroom.md`, with the well at the generator's forward bias |
+
+The search first checks that some input stage of the length grid opens all three headroom margins at every corner, and stops with the margin and the corner when none does. It then takes each length choice of the grid, raises the least margin over every row and corner with COBYLA on the logarithm of the finger counts, and trims current and area while a cushion remains. Counts snap to whole fingers. The same tables give the same sizes, and `make check-size` in CI holds the committed file to a fresh run.
+
+The engine holds margins of its own beyond the rows, given in `[margins]` of `spec/buffer.toml`. They never change a row. When no size meets every row with them, `make size` stops and names each row, corner and shortfall.
+
+## Predictions against ngspice
+
+`make check-predictions` runs the committed netlist at tt and at the corner that the engine names as worst. It powers the buffer up in unity gain to find the operating point, then measures the open loop at both loads, the output noise and supply rejection in unity gain, and the 0.2 V to 1.0 V step with and without boost. The step window is 1.5 times the predicted unboosted step time at the slowest corner. Each figure must lie within its tolerance, and a figure outside it fails the check unless `spec/prediction_misses.toml` lists it with its reason.
+
+RESULTS
+
+## Speed
+
+BENCH
