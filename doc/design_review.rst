@@ -15,32 +15,32 @@ This table follows the review of the buffer plan (rows R1 to R12) and the second
    * - R1
      - At ss_cold a short input pair leaves a dead band around vdd/2 between the primary and the secondary pair.
      - high
-     - Measured, and open for the topology. ``doc/headroom.md`` gives the bottom, gap and top margins at all five corners, sf and fs included, at the pair's real source-drain voltage, for a well tied to the source, a well at vdd and the best that a well-bias generator can do (up to 300 mV forward), with the well current. With the tables of ``make tables`` at commit 83da348 no length meets all three margins at every corner. The best design leaves -99 mV on the gap margin at ss_cold with a generator (primary L = 0.18 um), and -52 mV if every current source gets 3 VT instead of 4 VT. The input stage as planned is therefore not handed on, and its topology is to be decided on this evidence. The tables put the well current at 300 mV of forward bias far below the plan's figure at ss_cold (under 0.001 pA per um of width at L = 0.18 um), while at ff_hot the same bias would draw 519 pA per um.
-     - ``doc/headroom.md``, which ``make check-headroom`` in CI regenerates and compares. ``tests/test_tables.py`` checks the bottom-end VSG against a simulation with the source driven and the gate at 50 mV. A sizing test that stops on a negative margin is still open.
+     - Fixed in the topology, and held by the engine. A self-biased pfet diode, mw1 with gate, drain and well on the pair's well, forward-biases the primary well by its VSG less 3 VT where VSG is large, and leaves it at vdd where VSG is small. With 3 VT current sources and wide followers the engine treats the bottom, gap and top margin at every corner as a constraint. Before the search it checks that some input stage of its length grid opens all three at every corner, and stops with the margin, the corner and the shortfall when none does. The committed sizes leave 132 mV on the gap and 168 mV on the top margin at ss_cold, the least of the fifteen (``make size``, predictions of the committed sizes, with 187 mV of forward bias there). The tables now come from the PDK's combined models, the ones the sign-off benches load.
+     - ``tests/test_size.py`` (a specification that asks 250 mV of headroom stops ``make size`` naming the gap at ss_cold, and a headroom row past reach names its corner). ``doc/headroom.md``, which CI regenerates and compares. The openloop and offset_range benches are not built yet.
    * - R2
      - At ff_hot a short primary pair is in deep triode at a 50 mV input, and the gain collapses.
      - high
-     - Measured, and open. With the well tied to the source or at vdd, a 0.15 um primary pair passes its current at zero gate drive at ff_hot, so its bottom margin is below -197 mV (``doc/headroom.md``, commit 83da348). With a generator and L = 0.18 um the bottom margin at ff_hot is -18 mV. The reverse bias available at the bottom end is bounded by a well no higher than vdd.
-     - ``doc/headroom.md``. The offset_range and openloop benches are not built yet.
+     - Fixed with R1. At ff_hot the diode's VSG is below 3 VT, so the well sits at vdd and reverse-biases the pair at the bottom end. The committed 0.25 um primary pair keeps 215 mV on the bottom margin at ff_hot, the least bottom margin of the five corners (predictions of the committed sizes).
+     - The bottom margin is a constraint of ``make size`` at every corner, and ``tests/test_size.py`` covers the stop. The openloop and offset_range benches are not built yet.
    * - R3
      - A 10/0.15 input pair alone gives 8 mV of offset sigma, past the 5 mV row.
      - high
-     - Fitted. One run of the kit's tt mismatch models draws 40 pairs at each of four sizes per device, seed 1. The pair coefficient comes out at 11.26 mV um for nfet_01v8 and 9.66 mV um for pfet_01v8 (``make tables`` at commit 83da348). At the 4/1 size, which the fit leaves out, it predicts 5.63 mV and 4.83 mV against 6.01 mV and 4.90 mV measured. The sizing engine that uses the coefficient is not built yet.
-     - ``doc/headroom.md`` (pair mismatch). ``tests/test_headroom.py`` checks the fit against a hand calculation. The offset bench is not built yet.
+     - Sized. The engine refers the fitted coefficient of the primary pair, the folding sinks, the mirror and both class-AB feedback devices to the input by their gm ratios and holds the sum to 4 mV at every corner. The committed sizes give 1.9 mV to 2.5 mV, the largest at ss_cold. The coefficients are 11.26 mV um for nfet_01v8 and 9.66 mV um for pfet_01v8 from the tt mismatch run of ``make tables``.
+     - ``doc/headroom.md`` (pair mismatch) and ``tests/test_headroom.py`` for the fit. ``tests/test_size.py`` checks that a 0.1 mV offset margin stops ``make size``. The offset bench is not built yet, so the predicted sigma is not yet held against a mismatch run.
    * - R4
      - A fault that re-runs the sizing is sized away, and s = 0 gives zero widths that the tools refuse.
      - high
-     - The faults patch the committed sizes file or the template, and their build only regenerates the netlist and the layout from it. bias_width_triple patches the width of mb1 in ``cells/bias_core.sizes.json``. In the faults check of ``signoff run`` at commit 7df2b37 it raised ib to 46.2 nA at ff_hot, which the reference row catches. The core supply stays inside its row (91 nA at ff_hot in ``signoff sim ... bias_core_op --schematic`` on a copy with the patch applied), so the fault entry names the reference row.
-     - ``tests/test_netlist.py`` checks that the faulted netlist differs from the clean one only in mb1. The fault entries in ``signoff/buffer.toml``.
+     - The faults patch the committed sizes file, a template or the tool, and their build only regenerates what the patch touches. bias_width_triple patches the width of mb1 in ``cells/bias_core.sizes.json`` and raised ib to 46.2 nA at ff_hot in the faults check of ``signoff run`` at commit 7df2b37, which the reference row catches. eta_one patches the sizing tool and runs ``make check-predictions`` on the committed sizes, so nothing is sized away. ``cells/buffer.sizes.json`` is committed, both netlists are built from the sizes files, and ``make check-size`` sizes afresh and fails on any difference.
+     - ``make check-size`` in CI. ``tests/test_size.py`` sizes twice from the same tables and compares with the committed file, and checks the committed devices against their design record. ``tests/test_netlist.py``. The fault entries in ``signoff/buffer.toml``.
    * - R5
      - With en low the boost detector sees a large input and holds the boost on.
      - medium
-     - Open. The boost stage is not built yet.
-     - Open
+     - Fixed in the templates. The logic drives bstb low, and so allows the boost, only while en is high, pd is low and boost_inh is low. While bstb is high, the pmos switch ms33 cuts the boost source from ms24, and ms34 and ms35 clamp vbb and vb to vss.
+     - ``tests/test_size.py`` runs the committed netlist at tt with the inputs 0.8 V apart in open loop. vbb reaches 0.3 V or more with the boost allowed, and stays within 10 mV of vss with en low, with pd high and with boost_inh high.
    * - R6
      - Model loading dominates the cost of every ngspice run, and the plan's CI budget was too small.
      - high
-     - Measured. A bench run under ``signoff sim`` costs a few seconds with the combined model library, and the whole sign-off of the bias core takes well under a minute on two cores. Each device-table process loads ``sky130.lib.spice`` of the ngspice folder once and runs all its sweeps, noise and capacitor included, in that process.
+     - Measured. A bench run under ``signoff sim`` costs a few seconds with the combined model library, and the whole sign-off of the bias core takes well under a minute on two cores. Each device-table process loads the PDK's combined ``sky130.lib.spice`` once and runs all its sweeps, noise and capacitor included, in that process.
      - ``doc/verification_budget.md``. ``.ci/run`` prints the wall time of each step, the tables included. ``make bench-tables`` prints the table time against one operating point.
    * - R7
      - The clamps leave the bias in its zero-current state after pd falls, and no bench released pd.
@@ -55,8 +55,8 @@ This table follows the review of the buffer plan (rows R1 to R12) and the second
    * - R9
      - With its gate at vss, Mb1's overdrive is 0.1 V to 0.35 V, and ib spreads from 4.2 nA to 20.7 nA.
      - high
-     - Tried and not kept. With the gate of mb1 on the gate of a PMOS mirror diode (commit 54fdaae) the corner spread was small, but at 1.14 V the diode runs in weak to moderate inversion, the loop has little gain margin, and 20 mismatch samples at tt gave ib from 0.02 nA to 26.8 nA. The gate of mb1 stays at vss with a b = 4 pair, and mb1 uses 0.42/8 units. The spread is 0.45 to 1.64 times the tt value in ``signoff run`` at commit 7df2b37 (``doc/bias_core.md``). The triode rows of the tables reach 10 mV at every gate voltage up to 1.26 V, and a chain of six 1 um units matches a direct simulation. For the 0.42 um units of mb1, though, the 1 um rows put the spread at 0.15 to 2.16 times tt, and R(mb1) at tt at 8.49 Mohm against the 6.18 Mohm of the kit's model of the real unit (``make check-bias``), because a narrow pfet has a lower threshold. The spread can be predicted from the tables only once mb1 is drawn from 1 um fingers. Open until the sizing engine holds the budget at ff_hot and ss_cold.
-     - Rows bias_reference and bias_supply at all five corners. ``doc/headroom.md`` (bias core from the triode rows) and the chain case of ``tests/test_tables.py``. Open for the budget of the whole buffer.
+     - Predicted at every corner, and the budget is held. The engine gives ib of 5.49 nA at ss_cold to 19.06 nA at ff_hot (0.46 to 1.60 times tt), and ngspice lands within 2% at tt and fs in ``make check-predictions``. Iq is predicted at every corner and held to 90% of the 1.5 uA row, with 1.01 uA at ff_hot. Settling is predicted at every corner, with the boosted step at 31.6 us at ss_cold. The spread of ib itself is the subject of the next change to the bias core.
+     - Rows bias_reference and bias_supply at all five corners. ``make check-predictions`` (ib, Iq and the steps at tt and at the worst corner). The quiescent and step benches of the buffer are not built yet.
    * - R10
      - A dead circuit passes the start-up bench, because the load holds the output at the input.
      - high
@@ -65,13 +65,13 @@ This table follows the review of the buffer plan (rows R1 to R12) and the second
    * - R11
      - With the pair in one well at vdd, the body effect cuts delta-VGS, and no tolerance passes the clean tool and fails eta = 1.
      - high
-     - mb4 sits in its own n-well tied to its source. The hand calculation takes eta from the kit's model of the pair device. In ``make check-bias`` at commit 7df2b37 it landed 5.9% from the extracted bench for delta-VGS and 3.5% for ib, while eta = 1 lands 47% low. The tables now hold gmb/ID, so the body factor is at hand. For mb4 at tt they give a body factor of 1.27 and an eta from gm/ID of 1.84, the figure that the delta-VGS equation needs.
-     - ``make check-bias`` at tt on the extracted netlist, ``tests/test_handcalc.py`` and ``doc/headroom.md`` (bias core from the triode rows).
+     - The engine takes eta from the tables as the VSG that the density ratio b moves on mb4, over VT ln(b). That gives 2.05 at tt, with mb4 in its own well, and ib within 1% of ngspice at tt in ``make check-predictions``. The hand calculation of ``make check-bias`` takes eta from the kit's model and lands within 5% of the engine's.
+     - ``make check-bias`` at tt on the extracted netlist, ``tests/test_handcalc.py``, ``tests/test_size.py`` (engine against the hand calculation), and the fault eta_one, which makes ``make check-predictions`` fail.
    * - R12
      - A short step window leaves the settling measure failed, which voids the run.
      - high
-     - Open. The step bench is not built yet.
-     - Open
+     - The predictions give the unboosted step time at every corner and name the slowest, ss_cold at 676 us for the committed sizes. ``make check-predictions`` sets its step window to 1.5 times that figure, so a step that takes up to half again its predicted time is still measured, and one that takes longer fails the check rather than voiding it. The step bench of the specification is not built yet, and it takes the same rule.
+     - ``make check-predictions`` (settle_noboost_us and settle_boost_us at tt and at the worst corner). The step bench is not built yet.
    * - S1
      - The start-up bench passes a buffer whose bias never starts, since the load holds out at the input.
      - high
@@ -80,8 +80,8 @@ This table follows the review of the buffer plan (rows R1 to R12) and the second
    * - S2
      - Hysteresis holds the boost on after a step when the release threshold is below the replica offset.
      - high
-     - Not built yet. The release threshold must become a sizing constraint above the worst replica offset, and the quiescent current must also hold after a step that ends at vdd/2 over mismatch samples. Both rules are written into pending rows.
-     - Pending rows ``unbuilt:step:sizing_engine`` and ``buffer:spec:quiescent_current*``.
+     - Half done. The release threshold is a sizing constraint: the engine holds the input difference at which the detector lets go above four sigma of the replica pair and its loads, 49.5 mV against 20.6 mV at ss_cold for the committed sizes. In the boosted step at tt ngspice lets go about 105 mV before the output arrives, a listed miss of ``make check-predictions``. The quiescent current after a step that ends at vdd/2, over mismatch samples, is not measured yet.
+     - ``make size`` (the boost release row). Pending row ``buffer:spec:quiescent_current*``.
    * - S3
      - restart_us and idis_ua are measured but never limited.
      - medium

@@ -30,7 +30,7 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(-?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 RELATIVE = {"ib_na": 0.3, "iq_ua": 0.3, "ugf_khz": 0.3, "slew_v_per_us": 0.35, "settle_noboost_us": 0.35,
             "settle_boost_us": 0.35, "boost_release_mv": 0.35,
             "noise_1k_uv": 0.4}
-ABSOLUTE = {"gain_db": 4.0, "pm_deg_10p": 10.0, "pm_deg_100p": 10.0, "psrr_db": 6.0}
+ABSOLUTE = {"gain_db": 4.0, "pm_deg_10p": 10.0, "pm_deg_100p": 10.0, "psrr_db": 5.0}
 
 
 class CheckError(RuntimeError):

@@ -1,0 +1,234 @@
+"""Tests of the predictions check"""
+
+import cmath
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from hoist import check, corners
+from hoist.check import CheckError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+LIMITS = ROOT / "signoff" / "buffer.limits.toml"
+
+# Stub amplifier: a transconductor into the dominant pole, then a follower behind a series resistor
+GM, R1, C1, R2, LOAD = 1e-6, 1e10, 1e-11, 1e5, 1e6
+STUB = f"""* stub buffer with two known poles
+.subckt buffer vdd vss inp inn out pd en boost_inh
+g1 0 n1 inp inn {GM}
+r1 n1 0 {R1}
+c1 n1 0 {C1}
+e1 n2 0 n1 0 1
+r2 n2 out {R2}
+xmb10_1 nb nb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+ibias nb 0 10n
+.ends buffer
+"""
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return {corner.name: corner for corner in corners.read(LIMITS)}["tt"]
+
+
+def stub_loop(frequency, load):
+    """Loop gain of the stub at one frequency with the bench's 1 Mohm and load capacitor."""
+    s = 2j * math.pi * frequency
+    first = GM * R1 / (1 + s * R1 * C1)
+    output = 1 / (1 / LOAD + s * load)
+    return first * output / (R2 + output)
+
+
+def stub_crossing(load):
+    low, high = 1.0, 1e7
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(stub_loop(middle, load)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, 180 + math.degrees(cmath.phase(stub_loop(low, load)))
+
+
+# Tolerances
+
+@pytest.mark.parametrize("figure, predicted, measured, expected", [
+    ("ugf_khz", 10.0, 12.99, True),
+    ("ugf_khz", 10.0, 13.01, False),
+    ("ugf_khz", 10.0, 7.01, True),
+    ("ugf_khz", 10.0, 6.99, False),
+    ("gain_db", 80.0, 83.99, True),
+    ("gain_db", 80.0, 84.01, False),
+    ("gain_db", 80.0, 75.99, False),
+    ("pm_deg_100p", 60.0, 69.9, True),
+    ("pm_deg_100p", 60.0, 49.9, False),
+])
+def test_tolerance_just_inside_and_just_past(figure, predicted, measured, expected):
+    assert check.within(figure, predicted, measured) is expected
+
+
+def test_every_tolerance_catches_a_factor_of_two():
+    for figure, band in check.RELATIVE.items():
+        assert not check.within(figure, 1.0, 2.0) and not check.within(figure, 2.0, 1.0), figure
+    for figure, band in check.ABSOLUTE.items():
+        assert band < 6.0 if figure.endswith("_db") else band < 30.0, figure
+
+
+def test_figure_without_tolerance_fails():
+    with pytest.raises(CheckError, match="no tolerance"):
+        check.within("area_um2", 1.0, 1.0)
+
+
+def test_non_positive_relative_prediction_fails():
+    with pytest.raises(CheckError, match="ugf_khz predicted as 0"):
+        check.within("ugf_khz", 0.0, 1.0)
+
+
+# Comparison and listed misses
+
+def figures(value):
+    return {figure: value for figure in {*check.RELATIVE, *check.ABSOLUTE}}
+
+
+def test_a_listed_miss_is_kept_in_view():
+    predicted, measured = figures(10.0), figures(10.0)
+    measured["ugf_khz"] = 30.0
+    results = check.compare(predicted, measured, "tt", {("ugf_khz", "tt"): "known"})
+    missed = [result for result in results if not result.within]
+    assert [(result.figure, result.listed) for result in missed] == [("ugf_khz", "known")]
+    assert "listed miss" in missed[0].line()
+
+
+def test_an_unlisted_miss_fails():
+    predicted, measured = figures(10.0), figures(10.0)
+    measured["iq_ua"] = 30.0
+    results = check.compare(predicted, measured, "fs", {("iq_ua", "tt"): "listed at another corner"})
+    missed = [result for result in results if not result.within]
+    assert len(missed) == 1 and missed[0].listed == "" and "FAIL" in missed[0].line()
+
+
+def test_a_figure_ngspice_did_not_print_fails():
+    measured = figures(10.0)
+    del measured["psrr_db"]
+    with pytest.raises(CheckError, match="ngspice printed no psrr_db"):
+        check.compare(figures(10.0), measured, "tt", {})
+
+
+def test_a_figure_the_engine_did_not_predict_fails():
+    predicted = figures(10.0)
+    del predicted["noise_1k_uv"]
+    with pytest.raises(CheckError, match="predictions at tt hold no noise_1k_uv"):
+        check.compare(predicted, figures(10.0), "tt", {})
+
+
+def test_missing_list_of_misses_fails(tmp_path):
+    with pytest.raises(CheckError, match="no list of misses"):
+        check.read_misses(tmp_path / "absent.toml")
+
+
+def test_garbled_list_of_misses_fails(tmp_path):
+    path = tmp_path / "misses.toml"
+    path.write_text("[[miss]\nfigure = ")
+    with pytest.raises(CheckError, match="not valid TOML"):
+        check.read_misses(path)
+
+
+def test_miss_without_reason_fails(tmp_path):
+    path = tmp_path / "misses.toml"
+    path.write_text('[[miss]]\nfigure = "gain_db"\ncorner = "tt"\n')
+    with pytest.raises(CheckError, match="lacks 'reason'"):
+        check.read_misses(path)
+
+
+def test_committed_misses_read():
+    misses = check.read_misses(ROOT / "spec" / "prediction_misses.toml")
+    assert all(figure in {*check.RELATIVE, *check.ABSOLUTE} for figure, _ in misses)
+
+
+# Predictions file
+
+def test_missing_predictions_fail(tmp_path):
+    with pytest.raises(CheckError, match="no predictions"):
+        check.check(tmp_path / "absent.json", out=tmp_path)
+
+
+def test_garbled_predictions_fail(tmp_path):
+    path = tmp_path / "predictions.json"
+    path.write_text("{\"corners\": ")
+    with pytest.raises(CheckError, match="not valid JSON"):
+        check.check(path, out=tmp_path)
+
+
+def test_predictions_without_worst_corner_fail(tmp_path):
+    path = tmp_path / "predictions.json"
+    path.write_text(json.dumps({"corners": {"tt": {}}, "slowest_noboost_corner": "tt"}))
+    with pytest.raises(CheckError, match="worst_corner"):
+        check.check(path, out=tmp_path)
+
+
+def test_power_up_without_node_voltages_fails(tmp_path):
+    with pytest.raises(CheckError, match="wrote no"):
+        check.nodesets(tmp_path, tmp_path)
+    (tmp_path / "settled.ic").write_text("* no nodes\n")
+    with pytest.raises(CheckError, match="holds no node voltages"):
+        check.nodesets(tmp_path, tmp_path)
+
+
+# Measurements on the stub against the hand calculation
+
+@pytest.mark.parametrize("load", [100e-12, 10e-12])
+def test_open_loop_measures_match_the_stub(tmp_path, tt, load):
+    netlist = tmp_path / "stub.spice"
+    netlist.write_text(STUB)
+    print(f"test_check: open loop of the stub at {load * 1e12:g} pF", flush=True)
+    found = check.run(check.open_deck(tt, netlist, "sky130A", load, "", tt.vdd / 2), tmp_path / "open")
+    label = f"{load * 1e12:g}p"
+    frequency, margin = stub_crossing(load)
+    gain = 20 * math.log10(GM * R1 * LOAD / (LOAD + R2))
+    print(f"test_check: gain {found['gain_db']:.3f} dB against {gain:.3f}, crossing {found['ugf_khz_' + label]:.3f} kHz "
+          f"against {frequency / 1e3:.3f}, margin {found['pm_deg_' + label]:.2f} against {margin:.2f}", flush=True)
+    assert found["gain_db"] == pytest.approx(gain, abs=0.2)
+    assert found[f"ugf_khz_{label}"] == pytest.approx(frequency / 1e3, rel=0.02)
+    assert found[f"pm_deg_{label}"] == pytest.approx(margin, abs=1.0)
+    assert found["ib_na"] == pytest.approx(10.0, rel=0.01)
+
+
+def test_step_measures_match_the_stub(tmp_path, tt):
+    # Drop the series resistor, so the closed loop is one pole at GM / (2 pi C1)
+    netlist = tmp_path / "stub.spice"
+    netlist.write_text(STUB.replace(f"r2 n2 out {R2}", "r2 n2 out 1"))
+    print("test_check: unboosted step of the one-pole stub", flush=True)
+    found = check.run(check.step_deck(tt, netlist, "sky130A", 200, boost=False), tmp_path / "step")
+    tau = C1 / GM
+    step = check.STEP[1] - check.STEP[0]
+    settle = tau * math.log(step / (check.BAND_MV / 1000)) * 1e6
+    slew = 0.8 * step / (tau * math.log(9)) / 1e6
+    print(f"test_check: settle {found['settle_noboost_us']:.2f} us against {settle:.2f}, "
+          f"slew {found['slew_v_per_us']:.4f} V/us against {slew:.4f}", flush=True)
+    assert found["settle_noboost_us"] == pytest.approx(settle, rel=0.03)
+    assert found["slew_v_per_us"] == pytest.approx(slew, rel=0.03)
+
+
+def test_noise_and_supply_rejection_match_a_resistor_stub(tmp_path, tt):
+    # Follow inp, add a thousandth of vdd, and drive out through 1 Mohm against the bench's 1 Mohm and 100 pF
+    netlist = tmp_path / "stub.spice"
+    netlist.write_text("""* stub buffer with supply coupling and one noisy resistor
+.subckt buffer vdd vss inp inn out pd en boost_inh
+e1 n1 0 inp 0 1
+e2 n2 n1 vdd 0 0.001
+rn n2 out 1e6
+.ends buffer
+""")
+    print("test_check: noise and supply rejection of the resistor stub", flush=True)
+    found = check.run(check.closed_deck(tt, netlist, "sky130A", ""), tmp_path / "closed")
+    parallel = 0.5e6
+    thermal = math.sqrt(4 * 1.380649e-23 * (tt.temp + 273.15) * parallel)
+    noise = thermal / abs(1 + 2j * math.pi * 1e3 * parallel * 100e-12) * 1e6
+    rejection = -20 * math.log10(0.001 * 0.5)
+    print(f"test_check: noise {found['noise_1k_uv']:.5f} uV/rtHz against {noise:.5f}, "
+          f"rejection {found['psrr_db']:.3f} dB against {rejection:.3f}", flush=True)
+    assert found["noise_1k_uv"] == pytest.approx(noise, rel=0.02)
+    assert found["psrr_db"] == pytest.approx(rejection, abs=0.1)

@@ -15,21 +15,21 @@ All figures were measured on 2026-12-24 at commit 36d0004, on the extracted netl
 
 Each wall time includes signoff's own start, the model load and the deck. The combined model library of the PDK loads in well under the 16 s that the plan assumed for `sky130.lib.spice` of `libs.tech/ngspice`, so a bench run costs seconds and the model load no longer dominates.
 
-## Device tables
+## Device tables and sizing
 
-The device tables load `sky130.lib.spice` of the PDK's ngspice folder, which still costs about 16 s per process. Each of the six table processes loads it once. `make bench-tables` at commit 83da348, pinned to 2 cores, measured the following.
+The device tables load the PDK's combined `sky130.lib.spice`, the same models as the sign-off benches. Each of the six table processes loads it once. `make bench-tables` and `make bench-size` at commit a2c2117, each pinned to 2 cores, measured the following.
 
 | Run | Cores | Wall time |
 |---|---|---|
-| One ngspice process that loads the models and solves one operating point | 2 | 17.4 s |
-| `make tables` work: five corner processes and the mismatch run, all started at once | 2 | 188.3 s |
-| Ratio of the two | | 10.8 |
+| One ngspice process that loads the models and solves one operating point | 2 | 3.9 s and 4.4 s in the two runs |
+| `make tables` work: five corner processes and the mismatch run, all started at once | 2 | 121.4 s, 30.9 operating points |
+| `make size`: the engine's search over every corner | 2 | 30.7 s, 7.0 operating points |
 
-`make check-headroom` then reads the tables back and writes the report on one core, in about a minute on this machine.
+`make check-headroom` then reads the tables back and writes the report on one core, in about a minute on this machine. `make check-predictions` runs six ngspice decks in turn at each of two corners, a power-up, two open-loop runs, a unity-gain run and two steps, in two to three minutes.
 
 ## Where the time goes in CI
 
-`.ci/run` prints the wall time of each step (system tools, install, versions, test, build, sign-off, pending, hand check, tables, headroom check) and the total. The pytest suite runs two kit decks in `tests/test_handcalc.py`, one model load each, runs ngspice without models against stub cells in the 18 cases of `tests/test_benches.py`, and in `tests/test_tables.py` runs a coarse table at tt beside one fresh deck, one model load each.
+`.ci/run` prints the wall time of each step (system tools, install, versions, tables, test, build, sizing check, sign-off, pending, hand check, headroom check, predictions check) and the total. The sign-off's fault eta_one runs `make check-predictions` twice, once on a clean copy and once with the patch. The pytest suite runs two kit decks in `tests/test_handcalc.py`, one model load each, runs ngspice without models against stub cells in the 18 cases of `tests/test_benches.py`, and in `tests/test_tables.py` runs a coarse table at tt beside one fresh deck, one model load each.
 
 ## Rules for new benches
 
