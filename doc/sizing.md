@@ -73,8 +73,27 @@ The engine holds margins of its own beyond the rows, given in `[margins]` of `sp
 
 `make check-predictions` runs the committed netlist at tt and at the corner that the engine names as worst. It powers the buffer up in unity gain to find the operating point, then measures the open loop at both loads, the output noise and supply rejection in unity gain, and the 0.2 V to 1.0 V step with and without boost. The step window is 1.5 times the predicted unboosted step time at the slowest corner. Each figure must lie within its tolerance, and a figure outside it fails the check unless `spec/prediction_misses.toml` lists it with its reason.
 
-RESULTS
+The table gives the run of `make check-predictions` on the sizes committed with this guide, at tt and at fs, the corner that the engine names as worst. Relative tolerances compare the ratio, absolute ones the difference.
+
+| Figure | Tolerance | tt predicted | tt ngspice | fs predicted | fs ngspice | Verdict |
+|---|---|---|---|---|---|---|
+| ib (nA) | 30% | 11.91 | 11.79 | 14.68 | 14.42 | within |
+| Quiescent current (uA) | 30% | 0.634 | 0.634 | 0.782 | 0.772 | within |
+| Open-loop gain (dB) | 4 dB | 87.98 | 88.79 | 90.04 | 90.81 | within |
+| Unity-gain frequency at 100 pF (kHz) | 30% | 7.86 | 7.10 | 11.32 | 9.93 | within |
+| Phase margin at 100 pF (degrees) | 10 | 63.97 | 69.92 | 60.46 | 65.77 | within |
+| Phase margin at 10 pF (degrees) | 10 | 82.96 | 84.97 | 82.26 | 83.27 | within |
+| Slew rate without boost (V/us) | 35% | 0.00294 | 0.00283 | 0.00418 | 0.00384 | within |
+| Unboosted step (us) | 35% | 292.3 | 382.3 | 205.3 | 287.2 | within at tt, listed miss at fs |
+| Boosted step (us) | 35% | 12.65 | 96.01 | 9.38 | 20.06 | listed miss |
+| Boost release (mV) | 35% | 57.3 | 104.5 | 58.0 | 144.6 | listed miss |
+| Output noise at 1 kHz (uV per root Hz) | 40% | 0.522 | 0.616 | 0.484 | 0.613 | within |
+| Supply rejection at 1 Hz (dB) | 5 dB | 87.98 | 55.28 | 90.04 | 52.88 | listed miss |
+
+The engine's weak points are the ones listed in `spec/prediction_misses.toml`, each with its reason. After the boost lets go, vbb decays through ms25 alone, and the output sags out of the 8 mV band while the gate nodes of the output stage drift back. ngspice lets the boost go at a larger input difference than the engine's detector model gives. The engine has no model of the path that sets the supply rejection. These rows of the specification are not signed off by this check. The settling rows stay open in `signoff/pending` until the step bench of the buffer measures them.
+
+`tests/test_check.py` holds the measurements themselves against stub amplifiers whose figures are known by hand. A two-pole stub gives the gain, the crossing and the phase margin at both loads, a one-pole stub the slew rate and the step time, and a resistor stub the output noise and the supply rejection.
 
 ## Speed
 
-BENCH
+`make bench-size` times `make size` against one ngspice operating point of the same models. At commit a2c2117, pinned to 2 cores, the search took 30.7 s, 7.0 operating points. The engine caches the table curves that it reads, since the search asks for the same curves many times.
