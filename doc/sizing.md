@@ -96,4 +96,4 @@ The engine's weak points are the ones listed in `spec/prediction_misses.toml`, e
 
 ## Speed
 
-`make bench-size` times `make size` against one ngspice operating point of the same models. At commit a2c2117, pinned to 2 cores, the search took 30.7 s, 7.0 operating points. The engine caches the table curves that it reads, since the search asks for the same curves many times.
+`make bench-size` times `make size` against one ngspice operating point of the same models. At commit 5ce3c52, pinned to 2 cores, the search took 26.5 s, 6.8 operating points. The engine caches the table curves that it reads, since the search asks for the same curves many times.

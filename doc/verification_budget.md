@@ -17,13 +17,13 @@ Each wall time includes signoff's own start, the model load and the deck. The co
 
 ## Device tables and sizing
 
-The device tables load the PDK's combined `sky130.lib.spice`, the same models as the sign-off benches. Each of the six table processes loads it once. `make bench-tables` and `make bench-size` at commit a2c2117, each pinned to 2 cores, measured the following.
+The device tables load the PDK's combined `sky130.lib.spice`, the same models as the sign-off benches. Each of the six table processes loads it once. `make bench-tables` at commit a2c2117 and `make bench-size` at commit 5ce3c52, each pinned to 2 cores, measured the following.
 
 | Run | Cores | Wall time |
 |---|---|---|
-| One ngspice process that loads the models and solves one operating point | 2 | 3.9 s and 4.4 s in the two runs |
+| One ngspice process that loads the models and solves one operating point | 2 | 3.9 s in each of the two runs |
 | `make tables` work: five corner processes and the mismatch run, all started at once | 2 | 121.4 s, 30.9 operating points |
-| `make size`: the engine's search over every corner | 2 | 30.7 s, 7.0 operating points |
+| `make size`: the engine's search over every corner | 2 | 26.5 s, 6.8 operating points |
 
 `make check-headroom` then reads the tables back and writes the report on one core, in about a minute on this machine. `make check-predictions` runs six ngspice decks in turn at each of two corners, a power-up, two open-loop runs, a unity-gain run and two steps, in two to three minutes.
 
