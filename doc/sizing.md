@@ -17,9 +17,9 @@ The buffer is a two-stage amplifier in unity gain, biased from the delta-VGS bia
 | Boost replica, detector with hysteresis, and mirror into both rails | ms2 to ms36 | the boost mirror ratio s |
 | Enable, power-down and boost-inhibit logic | ml1 to ml8 | nothing, long-channel gates |
 
-Every current source is a whole number of units of ib. A PMOS unit is eight 1 x 2 um fingers and an NMOS unit two 1 x 8 um fingers, so every source runs at about 3 VT of saturation voltage. The branch ratios come from the current budget in `spec/buffer.toml`: the largest whole multiple of ib at tt that stays inside each branch's budget, and one ib at least.
+Every current source is a whole number of units of ib. A PMOS unit is eight 1 x 2 um fingers and an NMOS unit two 1 x 8 um fingers, and the engine gives every source 3 VT of saturation voltage. The branch ratios come from the current budget in `spec/buffer.toml`: the largest whole multiple of ib at tt that stays inside each branch's budget, and one ib at least.
 
-The boost runs only while en is high, pd is low and boost_inh is low. The gate bstb, the NAND of the enable (en and not pd) and the inverted boost_inh, opens ms33 in the boost path and releases the clamps ms34 and ms35.
+The boost runs only while en is high, pd is low and boost_inh is low. The logic holds bstb low only then. A high bstb turns off ms33 in the boost path and clamps vbb and vb to vss through ms34 and ms35.
 
 ## Changes from the plan
 
