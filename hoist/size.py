@@ -827,6 +827,7 @@ def size(spec_path=spec_file.SPEC, out=SIZES, predictions=PREDICTIONS, folder=ta
     verify(engine, design)
     data = sizes_object(engine, design)
     sizes.check(data, "the sized buffer")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(json.dumps(data, indent=1) + "\n")
     write_predictions(engine, design, predictions)
     print(f"size: wrote {out} and {predictions}", flush=True)
