@@ -6,7 +6,6 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -69,12 +68,7 @@ def within(figure, predicted, measured):
 def read_misses(path=MISSES):
     """Listed misses as (figure, corner) -> reason."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CheckError(f"no list of misses at {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"{path} is not valid TOML: {error}") from None
+    data = corner_file.read_toml(path, CheckError, "no list of misses")
     found = {}
     for entry in data.get("miss", []):
         try:

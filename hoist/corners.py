@@ -30,15 +30,21 @@ class Corner:
         return thermal_voltage(self.temp)
 
 
+def read_toml(path, error, missing):
+    """A TOML file as a dict, or the given error naming a missing or garbled file."""
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise error(f"{missing} at {path}") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path} is not valid TOML: {problem}") from None
+
+
 def read(path=LIMITS):
     """The [[corner]] tables of a limits file, in their written order."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CornerError(f"no limits file at {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path} is not valid TOML: {error}") from None
+    data = read_toml(path, CornerError, "no limits file")
     entries = data.get("corner")
     if not entries:
         raise CornerError(f"{path} names no [[corner]]")

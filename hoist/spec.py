@@ -1,7 +1,8 @@
 """Sizing specification"""
 
-import tomllib
 from pathlib import Path
+
+from . import corners as corner_file
 
 SPEC = Path("spec/buffer.toml")
 SECTIONS = {
@@ -34,12 +35,7 @@ class SpecError(ValueError):
 def read(path=SPEC):
     """Read and check a sizing specification."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SpecError(f"no specification at {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path} is not valid TOML: {error}") from None
+    data = corner_file.read_toml(path, SpecError, "no specification")
     for section, keys in SECTIONS.items():
         if section not in data:
             raise SpecError(f"{path} has no [{section}]")
@@ -55,10 +51,7 @@ def read(path=SPEC):
 
 def differences(spec, limits_path):
     """Targets that do not repeat their locked row, as readable lines."""
-    try:
-        limits = tomllib.loads(Path(limits_path).read_text())
-    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
-        raise SpecError(f"can't read the limits at {limits_path}: {error}") from None
+    limits = corner_file.read_toml(limits_path, SpecError, "no limits file")
     rows = {row["name"]: row for row in limits.get("spec", [])}
     found = []
     for target, pairs in ROWS.items():

@@ -92,7 +92,7 @@ The table gives the run of `make check-predictions` on the sizes committed with 
 
 The engine's weak points are the ones listed in `spec/prediction_misses.toml`, each with its reason. After the boost lets go, vbb decays through ms25 alone, and the output sags out of the 8 mV band while the gate nodes of the output stage drift back. ngspice lets the boost go at a larger input difference than the engine's detector model gives. The engine has no model of the path that sets the supply rejection. These rows of the specification are not signed off by this check. The settling rows stay open in `signoff/pending` until the step bench of the buffer measures them.
 
-`tests/test_check.py` holds the measurements themselves against stub amplifiers whose figures are known by hand. A two-pole stub gives the gain, the crossing and the phase margin at both loads, a one-pole stub the slew rate and the step time, and a resistor stub the output noise and the supply rejection.
+`tests/test_check.py` holds the measurements themselves against stub amplifiers whose figures the test works out in closed form. A two-pole stub gives the gain, the crossing and the phase margin at both loads, a one-pole stub the slew rate and the step time, and a resistor stub the output noise and the supply rejection.
 
 ## Speed
 
