@@ -20,8 +20,6 @@ open_loop_gain = gm_in * rout1 * output_stage_gain
 unity_gain_frequency = gm_in / (2 * sympy.pi * cc)
 output_pole = gm_out * cc / (2 * sympy.pi * (c1 * cl + cc * (c1 + cl)))
 miller_zero = gm_out / (2 * sympy.pi * cc)
-phase_margin = 90 - (sympy.atan(frequency / output_pole) + sympy.atan(frequency / pole3)
-                     + sympy.atan(frequency / miller_zero)) * 180 / sympy.pi
 
 # Loop gain of the two-stage amplifier with its dominant, output and third poles and the Miller zero
 dc_gain, unity, pole2, zero = sympy.symbols("A_0 f_u p_2 z", positive=True)
@@ -61,7 +59,6 @@ GM = numeric(weak_inversion_gm)
 GAIN = numeric(open_loop_gain)
 UGF = numeric(unity_gain_frequency)
 OUTPUT_POLE = numeric(output_pole)
-PHASE_MARGIN = numeric(phase_margin)
 LOOP_MAGNITUDE = numeric(loop_magnitude)
 LOOP_PHASE = numeric(loop_phase)
 MILLER_ZERO = numeric(miller_zero)

@@ -270,3 +270,19 @@ def test_the_same_tables_give_the_same_sizes_twice(tmp_path):
     assert first == second
     assert (tmp_path / "new" / "first.json").read_text() == (tmp_path / "second.json").read_text()
     assert json.loads((ROOT / "cells" / "buffer.sizes.json").read_text()) == first
+
+
+# Loop crossing
+
+def test_crossing_of_a_single_pole():
+    frequency, margin = size.crossing(1e4, 1e4, 1e12, 1e12, 1e12)
+    assert frequency == pytest.approx(1e4, rel=1e-4)
+    assert margin == pytest.approx(90.0, abs=0.01)
+
+
+def test_crossing_with_the_second_pole_at_the_gain_bandwidth():
+    # |H| = fu / (f sqrt(1 + (f / fu)^2)) = 1 gives f = fu sqrt((sqrt(5) - 1) / 2)
+    frequency, margin = size.crossing(1e4, 1e4, 1e4, 1e12, 1e12)
+    expected = 1e4 * math.sqrt((math.sqrt(5) - 1) / 2)
+    assert frequency == pytest.approx(expected, rel=1e-3)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(expected / 1e4)), abs=0.05)
