@@ -70,7 +70,7 @@ This table follows the review of the buffer plan (rows R1 to R12) and the second
    * - R12
      - A short step window leaves the settling measure failed, which voids the run.
      - high
-     - The predictions give the unboosted step time at every corner and name the slowest, ss_cold at 676 us for the committed sizes. ``make check-predictions`` sets its step window to 1.5 times that figure, so a step that takes up to half again its predicted time is still measured, and one that takes longer fails the check rather than voiding it. The step bench of the specification is not built yet, and it takes the same rule.
+     - The predictions give the unboosted step time at every corner and name the slowest, ss_cold at 676 us for the committed sizes. ``make check-predictions`` sets its step window to three times that figure, so a step that takes up to three times its predicted time is still measured, and one that takes longer fails the check rather than voiding it. The step bench of the specification is not built yet, and it takes the same rule.
      - ``make check-predictions`` (settle_noboost_us and settle_boost_us at tt and at the worst corner). The step bench is not built yet.
    * - S1
      - The start-up bench passes a buffer whose bias never starts, since the load holds out at the input.

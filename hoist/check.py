@@ -23,6 +23,9 @@ START_US = 2000
 STEP = (0.2, 1.0)
 BAND_MV = 8
 LOADS = (100e-12, 10e-12)
+
+# Give the steps three times the predicted unboosted step time, so that a miss is measured rather than cut off
+WINDOW_FACTOR = 3
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(-?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
 # Tolerances, each tight enough to catch a factor of 2 and eta set to 1
@@ -288,7 +291,7 @@ def check(predictions=PREDICTIONS, netlist=NETLIST, misses_path=MISSES, out=OUT,
     every = {corner.name: corner for corner in corner_file.read(limits)}
     try:
         names = ["tt"] + [name for name in [record["worst_corner"]] if name != "tt"]
-        window = math.ceil(1.5 * record["corners"][record["slowest_noboost_corner"]]["settle_noboost_us"])
+        window = math.ceil(WINDOW_FACTOR * record["corners"][record["slowest_noboost_corner"]]["settle_noboost_us"])
     except KeyError as error:
         raise CheckError(f"{predictions} lacks {error}") from None
     results = []

@@ -176,8 +176,8 @@ def devices(design, ratios):
     found["mc4"] = device(CASCODE_P, role="pmos cascode")
     capacitor = {"model": p, "w": CAPACITOR_SIDE, "l": CAPACITOR_SIDE, "units": 1,
                  "fingers": design.compensation_fingers, "role": "compensation capacitor"}
-    found["mcc1"] = dict(capacitor)
-    found["mcc2"] = dict(capacitor)
+    for name in ("mcc1", "mcc2", "mcc3", "mcc4"):
+        found[name] = dict(capacitor)
 
     # Output stage and class-AB loop
     sense = ratios.output_sense
@@ -503,7 +503,10 @@ def predict_corner(corner, design, ratios, specification, coefficients):
     area = CAPACITOR_SIDE * CAPACITOR_SIDE * design.compensation_fingers
     vo2 = corner.look("nfet_01v8", "vgs", OUTPUT_LENGTH, vdd / 2, idle / output_width)
     vo1 = vdd - corner.look("pfet_01v8", "vgs", OUTPUT_LENGTH, vdd / 2, idle / output_width)
-    cc = (corner.capacitor.at(vdd / 2 - vo2) + corner.capacitor.at(vo1 - vdd / 2)) * area
+    def miller_capacitance(node, level):
+        return corner.capacitor.at(level - node) + corner.capacitor.at(node - level)
+
+    cc = (miller_capacitance(vo2, vdd / 2) + miller_capacitance(vo1, vdd / 2)) * area
     ugf = equations.UGF(g_m1=gm1, C_c=cc)
     cascode_gm = gm(found["mc2"], branch, cascode_vds)
     node_capacitance = primary_width * (corner.look("pfet_01v8", "cdb_w", design.primary_length, vdd - 2 * sat, pair / primary_width)
@@ -532,8 +535,8 @@ def predict_corner(corner, design, ratios, specification, coefficients):
 
     # Average each MOS capacitor over the middle 80% of the step, since it swings with out
     swing = np.linspace(targets["step_low"] + 0.1 * step, targets["step_high"] - 0.1 * step, 17)
-    to_vo2 = float(np.mean([corner.capacitor.at(level - vo2) for level in swing]))
-    to_vo1 = float(np.mean([corner.capacitor.at(vo1 - level) for level in swing]))
+    to_vo2 = float(np.mean([miller_capacitance(vo2, level) for level in swing]))
+    to_vo1 = float(np.mean([miller_capacitance(vo1, level) for level in swing]))
 
     # Slew with half the tail into each gain node, so the larger capacitor sets the pace
     cc_swing = 2 * max(to_vo2, to_vo1) * area

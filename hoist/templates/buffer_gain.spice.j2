@@ -11,6 +11,8 @@
 {{- fet("mc3", "nd1", "vcp", "pc1", "vdd") }}
 {{- fet("mc4", "vo1", "vcp", "pc2", "vdd") }}
 
-* Miller capacitors, one each way so that one of them is in accumulation
+* Miller capacitors, a pair facing both ways on each gate node so that the sum stays level as out moves
 {{- fet("mcc1", "vo2", "out", "vo2", "vo2") }}
-{{- fet("mcc2", "out", "vo1", "out", "out") }}
+{{- fet("mcc2", "out", "vo2", "out", "out") }}
+{{- fet("mcc3", "vo1", "out", "vo1", "vo1") }}
+{{- fet("mcc4", "out", "vo1", "out", "out") }}

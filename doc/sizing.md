@@ -71,7 +71,7 @@ The engine holds margins of its own beyond the rows, given in `[margins]` of `sp
 
 ## Predictions against ngspice
 
-`make check-predictions` runs the committed netlist at tt and at the corner that the engine names as worst. It powers the buffer up in unity gain to find the operating point, then measures the open loop at both loads, the output noise and supply rejection in unity gain, and the 0.2 V to 1.0 V step with and without boost. The step window is 1.5 times the predicted unboosted step time at the slowest corner. Each figure must lie within its tolerance, and a figure outside it fails the check unless `spec/prediction_misses.toml` lists it with its reason.
+`make check-predictions` runs the committed netlist at tt and at the corner that the engine names as worst. It powers the buffer up in unity gain to find the operating point, then measures the open loop at both loads, the output noise and supply rejection in unity gain, and the 0.2 V to 1.0 V step with and without boost. The step window is three times the predicted unboosted step time at the slowest corner, so that a step which misses its prediction is still measured. Each figure must lie within its tolerance, and a figure outside it fails the check unless `spec/prediction_misses.toml` lists it with its reason.
 
 The table gives the run of `make check-predictions` on the sizes committed with this guide, at tt and at fs, the corner that the engine names as worst. Relative tolerances compare the ratio, absolute ones the difference.
 
