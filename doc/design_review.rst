@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the review of the buffer plan (rows R1 to R12) and the second review of the plan (rows S1 to S3). Each row gives the failing case in short, its severity, what the project did about it, and the test or run that covers it. A row marked open has no circuit or check yet, and the matching item stays in ``signoff/pending``.
+This table follows the review of the buffer plan (rows R1 to R12), the second review of the plan (rows S1 to S3) and the review of the change of architecture that the sizing engine brought (rows A1 to A10). Each row gives the failing case in short, its severity, what the project did about it, and the test or run that covers it. A row marked open has no circuit or check yet, and the matching item stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,17 +15,17 @@ This table follows the review of the buffer plan (rows R1 to R12) and the second
    * - R1
      - At ss_cold a short input pair leaves a dead band around vdd/2 between the primary and the secondary pair.
      - high
-     - Fixed in the topology, and held by the engine. A self-biased pfet diode, mw1 with gate, drain and well on the pair's well, forward-biases the primary well by its VSG less 3 VT where VSG is large, and leaves it at vdd where VSG is small. With 3 VT current sources and wide followers the engine treats the bottom, gap and top margin at every corner as a constraint. Before the search it checks that some input stage of its length grid opens all three at every corner, and stops with the margin, the corner and the shortfall when none does. The committed sizes leave 132 mV on the gap and 168 mV on the top margin at ss_cold, the least of the fifteen (``make size``, predictions of the committed sizes, with 187 mV of forward bias there). The tables now come from the PDK's combined models, the ones the sign-off benches load.
+     - Fixed in the topology, and held by the engine. A self-biased pfet diode, mw1 with gate, drain and well on the pair's well, forward-biases the primary well by its VSG less 3 VT where VSG is large, and leaves it at vdd where VSG is small. With 3 VT current sources and wide followers the engine treats the bottom, gap and top margin at every corner as a constraint. Before the search it checks that some input stage of its length grid opens all three at every corner, and stops with the margin, the corner and the shortfall when none does. The committed sizes leave 122 mV on the gap and 181 mV on the top margin at ss_cold, the least of the fifteen (``make size``, predictions of the committed sizes, with 200 mV of forward bias there). The tables now come from the PDK's combined models, the ones the sign-off benches load.
      - ``tests/test_size.py`` (a specification that asks 250 mV of headroom stops ``make size`` naming the gap at ss_cold, and a headroom row past reach names its corner). ``doc/headroom.md``, which CI regenerates and compares. The openloop and offset_range benches are not built yet.
    * - R2
      - At ff_hot a short primary pair is in deep triode at a 50 mV input, and the gain collapses.
      - high
-     - Fixed with R1. At ff_hot the diode's VSG is below 3 VT, so the well sits at vdd and reverse-biases the pair at the bottom end. The committed 0.25 um primary pair keeps 215 mV on the bottom margin at ff_hot, the least bottom margin of the five corners (predictions of the committed sizes).
+     - Fixed with R1. At ff_hot the diode's VSG is below 3 VT, so the well sits at vdd and reverse-biases the pair at the bottom end. The committed 0.25 um primary pair keeps 224 mV on the bottom margin at ff_hot, the least bottom margin of the five corners (predictions of the committed sizes).
      - The bottom margin is a constraint of ``make size`` at every corner, and ``tests/test_size.py`` covers the stop. The openloop and offset_range benches are not built yet.
    * - R3
      - A 10/0.15 input pair alone gives 8 mV of offset sigma, past the 5 mV row.
      - high
-     - Sized. The engine refers the fitted coefficient of the primary pair, the folding sinks, the mirror and both class-AB feedback devices to the input by their gm ratios and holds the sum to 4 mV at every corner. The committed sizes give 1.9 mV to 2.5 mV, the largest at ss_cold. The coefficients are 11.26 mV um for nfet_01v8 and 9.66 mV um for pfet_01v8 from the tt mismatch run of ``make tables``.
+     - Sized. The engine refers the fitted coefficient of the primary pair, the folding sinks, the mirror and both class-AB feedback devices to the input by their gm ratios and holds the sum to 4 mV at every corner. The committed sizes give 2.0 mV to 2.6 mV, the largest at ss_cold. The coefficients are 11.26 mV um for nfet_01v8 and 9.66 mV um for pfet_01v8 from the tt mismatch run of ``make tables``.
      - ``doc/headroom.md`` (pair mismatch) and ``tests/test_headroom.py`` for the fit. ``tests/test_size.py`` checks that a 0.1 mV offset margin stops ``make size``. The offset bench is not built yet, so the predicted sigma is not yet held against a mismatch run.
    * - R4
      - A fault that re-runs the sizing is sized away, and s = 0 gives zero widths that the tools refuse.
@@ -55,7 +55,7 @@ This table follows the review of the buffer plan (rows R1 to R12) and the second
    * - R9
      - With its gate at vss, Mb1's overdrive is 0.1 V to 0.35 V, and ib spreads from 4.2 nA to 20.7 nA.
      - high
-     - Predicted at every corner, and the budget is held. The engine gives ib of 5.49 nA at ss_cold to 19.06 nA at ff_hot (0.46 to 1.60 times tt), and ngspice lands within 2% at tt and fs in ``make check-predictions``. Iq is predicted at every corner and held to 90% of the 1.5 uA row, with 1.01 uA at ff_hot. Settling is predicted at every corner, with the boosted step at 31.6 us at ss_cold. The spread of ib itself is the subject of the next change to the bias core.
+     - Predicted at every corner, and the budget is held. The engine gives ib of 5.49 nA at ss_cold to 19.06 nA at ff_hot (0.46 to 1.60 times tt), and ngspice lands within 7% at tt and ss_cold in ``make check-predictions``. Iq is predicted at every corner and held to 90% of the 1.5 uA row, with 1.07 uA at ff_hot. Settling is predicted at every corner, with the boosted step at 31.9 us at ss_cold, which ngspice puts at 60.6 us, a listed miss. The spread of ib itself is the subject of the next change to the bias core.
      - Rows bias_reference and bias_supply at all five corners. ``make check-predictions`` (ib, Iq and the steps at tt and at the worst corner). The quiescent and step benches of the buffer are not built yet.
    * - R10
      - A dead circuit passes the start-up bench, because the load holds the output at the input.
@@ -70,7 +70,7 @@ This table follows the review of the buffer plan (rows R1 to R12) and the second
    * - R12
      - A short step window leaves the settling measure failed, which voids the run.
      - high
-     - The predictions give the unboosted step time at every corner and name the slowest, ss_cold at 676 us for the committed sizes. ``make check-predictions`` sets its step window to three times that figure, so a step that takes up to three times its predicted time is still measured, and one that takes longer fails the check rather than voiding it. The step bench of the specification is not built yet, and it takes the same rule.
+     - The predictions give the unboosted step time at every corner and name the slowest, ss_cold at 557 us for the committed sizes. ``make check-predictions`` sets its step window to three times that figure, so a step that takes up to three times its predicted time is still measured, and one that takes longer fails the check rather than voiding it. The step bench of the specification is not built yet, and it takes the same rule.
      - ``make check-predictions`` (settle_noboost_us and settle_boost_us at tt and at the worst corner). The step bench is not built yet.
    * - S1
      - The start-up bench passes a buffer whose bias never starts, since the load holds out at the input.
@@ -80,10 +80,60 @@ This table follows the review of the buffer plan (rows R1 to R12) and the second
    * - S2
      - Hysteresis holds the boost on after a step when the release threshold is below the replica offset.
      - high
-     - Half done. The release threshold is a sizing constraint: the engine holds the input difference at which the detector lets go above four sigma of the replica pair and its loads, 49.5 mV against 20.6 mV at ss_cold for the committed sizes. In the boosted step at tt ngspice lets go about 105 mV before the output arrives, a listed miss of ``make check-predictions``. The quiescent current after a step that ends at vdd/2, over mismatch samples, is not measured yet.
+     - Half done. The release threshold is a sizing constraint: the engine holds the input difference at which the detector lets go above four sigma of the replica pair and its loads, 50.5 mV against 21.2 mV at ss_cold for the committed sizes. In the boosted step at tt ngspice lets go about 110 mV before the output arrives, a listed miss of ``make check-predictions``, and finding A5 below explains why. The quiescent current after a step that ends at vdd/2, over mismatch samples, is not measured yet.
      - ``make size`` (the boost release row). Pending row ``buffer:spec:quiescent_current*``.
    * - S3
      - restart_us and idis_ua are measured but never limited.
      - medium
      - For the bias core, restart_us has its own row, bias_restart, at the start-up limit of the whole buffer. The buffer benches are not built yet, and their rows for restart_us and idis_ua are written into a pending row.
      - Row bias_restart (bias core). Pending row ``unbuilt:step:xschem_benches`` (buffer).
+   * - A1
+     - After a boosted step the output crept toward its final value for tens of microseconds, and the rising step missed 40 us at sf (72.9 us) and ss_cold.
+     - high
+     - Fixed in part. Each gate node now has a pair of MOS capacitors facing both ways, so its Miller capacitance stays level as out moves. The boosted rising step then settles in 16.5 us at tt (``make check-predictions``), 23.0 us at sf, 9.9 us at ff_hot and 14.6 us at fs (the step deck of ``hoist/check.py`` on the committed netlist). At ss_cold it still takes 60.6 us, see A6.
+     - ``make check-predictions`` at tt and ss_cold. The step bench of the buffer is not built yet.
+   * - A2
+     - The guide said that one Miller capacitor sits in accumulation at mid-supply, but mcc2 was depleted there, and each capacitor swung from 2.9 pF to 12.6 pF.
+     - medium
+     - Fixed with A1, and the guide now describes the pairs.
+     - ``doc/sizing.md``.
+   * - A3
+     - ms23 takes its gate from vbp, the rail that the boost raises, so the boost source sits in a loop with a gain of s times r. The switch ms24 sets the peak instead, from 10.6 uA at ss_cold to 262 uA at ff_hot.
+     - high
+     - Open. An unboosted rail for ms23 needs a further output of the bias core, which is left to the next change of the core.
+     - Open. Pending rows ``buffer:spec:settling_rise*`` and the stretch row of the boost peak.
+   * - A4
+     - vbb discharges only through the diode ms25, so the boost decays roughly as 1/t, and ms26 still carries more than ib 100 us after a step.
+     - medium
+     - Open. The supply current after a step depends on when it is read.
+     - Open. Pending row ``buffer:spec:quiescent_current*``.
+   * - A5
+     - Once the boost is on, the replica, the threshold and the hysteresis scale with it, so the detector no longer measures the input difference. It let go at once at ff_hot and late at sf.
+     - high
+     - Open. ``make check-predictions`` measures the release in the boosted step and lists its miss at tt and ss_cold.
+     - Listed misses in ``spec/prediction_misses.toml``.
+   * - A6
+     - At ss_cold the detector fires late and the boost builds slowly, so the rising step takes 60 us or more.
+     - high
+     - Open. The step at ss_cold misses the 40 us row and the engine's prediction, a listed miss.
+     - Listed miss of ``make check-predictions``. Pending rows ``buffer:spec:settling_rise*`` and ``buffer:spec:settling_fall*``.
+   * - A7
+     - The well node wp is kicked by every input step, above vdd at tt and ff_hot and down to 0.654 V at ss_cold, 486 mV of forward bias on mw1.
+     - medium
+     - Open. A decoupling capacitor on wp and the peak forward bias in the step bench are still to do.
+     - Open.
+   * - A8
+     - At ff_hot the loop gain at a 0.1 V input is 68.2 dB against 90.3 dB at mid-supply.
+     - low
+     - No row is taken there. The datasheet will give the gain near both ends.
+     - Open for the datasheet.
+   * - A9
+     - At ss_cold the handover between the pairs sits at vdd/2, so the mid-supply rows at ss_cold are taken inside it.
+     - low
+     - The engine predicts 43% of the tail in the primary pair there, and the rows pass in the reviewer's runs with less margin.
+     - The tail split in ``build/buffer/predictions.json``. The offset bench is not built yet.
+   * - A10
+     - An operating point from nodesets can land on a dead buffer at ss_cold or a dead core at tt, so a bench that starts from .op can pass a dead buffer.
+     - medium
+     - ``make check-predictions`` finds its operating point from a power-up transient, and its open-loop runs report ib, which the check compares with the prediction. The benches of the buffer must do the same.
+     - ``hoist/check.py``. The benches of the buffer are not built yet.

@@ -12,7 +12,7 @@ The buffer is a two-stage amplifier in unity gain, biased from the delta-VGS bia
 | Primary input pair, well held by a self-biased diode | mi2, mi3, mw1, mw2 | length of the pair, fingers of the pair and of mw1 |
 | Tail steering and secondary pair behind NMOS followers | mb20, mi4 to mi9, mi20 to mi23 | length and fingers of the secondary pair and of the followers |
 | Folded cascode with a cascoded PMOS mirror | mf1 to mf4, mc1 to mc4 | nothing, unit devices at the branch ratio |
-| Miller capacitors from out to each gate node | mcc1, mcc2 | fingers of 5 x 5 um |
+| Miller capacitors from out to each gate node | mcc1 to mcc4 | fingers of 5 x 5 um |
 | Class-AB output with minimum-current selection | mo1 to mo22 | ratio of the output devices to their sense devices |
 | Boost replica, detector with hysteresis, and mirror into both rails | ms2 to ms36 | the boost mirror ratio s |
 | Enable, power-down and boost-inhibit logic | ml1 to ml8 | nothing, long-channel gates |
@@ -28,10 +28,12 @@ The buffer differs from the plan in five places. Each one came from a run that t
 | Part | Plan | Built | Why |
 |---|---|---|---|
 | Well bias of the primary pair | a slow loop that moves the well of a replica until its VSG meets a target, clamped at 0.25 V forward | the pfet diode mw1, with gate, drain and well on the pair's well, fed by ib from mw2 | The planned stage left the gap margin negative at ss_cold in `doc/headroom.md`. The diode forward-biases the well by its own VSG less 3 VT where VSG is large (about 0.2 V at ss_cold) and leaves it at vdd where VSG is small. |
-| Compensation | cascode compensation | a Miller MOS capacitor from out to each gate node, mcc1 to vo2 and mcc2 to vo1 | With cascode compensation the class-AB loop oscillated in the transient at tt and ss. The Miller capacitors give that loop a dominant pole too. One capacitor of each pair sits in accumulation at mid-supply. |
+| Compensation | cascode compensation | Miller MOS capacitors from out to each gate node, a pair facing both ways on each, mcc1 and mcc2 on vo2, mcc3 and mcc4 on vo1 | With cascode compensation the class-AB loop oscillated in the transient at tt and ss. The Miller capacitors give that loop a dominant pole too. A single capacitor per node swung from depletion to accumulation over the step and left a slow creep after it, so each node takes two that face both ways. |
 | Tail steering | not drawn in detail | mb20 takes the primary tail once the pair's common source rises above vsw, one PMOS diode below vdd, and mirrors it into the secondary pair | The engine solves the split at mid-supply. At ss_cold about half the tail flows in the secondary pair there. |
 | Boost detector | Ms10' and Ms13' add hysteresis | ms11 adds a small current to the threshold while the boost is on, through ms14 and the inverter ms31 and ms32. The replica loads, the selector and the class-AB sense chain are short 0.5 x 2 um devices | The long unit devices made the detector and the class-AB loop too slow. The step started late, and at ss the class-AB loop rang with the output near 1.0 V. |
 | Boost current | r ib into Ms25, mirrored s times | 16 ib from ms23 into the 1 x 8 um diode ms25, mirrored by ms26 and ms26p into both rails | The mirror gate must charge to the diode's VGS before the boost flows, so the source is made large enough to do it in a few microseconds. |
+
+One reviewer read this change and ran the netlist at every corner. Rows A1 to A10 of `doc/design_review.rst` give the findings. The boost stage is the weak part. Its source hangs on the rail it boosts, its detector stops measuring the input once the boost is on, its current decays slowly after a step, and at ss_cold it starts late. Those rows are still open.
 
 ## Running it
 
@@ -73,24 +75,24 @@ The engine holds margins of its own beyond the rows, given in `[margins]` of `sp
 
 `make check-predictions` runs the committed netlist at tt and at the corner that the engine names as worst. It powers the buffer up in unity gain to find the operating point, then measures the open loop at both loads, the output noise and supply rejection in unity gain, and the 0.2 V to 1.0 V step with and without boost. The step window is three times the predicted unboosted step time at the slowest corner, so that a step which misses its prediction is still measured. Each figure must lie within its tolerance, and a figure outside it fails the check unless `spec/prediction_misses.toml` lists it with its reason.
 
-The table gives the run of `make check-predictions` on the sizes committed with this guide, at tt and at fs, the corner that the engine names as worst. Relative tolerances compare the ratio, absolute ones the difference.
+The table gives the run of `make check-predictions` on the sizes committed with this guide, at tt and at ss_cold, the corner that the engine names as worst. Relative tolerances compare the ratio, absolute ones the difference.
 
-| Figure | Tolerance | tt predicted | tt ngspice | fs predicted | fs ngspice | Verdict |
+| Figure | Tolerance | tt predicted | tt ngspice | ss_cold predicted | ss_cold ngspice | Verdict |
 |---|---|---|---|---|---|---|
-| ib (nA) | 30% | 11.91 | 11.79 | 14.68 | 14.42 | within |
-| Quiescent current (uA) | 30% | 0.634 | 0.634 | 0.782 | 0.772 | within |
-| Open-loop gain (dB) | 4 dB | 87.98 | 88.79 | 90.04 | 90.81 | within |
-| Unity-gain frequency at 100 pF (kHz) | 30% | 7.86 | 7.10 | 11.32 | 9.93 | within |
-| Phase margin at 100 pF (degrees) | 10 | 63.97 | 69.92 | 60.46 | 65.77 | within |
-| Phase margin at 10 pF (degrees) | 10 | 82.96 | 84.97 | 82.26 | 83.27 | within |
-| Slew rate without boost (V/us) | 35% | 0.00294 | 0.00283 | 0.00418 | 0.00384 | within |
-| Unboosted step (us) | 35% | 292.3 | 382.3 | 205.3 | 287.2 | within at tt, listed miss at fs |
-| Boosted step (us) | 35% | 12.65 | 96.01 | 9.38 | 20.06 | listed miss |
-| Boost release (mV) | 35% | 57.3 | 104.5 | 58.0 | 144.6 | listed miss |
-| Output noise at 1 kHz (uV per root Hz) | 40% | 0.522 | 0.616 | 0.484 | 0.613 | within |
-| Supply rejection at 1 Hz (dB) | 5 dB | 87.98 | 55.28 | 90.04 | 52.88 | listed miss |
+| ib (nA) | 30% | 11.91 | 11.79 | 5.49 | 5.12 | within |
+| Quiescent current (uA) | 30% | 0.670 | 0.673 | 0.309 | 0.362 | within |
+| Open-loop gain (dB) | 4 dB | 88.77 | 89.54 | 78.74 | 80.05 | within |
+| Unity-gain frequency at 100 pF (kHz) | 30% | 9.04 | 7.91 | 3.13 | 2.37 | within |
+| Phase margin at 100 pF (degrees) | 10 | 63.97 | 68.59 | 73.15 | 79.30 | within |
+| Phase margin at 10 pF (degrees) | 10 | 83.45 | 83.97 | 85.76 | 86.61 | within |
+| Slew rate without boost (V/us) | 35% | 0.00429 | 0.00325 | 0.00164 | 0.00112 | within |
+| Unboosted step (us) | 35% | 208.3 | 320.4 | 556.8 | 878.1 | listed miss |
+| Boosted step (us) | 35% | 11.32 | 16.45 | 31.88 | 60.62 | listed miss |
+| Boost release (mV) | 35% | 57.8 | 109.6 | 50.5 | 71.0 | listed miss |
+| Output noise at 1 kHz (uV per root Hz) | 40% | 0.531 | 0.628 | 0.751 | 0.940 | within |
+| Supply rejection at 1 Hz (dB) | 5 dB | 88.77 | 55.15 | 78.74 | 57.06 | listed miss |
 
-The engine's weak points are the ones listed in `spec/prediction_misses.toml`, each with its reason. After the boost lets go, vbb decays through ms25 alone, and the output sags out of the 8 mV band while the gate nodes of the output stage drift back. ngspice lets the boost go at a larger input difference than the engine's detector model gives. The engine has no model of the path that sets the supply rejection. These rows of the specification are not signed off by this check. The settling rows stay open in `signoff/pending` until the step bench of the buffer measures them.
+The engine's weak points are the ones listed in `spec/prediction_misses.toml`, each with its reason. The engine models neither the detector's delay nor the overshoot of the boosted step, and at ss_cold the boost builds far more slowly than it assumes. The slew lies 24% to 32% below the prediction, and the unboosted step approaches its end more slowly than linear settling. The detector lets go at a larger input difference than the engine's rule gives. The engine has no model of the path that sets the supply rejection. These rows of the specification are not signed off by this check. The boosted step at ss_cold misses the 40 us row itself, and the settling rows stay open in `signoff/pending` until the step bench of the buffer measures them.
 
 `tests/test_check.py` holds the measurements themselves against stub amplifiers whose figures the test works out in closed form. A two-pole stub gives the gain, the crossing and the phase margin at both loads, a one-pole stub the slew rate and the step time, and a resistor stub the output noise and the supply rejection.
 
