@@ -114,9 +114,9 @@ echo "settled_out = $&settled_out"
 """
 
 
-def nodesets(folder, kit_folder):
-    """Node voltages of the power-up run as .nodeset lines."""
-    path = Path(kit_folder) / "settled.ic"
+def nodesets(folder):
+    """Node voltages of the power-up run in folder as .nodeset lines."""
+    path = Path(folder) / "settled.ic"
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:
@@ -266,7 +266,7 @@ def measure(corner, netlist, kit, window_us, folder):
     start = run(start_deck(corner, netlist, kit), folder / "start")
     if "settled_out" not in start:
         raise CheckError(f"the power-up run at {corner.name} printed no output voltage")
-    settled = nodesets(folder, folder / "start")
+    settled = nodesets(folder / "start")
     measured = {}
     for load in LOADS:
         found = run(open_deck(corner, netlist, kit, load, settled, start["settled_out"]), folder / f"open_{load * 1e12:g}p")

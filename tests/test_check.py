@@ -171,10 +171,10 @@ def test_predictions_without_worst_corner_fail(tmp_path):
 
 def test_power_up_without_node_voltages_fails(tmp_path):
     with pytest.raises(CheckError, match="wrote no"):
-        check.nodesets(tmp_path, tmp_path)
+        check.nodesets(tmp_path)
     (tmp_path / "settled.ic").write_text("* no nodes\n")
     with pytest.raises(CheckError, match="holds no node voltages"):
-        check.nodesets(tmp_path, tmp_path)
+        check.nodesets(tmp_path)
 
 
 # Measurements on the stub against the hand calculation
