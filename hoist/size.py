@@ -399,7 +399,7 @@ def cascode_sources(corner, found, ib, branch, gain_node):
     return max(low, float(corner.stage.nfet.axes["vds"][0])), max(high, float(corner.stage.pfet.axes["vds"][0]))
 
 
-def boost_release(corner, found, ratios, ib, coefficients):
+def boost_release(corner, found, ib, coefficients):
     """Input difference at which the boost detector lets go, and the replica's offset sigma, in V.
 
     The series selector ms12 and ms15 passes about I_l I_r / (I_l + I_r) in weak inversion, and the boost stays
@@ -560,7 +560,7 @@ def predict_corner(corner, design, ratios, specification, coefficients):
     figures["boost_start_us"] = start * 1e6
 
     # Slew boosted down to the release threshold, then settle linearly while the boost decays
-    threshold, replica_sigma = boost_release(corner, found, ratios, ib, coefficients)
+    threshold, replica_sigma = boost_release(corner, found, ib, coefficients)
     figures["boost_release_mv"] = threshold * 1e3
     figures["replica_sigma_mv"] = replica_sigma * 1e3
     threshold = max(threshold, 2 * band)
