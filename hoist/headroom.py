@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import corners as corner_file
-from . import mismatch, sizes, sweep, tables
+from . import equations, mismatch, sizes, sweep, tables
 
 RANGE_END = 0.05
 TAIL_CURRENT = 50e-9
@@ -262,26 +262,31 @@ def series_resistance(stage, width, length, units, across):
     return resistance
 
 
-def bias_prediction(stage, core):
-    """ib of the bias core from the tables: delta-VGS of mb3 and mb4 across the triode units of mb1."""
-    mb1, mb3, mb4, mb6 = (core["devices"][name] for name in ("mb1", "mb3", "mb4", "mb6"))
-    current, delta = 10e-9, 0.05
-    for _ in range(ITERATIONS):
-        density4 = current / (mb4["w"] * mb4["units"])
-        vsg3 = stage.diode(mb3["l"], current / (mb3["w"] * mb3["units"]))
-        vgs6 = stage.diode(mb6["l"], current / (mb6["w"] * mb6["units"]), device="nfet")
-        vsd4 = stage.vdd - delta - vgs6.value
-        delta = vsg3.value - gate_voltage(stage.pfet, mb4["l"], vsd4, 0.0, density4).value
+def slope_factor(pfet, thermal, length, density, vds, ratio):
+    """Eta of a pfet from the tables: the VSG that a density ratio moves, over VT ln(ratio)."""
+    strong = pfet.lookup("vgs", l=length, vds=vds, vsb=0.0, id_w=density * ratio)
+    weak = pfet.lookup("vgs", l=length, vds=vds, vsb=0.0, id_w=density)
+    return (strong - weak) / (thermal * math.log(ratio))
 
+
+def bias_prediction(stage, core):
+    """ib = eta VT ln(b) / R(mb1) of the bias core, solved with eta at the density it gives."""
+    mb1, mb3, mb4 = (core["devices"][name] for name in ("mb1", "mb3", "mb4"))
+    thermal = stage.corner.thermal_voltage
+    b = mb4["units"] / mb3["units"]
+    current = 10e-9
+    for _ in range(ITERATIONS):
+        density = current / (mb4["w"] * mb4["units"])
+        eta = slope_factor(stage.pfet, thermal, mb4["l"], density, stage.vdd / 2, b)
+        delta = equations.DELTA_VGS(eta=eta, V_T=thermal, b=b)
         resistance = series_resistance(stage, mb1["w"], mb1["l"], mb1["units"], delta)
-        found = delta / resistance
+        found = equations.BIAS_CURRENT(eta=eta, V_T=thermal, b=b, R_mb1=resistance)
         if abs(found - current) < 1e-15:
             break
         current = 0.5 * (current + found)
-    gm_id = stage.pfet.lookup("gm_id", l=mb4["l"], vds=vsd4, vsb=0.0, id_w=density4)
-    gmb_id = stage.pfet.lookup("gmb_id", l=mb4["l"], vds=vsd4, vsb=0.0, id_w=density4)
-    return {"ib": current, "delta": delta, "eta": 1 / (stage.corner.thermal_voltage * gm_id),
-            "body": 1 + gmb_id / gm_id, "resistance": resistance}
+    gm_id = stage.pfet.lookup("gm_id", l=mb4["l"], vds=stage.vdd / 2, vsb=0.0, id_w=density)
+    gmb_id = stage.pfet.lookup("gmb_id", l=mb4["l"], vds=stage.vdd / 2, vsb=0.0, id_w=density)
+    return {"ib": found, "eta": eta, "delta": delta, "resistance": resistance, "b": b, "body": 1 + gmb_id / gm_id}
 
 
 def finding(title, choice):
@@ -504,7 +509,8 @@ def bias_core(names, stages, core_sizes):
     out = ["## Bias core from the triode rows\n",
            "The bias core's delta-VGS (mb3 against mb4) sits across the series units of mb1. Here ib is solved from the "
            "tables. Each unit of mb1 takes its current from the triode rows at its own source voltage, with its gate at "
-           "vss, and eta and the body factor come from gm/ID and gmb/ID of mb4. The "
+           "vss. Eta is the VSG that the density ratio b moves on mb4, over VT ln(b), and the body factor comes from "
+           "gmb/ID and gm/ID of mb4. ib is eta VT ln(b) over R(mb1), the equation that the sizing engine uses. The "
            f"{width:g} um units of mb1 take the narrow triode rows, a sweep of one {sweep.NARROW_WIDTH:g} x "
            f"{sweep.NARROW_LENGTH:g} um pfet_01v8 with 10 mV across it, since {sweep.FINGER_WIDTH:g} um rows scaled "
            "by width miss its narrow-width threshold.\n"]

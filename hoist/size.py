@@ -251,40 +251,6 @@ def gate_area(entry):
     return width(entry) * entry["l"]
 
 
-# Bias current
-
-def slope_factor(pfet, thermal, length, density, vds, ratio):
-    """Eta of a pfet from the tables: the VSG that a density ratio moves, over VT ln(ratio)."""
-    strong = pfet.lookup("vgs", l=length, vds=vds, vsb=0.0, id_w=density * ratio)
-    weak = pfet.lookup("vgs", l=length, vds=vds, vsb=0.0, id_w=density)
-    return (strong - weak) / (thermal * math.log(ratio))
-
-
-def triode_resistance(stage, core, across):
-    """R(mb1) of the series units from the triode rows, each unit at its own source voltage."""
-    mb1 = core["devices"]["mb1"]
-    return headroom.series_resistance(stage, mb1["w"], mb1["l"], mb1["units"], across)
-
-
-def bias_current(stage, core):
-    """ib = eta VT ln(b) / R(mb1), solved with eta at the density it gives."""
-    pfet = stage.pfet
-    thermal = stage.corner.thermal_voltage
-    mb3, mb4 = core["devices"]["mb3"], core["devices"]["mb4"]
-    b = mb4["units"] / mb3["units"]
-    current = 10e-9
-    for _ in range(60):
-        density = current / (mb4["w"] * mb4["units"])
-        eta = slope_factor(pfet, thermal, mb4["l"], density, stage.vdd / 2, b)
-        delta = equations.DELTA_VGS(eta=eta, V_T=thermal, b=b)
-        resistance = triode_resistance(stage, core, delta)
-        found = equations.BIAS_CURRENT(eta=eta, V_T=thermal, b=b, R_mb1=resistance)
-        if abs(found - current) < 1e-15:
-            break
-        current = 0.5 * (current + found)
-    return {"ib": found, "eta": eta, "delta": delta, "resistance": resistance, "b": b}
-
-
 # Predictions at one corner
 
 class Corner:
@@ -297,7 +263,7 @@ class Corner:
         narrow = tables.load_narrow(corner.name, folder)
         self.stage = headroom.Stage(corner, pfet, nfet, saturation_vt=SATURATION_VT, narrow=narrow)
         self.capacitor = tables.load_capacitor(corner.name, folder)
-        self.bias = bias_current(self.stage, core)
+        self.bias = headroom.bias_prediction(self.stage, core)
         self.vt = corner.thermal_voltage
 
     def floor(self, device, length, vds, vsb=0.0):

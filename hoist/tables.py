@@ -93,6 +93,8 @@ class Table:
         self.axes = axes
         self.data = data
         self.source = source
+        self.curves = {}
+        self.branches = {}
 
     @classmethod
     def read(cls, path, device="", corner="", names=sweep.COLUMNS):
@@ -121,13 +123,12 @@ class Table:
         if column not in self.data:
             raise TablesError(f"{self.describe()} has no column {column!r}")
         key = (column, float(l), float(vds), float(vsb))
-        cache = self.__dict__.setdefault("_curves", {})
-        if key not in cache:
-            if len(cache) > CACHE_SIZE:
-                cache.clear()
-            cache[key] = self._interpolate(column, l, vds, vsb)
-            cache[key].setflags(write=False)
-        return cache[key]
+        if key not in self.curves:
+            if len(self.curves) > CACHE_SIZE:
+                self.curves.clear()
+            self.curves[key] = self._interpolate(column, l, vds, vsb)
+            self.curves[key].setflags(write=False)
+        return self.curves[key]
 
     def _interpolate(self, column, l, vds, vsb):
         owner = self.describe()
@@ -152,13 +153,12 @@ class Table:
         source = self.curve(name, l, vds, vsb)
         where = f"{self.describe()} at l={l:g}, vds={vds:g}, vsb={vsb:g}"
         whole = (float(np.nanmin(source)), float(np.nanmax(source)))
-        branches = self.__dict__.setdefault("_branches", {})
         key = (name, float(l), float(vds), float(vsb))
-        if key not in branches:
-            if len(branches) > CACHE_SIZE:
-                branches.clear()
-            branches[key] = _branch(source)
-        start = branches[key]
+        if key not in self.branches:
+            if len(self.branches) > CACHE_SIZE:
+                self.branches.clear()
+            self.branches[key] = _branch(source)
+        start = self.branches[key]
         source, result = source[start:], result[start:]
         if len(source) < 2:
             raise TablesError(f"{name} is not monotonic in vgs anywhere in {where}")

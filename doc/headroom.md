@@ -198,15 +198,15 @@ The greatest leakage of a minimum-length pfet_01v8 is 13 nA/um, at ff_hot.
 
 ## Bias core from the triode rows
 
-The bias core's delta-VGS (mb3 against mb4) sits across the series units of mb1. Here ib is solved from the tables. Each unit of mb1 takes its current from the triode rows at its own source voltage, with its gate at vss, and eta and the body factor come from gm/ID and gmb/ID of mb4. The 0.42 um units of mb1 take the narrow triode rows, a sweep of one 0.42 x 8 um pfet_01v8 with 10 mV across it, since 1 um rows scaled by width miss its narrow-width threshold.
+The bias core's delta-VGS (mb3 against mb4) sits across the series units of mb1. Here ib is solved from the tables. Each unit of mb1 takes its current from the triode rows at its own source voltage, with its gate at vss. Eta is the VSG that the density ratio b moves on mb4, over VT ln(b), and the body factor comes from gmb/ID and gm/ID of mb4. ib is eta VT ln(b) over R(mb1), the equation that the sizing engine uses. The 0.42 um units of mb1 take the narrow triode rows, a sweep of one 0.42 x 8 um pfet_01v8 with 10 mV across it, since 1 um rows scaled by width miss its narrow-width threshold.
 
 | Corner | delta-VGS (mV) | eta | Body factor | R(mb1) (Mohm) | ib (nA) | ib / ib(tt) |
 |---|---|---|---|---|---|---|
-| tt | 73.5 | 1.913 | 1.269 | 6.18 | 11.89 | 1.00 |
-| ss_cold | 65.5 | 2.289 | 1.267 | 11.98 | 5.47 | 0.46 |
-| ff_hot | 78.1 | 1.700 | 1.273 | 4.10 | 19.07 | 1.60 |
-| sf | 71.7 | 1.857 | 1.270 | 7.79 | 9.20 | 0.77 |
-| fs | 74.8 | 1.958 | 1.269 | 5.10 | 14.65 | 1.23 |
+| tt | 73.6 | 2.053 | 1.269 | 6.18 | 11.91 | 1.00 |
+| ss_cold | 65.9 | 2.366 | 1.267 | 12.00 | 5.49 | 0.46 |
+| ff_hot | 78.1 | 1.825 | 1.273 | 4.10 | 19.06 | 1.60 |
+| sf | 71.8 | 2.004 | 1.270 | 7.79 | 9.22 | 0.77 |
+| fs | 75.0 | 2.090 | 1.269 | 5.10 | 14.68 | 1.23 |
 
 The tables put ib between 0.46 times its tt value (ss_cold) and 1.60 times (ff_hot).
 
