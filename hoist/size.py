@@ -122,9 +122,9 @@ def devices(design, ratios):
     p, n = "pfet_01v8", "nfet_01v8"
 
     # Control logic
-    for name in ("ml1p", "ml2p", "ml3p", "ml4p", "ml5p", "ml6p", "ml7p", "ml8p"):
+    for name in ("ml1p", "ml2p", "ml3p", "ml4p", "ml5p", "ml6p", "ml7p"):
         found[name] = switch(p, LOGIC_LENGTH, "logic")
-    for name in ("ml1n", "ml2n", "ml3n", "ml4n", "ml5n", "ml6n", "ml7n", "ml8n"):
+    for name in ("ml1n", "ml2n", "ml3n", "ml4n", "ml5n", "ml6n", "ml7n"):
         found[name] = switch(n, LOGIC_LENGTH, "logic")
 
     # Bias rails and cascode gates

@@ -14,5 +14,3 @@
 {{- fet("ml7p", "bstb", "inhb", "vdd", "vdd") }}
 {{- fet("ml6n", "bstb", "ena", "ml6", "vss") }}
 {{- fet("ml7n", "ml6", "inhb", "vss", "vss") }}
-{{- fet("ml8p", "bst", "bstb", "vdd", "vdd") }}
-{{- fet("ml8n", "bst", "bstb", "vss", "vss") }}

@@ -15,7 +15,7 @@ The buffer is a two-stage amplifier in unity gain, biased from the delta-VGS bia
 | Miller capacitors from out to each gate node | mcc1 to mcc4 | fingers of 5 x 5 um |
 | Class-AB output with minimum-current selection | mo1 to mo22 | ratio of the output devices to their sense devices |
 | Boost replica, detector with hysteresis, and mirror into both rails | ms2 to ms36 | the boost mirror ratio s |
-| Enable, power-down and boost-inhibit logic | ml1 to ml8 | nothing, long-channel gates |
+| Enable, power-down and boost-inhibit logic | ml1 to ml7 | nothing, long-channel gates |
 
 Every current source is a whole number of units of ib. A PMOS unit is eight 1 x 2 um fingers and an NMOS unit two 1 x 8 um fingers, and the engine gives every source 3 VT of saturation voltage. The branch ratios come from the current budget in `spec/buffer.toml`: the largest whole multiple of ib at tt that stays inside each branch's budget, and one ib at least.
 
