@@ -87,10 +87,10 @@ The table gives the run of `make check-predictions` on the sizes committed with 
 | Phase margin at 10 pF (degrees) | 10 | 83.45 | 83.97 | 85.76 | 86.61 | within |
 | Slew rate without boost (V/us) | 35% | 0.00429 | 0.00325 | 0.00164 | 0.00112 | within |
 | Unboosted step (us) | 35% | 208.3 | 320.4 | 556.8 | 878.1 | listed miss |
-| Boosted step (us) | 35% | 11.32 | 16.45 | 31.88 | 60.62 | listed miss |
-| Boost release (mV) | 35% | 57.8 | 109.6 | 50.5 | 71.0 | listed miss |
+| Boosted step (us) | 35% | 11.32 | 16.43 | 31.88 | 60.62 | listed miss |
+| Boost release (mV) | 35% | 57.8 | 106.7 | 50.5 | 71.0 | listed miss |
 | Output noise at 1 kHz (uV per root Hz) | 40% | 0.531 | 0.628 | 0.751 | 0.940 | within |
-| Supply rejection at 1 Hz (dB) | 5 dB | 88.77 | 55.15 | 78.74 | 57.06 | listed miss |
+| Supply rejection at 1 Hz (dB) | 5 dB | 88.77 | 55.15 | 78.74 | 57.07 | listed miss |
 
 The engine's weak points are the ones listed in `spec/prediction_misses.toml`, each with its reason. The engine models neither the detector's delay nor the overshoot of the boosted step, and at ss_cold the boost builds far more slowly than it assumes. The slew lies 24% to 32% below the prediction, and the unboosted step approaches its end more slowly than linear settling. The detector lets go at a larger input difference than the engine's rule gives. The engine has no model of the path that sets the supply rejection. These rows of the specification are not signed off by this check. The boosted step at ss_cold misses the 40 us row itself, and the settling rows stay open in `signoff/pending` until the step bench of the buffer measures them.
 
