@@ -90,7 +90,7 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - A1
      - After a boosted step the output crept toward its final value for tens of microseconds, and the rising step missed 40 us at sf (72.9 us) and ss_cold.
      - high
-     - Fixed in part. Each gate node now has a pair of MOS capacitors facing both ways, so its Miller capacitance stays level as out moves. The boosted rising step then settles in 16.4 us at tt (``make check-predictions``), 23.0 us at sf, 9.9 us at ff_hot and 14.6 us at fs (the step deck of ``hoist/check.py`` on the committed netlist). At ss_cold it still takes 60.6 us, see A6.
+     - Fixed in part. Each gate node now has a pair of MOS capacitors facing both ways, so its Miller capacitance stays level as out moves. The boosted rising step then settles in 16.4 us at tt (``make check-predictions``), 22.9 us at sf, 9.7 us at ff_hot and 14.5 us at fs (the boosted step deck of ``hoist/check.py`` run alone on the committed netlist). At ss_cold it still takes 60.6 us, see A6.
      - ``make check-predictions`` at tt and ss_cold. The step bench of the buffer is not built yet.
    * - A2
      - The guide said that one Miller capacitor sits in accumulation at mid-supply, but mcc2 was depleted there, and each capacitor swung from 2.9 pF to 12.6 pF.
