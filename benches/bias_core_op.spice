@@ -21,7 +21,7 @@ echo "ipd_na = $&ipd_na"
 
 * Take the largest distance of an inner node from its nearer rail
 let float_uv = 0
-foreach node pg ng ns st sx ms3_1 mb1_1 mb1_2 mb1_3 mb1_4 mb1_5
+foreach node pg ng ns st sx ms3_1 pr mb1_1 mb2_1 mb2_2
   let volts = v(xdut.$node)
   let distance = 1e6 * min(abs(volts), abs(v(vdd) - volts))
   if distance gt float_uv

@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -9,7 +10,8 @@ import pytest
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 STARTUP = "bias_core_startup.spice"
 OPERATING = "bias_core_op.spice"
-INNER_NODES = ["pg", "ng", "ns", "st", "sx", "ms3_1", "mb1_1", "mb1_2", "mb1_3", "mb1_4", "mb1_5"]
+LINE = "bias_core_line.spice"
+INNER_NODES = ["pg", "ng", "ns", "st", "sx", "ms3_1", "pr", "mb1_1", "mb2_1", "mb2_2"]
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 # ngspice ends with status 0 after an error in .control, so its messages are read as the failure.
@@ -21,6 +23,9 @@ PD_RISE = 12000
 PD_FALL = 12500
 WINDOW = 2000
 STEP = 2
+
+# Limit of row bias_line, in percent
+LINE_LIMIT = 10
 
 
 class BenchError(Exception):
@@ -147,8 +152,98 @@ def test_float_with_one_node_off_its_rail(tmp_path, node):
 
 
 # A missing node leaves ngspice's last value in the loop, so only the failure of the run shows it.
-@pytest.mark.parametrize("node", [INNER_NODES[0], "mb1_3"])
+@pytest.mark.parametrize("node", [INNER_NODES[0], "mb2_1"])
 def test_float_with_a_missing_node_fails(tmp_path, node):
     print(f"stub without {node}")
     with pytest.raises(BenchError, match=rf"xdut\.{node}"):
         run_bench(tmp_path, OPERATING, operating_stub(missing=node), ["pd_float_uv"])
+
+
+# Line regulation
+# The stub sinks center_na at 1.2 V and moves with the supply by slope per volt and curve per volt squared.
+NOMINAL, LOW, HIGH = 1.2, 1.14, 1.26
+
+
+def line_stub(slope=0.0, curve=0.0, center_na=10):
+    offset = f"(v(vdd)-{NOMINAL})"
+    current = f"{center_na}n*(1 {slope:+g}*{offset} {-curve:+g}*{offset}*{offset})"
+    return "\n".join([".subckt bias_core vdd vss pd isrc isnk", f"bref isnk vss i = {current}", ".ends"])
+
+
+def line_reference(volts, slope=0.0, curve=0.0, center_na=10):
+    offset = volts - NOMINAL
+    return center_na * (1 + slope * offset - curve * offset**2)
+
+
+def line_by_hand(slope=0.0, curve=0.0):
+    currents = [line_reference(volts, slope, curve) for volts in (NOMINAL, LOW, HIGH)]
+    return 100 * (max(currents) - min(currents)) / currents[0]
+
+
+def check_plateaus(figures, slope, curve):
+    for name, volts in [("iref_na", NOMINAL), ("iref_low_na", LOW), ("iref_high_na", HIGH)]:
+        assert figures[name] == pytest.approx(line_reference(volts, slope, curve), rel=1e-3)
+
+
+LINE_NAMES = ["iref_na", "iref_low_na", "iref_high_na", "line_pct"]
+
+# A slope of 0.85 per volt moves the reference by 10.2 % across the range, 0.82 per volt by 9.84 %
+SLOPES = [
+    ("rising, just past the limit", 0.85, False),
+    ("rising, just inside the limit", 0.82, True),
+    ("falling, just past the limit", -0.85, False),
+    ("falling, just inside the limit", -0.82, True),
+]
+
+
+@pytest.mark.parametrize("case, slope, passes", SLOPES, ids=[case[0] for case in SLOPES])
+def test_line_against_the_limit(tmp_path, case, slope, passes):
+    figures = run_bench(tmp_path, LINE, line_stub(slope), LINE_NAMES)
+    expected = line_by_hand(slope)
+    print(f"{case}: line_pct = {figures['line_pct']:g}, by hand {expected:g}")
+    check_plateaus(figures, slope, 0.0)
+    assert figures["line_pct"] == pytest.approx(expected, rel=0.005)
+    assert (figures["line_pct"] < LINE_LIMIT) == passes
+
+
+# A curve of 20 per volt squared puts the peak at 1.2 V; the slope sets which end is lower.
+PEAKS = [
+    ("peak at 1.2 V, low end lower", 0.5),
+    ("peak at 1.2 V, high end lower", -0.5),
+]
+
+
+@pytest.mark.parametrize("case, slope", PEAKS, ids=[case[0] for case in PEAKS])
+def test_line_takes_greatest_minus_least(tmp_path, case, slope):
+    figures = run_bench(tmp_path, LINE, line_stub(slope, curve=20), LINE_NAMES)
+    expected = line_by_hand(slope, curve=20)
+    print(f"{case}: " + ", ".join(f"{name} = {figures[name]:g}" for name in LINE_NAMES) + f", by hand {expected:g}")
+    check_plateaus(figures, slope, 20)
+    assert figures["line_pct"] == pytest.approx(expected, rel=0.005)
+
+
+DEAD = [
+    ("no reference current", 0),
+    ("reversed reference current", -10),
+]
+
+
+@pytest.mark.parametrize("case, center_na", DEAD, ids=[case[0] for case in DEAD])
+def test_line_fails_a_dead_core(tmp_path, case, center_na):
+    figures = run_bench(tmp_path, LINE, line_stub(center_na=center_na), LINE_NAMES)
+    print(f"{case}: iref_na = {figures['iref_na']:g}, line_pct = {figures['line_pct']:g}")
+    assert figures["line_pct"] > LINE_LIMIT
+
+
+@pytest.mark.parametrize("name", LINE_NAMES)
+def test_line_with_a_missing_figure_fails(tmp_path, monkeypatch, name):
+    print(f"bench without {name}")
+
+    # Copy the bench without the echo of name and run the copy
+    folder = tmp_path / "benches"
+    folder.mkdir()
+    lines = (BENCHES / LINE).read_text().splitlines(keepends=True)
+    (folder / LINE).write_text("".join(line for line in lines if not line.startswith(f'echo "{name} = ')))
+    monkeypatch.setattr(sys.modules[__name__], "BENCHES", folder)
+    with pytest.raises(BenchError, match=rf"printed no {name}\b"):
+        run_bench(tmp_path, LINE, line_stub(), LINE_NAMES)

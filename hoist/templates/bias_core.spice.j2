@@ -6,12 +6,14 @@
 {{- fet("mb3", "pg", "pg", "vdd", "vdd") }}
 {{- fet("mb4", "ng", "pg", "ns", "ns") }}
 
-* triode resistor
-{{- chain("mb1", "ns", "vss", "vdd", "vdd") }}
+* triode resistor and the diode that sets its gate
+{{- chain("mb1", "ns", "pr", "vdd", "vdd") }}
+{{- chain("mb2", "pr", "pr", "vdd", "vdd") }}
 
 * nmos mirror
 {{- fet("mb5", "pg", "ng", "vss", "vss") }}
 {{- fet("mb6", "ng", "ng", "vss", "vss") }}
+{{- fet("mb7", "pr", "ng", "vss", "vss") }}
 
 * reference outputs
 {{- fet("mb8", "isrc", "pg", "vdd", "vdd") }}
@@ -29,5 +31,7 @@
 {{- fet("mp1", "pdb", "pd", "vdd", "vdd") }}
 {{- fet("mp2", "pdb", "pd", "vss", "vss") }}
 {{- fet("mp3", "pg", "pdb", "vdd", "vdd") }}
+{{- fet("mp4", "pr", "pdb", "vdd", "vdd") }}
+{{- fet("mp5", "ns", "pdb", "vdd", "vdd") }}
 {{- fet("mp6", "ng", "pd", "vss", "vss") }}
 .ends bias_core
