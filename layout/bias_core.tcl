@@ -6,8 +6,8 @@ set gds_path build/gds/bias_core.gds
 
 # Placement table
 # Rows stack from the south, columns run west to east. Orientation N puts the
-# drain on the west side, FN mirrors the device. The mb1 units get no dummies,
-# since together they form one resistor that matches no other device.
+# drain on the west side, FN mirrors the device. The mb1 and mb2 units match,
+# since mb2 sets the gate of mb1, so they alternate in one row between dummies.
 set placement {
     ms3_1                0 0 FN
     ms3_2                0 1 FN
@@ -16,34 +16,36 @@ set placement {
     mp2_1                0 4 N
     mp6_1                0 5 N
     ms6_1                0 6 N
+    ms5_1                0 7 N
+    ms4_1                0 8 N
+    mp1_1                0 9 N
 
     dummy_mirror_west    1 0 N
     mb5_1                1 1 N
     mb6_1                1 2 N
-    mb9_1                1 3 FN
-    dummy_mirror_east    1 4 FN
+    mb7_1                1 3 FN
+    mb9_1                1 4 FN
+    dummy_mirror_east    1 5 FN
 
-    ms4_1                2 0 N
-    mb1_1                2 1 FN
-    mb1_2                2 2 FN
-    mb1_3                2 3 FN
+    dummy_resistor_west  2 0 N
+    mb2_1                2 1 N
+    mb1_1                2 2 N
+    mb2_2                2 3 N
+    mb1_2                2 4 FN
+    mb2_3                2 5 FN
+    dummy_resistor_east  2 6 FN
+    mp4_1                2 7 N
+    mp5_1                2 8 N
 
-    mb1_6                3 0 N
-    mb1_5                3 1 N
-    mb1_4                3 2 N
-    mp3_1                3 3 N
-
-    dummy_pair_west      4 0 N
-    mb4_1                4 1 N
-    mb4_2                4 2 N
-    mb3_1                4 3 N
-    mb4_3                4 4 FN
-    mb4_4                4 5 FN
-    dummy_pair_east      4 6 FN
-
-    ms5_1                5 0 N
-    mp1_1                5 1 N
-    mb8_1                5 2 N
+    dummy_pair_west      3 0 N
+    mb4_1                3 1 N
+    mb4_2                3 2 N
+    mb3_1                3 3 N
+    mb4_3                3 4 FN
+    mb4_4                3 5 FN
+    dummy_pair_east      3 6 FN
+    mb8_1                3 7 N
+    mp3_1                3 8 N
 }
 
 # Dummies and the device each copies
@@ -52,16 +54,18 @@ set placement {
 set dummy_source {
     dummy_mirror_west    mb5_1
     dummy_mirror_east    mb9_1
+    dummy_resistor_west  mb2_1
+    dummy_resistor_east  mb2_3
     dummy_pair_west      mb4_1
     dummy_pair_east      mb4_4
 }
 
 # Nets labelled for probes
-set probe_nets {pg ng ns st}
+set probe_nets {pg ng ns pr st}
 
 # Geometry in um
 set manufacturing_grid 0.005
-set finger_width_limit 5.0
+set finger_width_limit 14.0
 set device_gap 0.8
 set ring_margin 0.7
 set group_gap 2.0
@@ -166,8 +170,10 @@ proc device_cell {model type width length} {
     }
 
     # Split a wide device into fingers
-    # One tall finger would set the height of its whole row. The fingers keep
-    # the total width, and netgen merges them back into one device.
+    # One tall finger would set the height of its whole row. The limit of 14 um
+    # keeps every finger at 7 um or more, in the whole device's model bin: the
+    # kit bins its models by width, and the 8 um pair devices drawn as 4 um
+    # fingers gave the core 6% more current than the netlist.
     set fingers [expr {int(ceil($width / $finger_width_limit - 1e-6))}]
     set finger_width [format %.3f [expr {round($width / $fingers / $manufacturing_grid) * $manufacturing_grid}]]
     set name [magic::gencell_makecell sky130::sky130_fd_pr__$model \

@@ -22,6 +22,7 @@ RAMP_END = 10000
 PD_RISE = 12000
 PD_FALL = 12500
 WINDOW = 2000
+PULSE = 500
 STEP = 2
 
 # Limit of row bias_line, in percent
@@ -32,11 +33,16 @@ class BenchError(Exception):
     pass
 
 
-def run_bench(tmp_path, bench, stub, names):
-    """Run a bench against a stub core and return its figures, which must include names."""
+def run_bench(tmp_path, bench, stub, names, at=None):
+    """Run a bench against a stub core and return its figures, which must include names.
+
+    at maps the bench's parameters to values, set as signoff sets them: by .param lines after the bench's own.
+    """
     title, rest = (BENCHES / bench).read_text().split("\n", 1)
+    body = rest.rstrip().removesuffix(".end").rstrip()
+    settings = [f".param {name}={value}" for name, value in (at or {}).items()]
     deck = tmp_path / bench
-    deck.write_text("\n".join([title, ".param vdd=1.2", stub, rest]))
+    deck.write_text("\n".join([title, ".param vdd=1.2", stub, body, *settings, ".end", ""]))
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     log = result.stdout + result.stderr
@@ -107,6 +113,55 @@ def test_restart_time(tmp_path, case, reference, expected):
     print(f"{case}: start_us = {figures['start_us']:g}, restart_us = {figures['restart_us']:g}, expected {expected}")
     assert figures["start_us"] == 0
     assert abs(figures["restart_us"] - expected) <= STEP
+
+
+# Restart after a train of pulses
+# pd rises every PULSE + WINDOW, and only the window after the last pulse is judged.
+PULSES = 3
+RISES = [PD_RISE + index * (PULSE + WINDOW) for index in range(PULSES)]
+
+
+def pulse_train(*delays):
+    """A reference that drops at each rise of pd and comes back the delay in us after its fall, or never for None."""
+    steps = []
+    for rise, delay in zip(RISES, delays):
+        steps.append((rise, 0))
+        if delay is not None:
+            steps.append((rise + PULSE + delay, 10))
+    return pwl(10, *steps)
+
+
+TRAINS = [
+    ("back 50 us after each pulse", pulse_train(50, 50, 50), 50),
+    ("back after the first pulse, never after the last", pulse_train(50, 50, None), WINDOW),
+    ("back only 50 us after the last pulse", pulse_train(None, None, 50), 50),
+]
+
+
+@pytest.mark.parametrize("case, reference, expected", TRAINS, ids=[case[0] for case in TRAINS])
+def test_restart_after_pulses(tmp_path, case, reference, expected):
+    figures = run_bench(tmp_path, STARTUP, startup_stub(reference), ["start_us", "restart_us"], at={"pulses": PULSES})
+    print(f"{PULSES} pulses, {case}: start_us = {figures['start_us']:g}, restart_us = {figures['restart_us']:g}, "
+          f"expected {expected}")
+    assert figures["start_us"] == 0
+    assert abs(figures["restart_us"] - expected) <= STEP
+
+
+# Other ramps
+# The stub comes into band 300 us after the ramp ends and back 50 us after pd falls, wherever the ramp puts them.
+RAMPS = [1, 100]
+
+
+@pytest.mark.parametrize("ramp", RAMPS, ids=[f"{ramp} ms" for ramp in RAMPS])
+def test_times_after_another_ramp(tmp_path, ramp):
+    ramp_end = 1000 * ramp
+    reference = pwl(0, (ramp_end + 300, 10), (ramp_end + WINDOW, 0), (ramp_end + WINDOW + PULSE + 50, 10))
+    figures = run_bench(tmp_path, STARTUP, startup_stub(reference), ["start_us", "restart_us"],
+                        at={"ramp": f"{ramp}m"})
+    print(f"{ramp} ms ramp: start_us = {figures['start_us']:g}, restart_us = {figures['restart_us']:g}, "
+          "expected 300 and 50")
+    assert abs(figures["start_us"] - 300) <= STEP
+    assert abs(figures["restart_us"] - 50) <= STEP
 
 
 # Operating point
