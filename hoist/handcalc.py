@@ -77,19 +77,26 @@ def run_ngspice(deck, names):
     return values
 
 
+def chain_lines(name, device, drain, gate, units):
+    """Series units of one device from vdd to drain, all gates on gate and wells at vdd."""
+    lines = []
+    for unit in range(1, units + 1):
+        top = "vdd" if unit == 1 else f"{name}{unit - 1}"
+        bottom = drain if unit == units else f"{name}{unit}"
+        lines.append(f"x{name}{unit} {bottom} {gate} {top} vdd sky130_fd_pr__{device['model']} w={device['w']} l={device['l']}")
+    return lines
+
+
 def kit_figures(sizes, current, eta=None, vdd=1.2, celsius=27.0, corner="tt"):
-    """Eta of the pair device and the current of mb1 with eta*VT*ln(b) across it, in one model load."""
+    """Eta of the pair device and the current of mb1 with eta*VT*ln(b) across it, in one model load.
+
+    The gate of mb1 sits on the diode mb2, which carries the same current as each branch of the core."""
     devices = sizes["devices"]
     pair = devices["mb3"]
     resistor = devices["mb1"]
+    diode = devices["mb2"]
     b = devices["mb4"]["units"] / devices["mb3"]["units"]
     vt = thermal_voltage(celsius)
-    units = resistor["units"]
-    stack = []
-    for unit in range(1, units + 1):
-        top = "vdd" if unit == 1 else f"r{unit - 1}"
-        bottom = "drain" if unit == units else f"r{unit}"
-        stack.append(f"xres{unit} {bottom} 0 {top} vdd sky130_fd_pr__{resistor['model']} w={resistor['w']} l={resistor['l']}")
     eta_line = f"let eta = {eta}" if eta is not None else f"let eta = slope / {vt}"
     body = "\n".join([
         f"vdd vdd 0 {vdd}",
@@ -98,35 +105,41 @@ def kit_figures(sizes, current, eta=None, vdd=1.2, celsius=27.0, corner="tt"):
         f"xlow glow glow vdd vdd sky130_fd_pr__{pair['model']} w={pair['w']} l={pair['l']}",
         f"ihigh ghigh 0 {current * 3}",
         f"xhigh ghigh ghigh vdd vdd sky130_fd_pr__{pair['model']} w={pair['w']} l={pair['l']}",
-        "* mb1 alone, gates at vss",
+        "* mb2 as a diode at the current, setting the gate of mb1",
+        f"idiode gate 0 {current}",
+        *chain_lines("diode", diode, "gate", "gate", diode["units"]),
+        "* mb1 alone, gates on the diode",
         f"vdrain drain 0 {vdd}",
-        *stack,
+        *chain_lines("resistor", resistor, "drain", "gate", resistor["units"]),
         ".control",
         "op",
         "let slope = (v(glow) - v(ghigh)) / ln(9)",
         eta_line,
         f"let delta = eta * {vt} * ln({b})",
         f"let drain = {vdd} - delta",
+        "let gate = v(gate)",
         'echo "eta = $&eta"',
         'echo "delta = $&delta"',
+        'echo "gate = $&gate"',
         "alter vdrain dc = $&drain",
         "op",
         "let triode = i(vdrain)",
         'echo "triode = $&triode"',
         ".endc",
     ])
-    values = run_ngspice(kit_deck(sizes["kit"], corner, celsius, body), ["eta", "delta", "triode"])
-    return {"eta": values["eta"], "b": b, "vt": vt, "delta_v": values["delta"], "triode_a": values["triode"]}
+    values = run_ngspice(kit_deck(sizes["kit"], corner, celsius, body), ["eta", "delta", "gate", "triode"])
+    return {"eta": values["eta"], "b": b, "vt": vt, "delta_v": values["delta"], "vsg_diode": vdd - values["gate"],
+            "triode_a": values["triode"]}
 
 
 def predict(sizes, figures, eta=None, celsius=27.0):
-    """Bias current from eta*VT*ln(b) over the triode resistance of mb1."""
+    """Bias current from eta*VT*ln(b) over the triode resistance of mb1 at the gate voltage that mb2 sets."""
     if "iref_na" not in figures:
         raise HandCalcError("the bench printed no iref_na")
     kit = kit_figures(sizes, figures["iref_na"] * 1e-9, eta=eta, celsius=celsius)
     resistance = kit["delta_v"] / kit["triode_a"]
     return {"eta": kit["eta"], "vt_mv": kit["vt"] * 1e3, "b": kit["b"], "delta_v_mv": kit["delta_v"] * 1e3,
-            "r_mohm": resistance / 1e6, "ib_na": kit["delta_v"] / resistance * 1e9}
+            "vsg_diode_mv": kit["vsg_diode"] * 1e3, "r_mohm": resistance / 1e6, "ib_na": kit["delta_v"] / resistance * 1e9}
 
 
 def judge(predicted, measured, tolerance=TOLERANCE):
@@ -159,7 +172,7 @@ def main(argv=None):
     print(f"handcalc: eta = {result['eta']:.3f}, VT = {result['vt_mv']:.2f} mV, b = {result['b']:g}")
     print(f"handcalc: delta-VGS = {result['delta_v_mv']:.2f} mV against {figures['dv_mv']:.2f} mV on the extracted bench, "
           f"{100 * (result['delta_v_mv'] / figures['dv_mv'] - 1):+.1f}% (limit {100 * TOLERANCE:.0f}%)")
-    print(f"handcalc: R(mb1) = {result['r_mohm']:.3f} Mohm")
+    print(f"handcalc: VSG(mb2) = {result['vsg_diode_mv']:.1f} mV, R(mb1) = {result['r_mohm']:.3f} Mohm")
     print(f"handcalc: ib = {result['ib_na']:.3f} nA against {figures['iref_na']:.3f} nA on the extracted bench, "
           f"{100 * (result['ib_na'] / figures['iref_na'] - 1):+.1f}% (limit {100 * TOLERANCE:.0f}%)")
     print(f"handcalc: {'PASS' if passed else 'FAIL'}")

@@ -10,15 +10,15 @@ set gds_path build/gds/bias_core.gds
 # since mb2 sets the gate of mb1, so they alternate in one row between dummies.
 set placement {
     ms3_1                0 0 FN
-    ms3_2                0 1 FN
-    ms2_1                0 2 FN
-    ms1_1                0 3 FN
-    mp2_1                0 4 N
-    mp6_1                0 5 N
-    ms6_1                0 6 N
-    ms5_1                0 7 N
+    ms6_1                0 1 N
+    ms3_2                0 2 FN
+    ms2_1                0 3 FN
+    ms1_1                0 4 FN
+    mp1_1                0 5 N
+    mp2_1                0 6 N
+    mp6_1                0 7 N
     ms4_1                0 8 N
-    mp1_1                0 9 N
+    ms5_1                0 9 N
 
     dummy_mirror_west    1 0 N
     mb5_1                1 1 N

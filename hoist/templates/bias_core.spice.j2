@@ -20,12 +20,12 @@
 {{- fet("mb9", "isnk", "ng", "vss", "vss") }}
 
 * start-up
-{{- fet("ms1", "vdd", "pdb", "sx", "vss") }}
-{{- fet("ms2", "sx", "st", "ng", "vss") }}
-{{- chain("ms3", "st", "ng", "vss", "vss") }}
-{{- fet("ms4", "st", "pdb", "vdd", "vdd") }}
-{{- fet("ms5", "vdd", "st", "vdd", "vdd") }}
-{{- fet("ms6", "ms3_1", "pd", "vss", "vss") }}
+{{- fet("ms2", "sx", "st", "vdd", "vdd") }}
+{{- fet("ms1", "ng", "pd", "sx", "vdd") }}
+{{- chain("ms3", "st", "pg", "vdd", "vdd") }}
+{{- fet("ms4", "st", "pd", "vss", "vss") }}
+{{- fet("ms5", "vss", "st", "vss", "vss") }}
+{{- fet("ms6", "ms3_1", "pdb", "vdd", "vdd") }}
 
 * power-down inverter and clamps
 {{- fet("mp1", "pdb", "pd", "vdd", "vdd") }}

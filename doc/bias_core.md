@@ -38,7 +38,7 @@ The sizes live in `cells/bias_core.sizes.json`, and hoist writes `cells/bias_cor
 
 ## Layout
 
-`layout/bias_core.tcl` draws the cell in Magic from the generated netlist, with Magic's own SKY130 device generators. Four rows stack from the south. The start-up and power-down devices share the first. The mirror row is D mb5 mb6 mb7 mb9 D, with the diode mb6 between the two devices that copy it inside the loop. The mb1 and mb2 units alternate in one vdd well (D mb2 mb1 mb2 mb1 mb2 D), so that the triode resistor and the diode that sets its gate share a centroid, and the clamps mp4 and mp5 of pr and ns sit at the east end of that row. The pair is common-centroid (D mb4 mb4 mb3 mb4 mb4 D), with the mb4 groups in ns wells and mb3 in a vdd well, and mb8 and the clamp mp3 of pg follow it in a vdd well of their own. Devices wider than 14 um are split into fingers of 7 um or more, since the kit bins its models by width and narrower fingers would not simulate as the device of the netlist. PMOS groups sit in N+ tap rings and NMOS groups in a P+ ring on vss. The ports are metal3 pins on the south edge, and pg, ng, ns, pr and st carry plain labels for probing. The cell is 114.3 um wide and 50.1 um high, 5728 um², and the mirror row of 4/16 devices sets its width. Run `make layout` to write `build/gds/bias_core.gds`.
+`layout/bias_core.tcl` draws the cell in Magic from the generated netlist, with Magic's own SKY130 device generators. Four rows stack from the south. The start-up and power-down devices share the first: ms3, ms6, ms2, ms1 and mp1 in a vdd well, with ms6 between the two ms3 units whose inner node it clamps, then ms4, mp2, mp6 and the capacitor ms5 in a vss ring. The mirror row is D mb5 mb6 mb7 mb9 D, with the diode mb6 between the two devices that copy it inside the loop. The mb1 and mb2 units alternate in one vdd well (D mb2 mb1 mb2 mb1 mb2 D), so that the triode resistor and the diode that sets its gate share a centroid, and the clamps mp4 and mp5 of pr and ns sit at the east end of that row. The pair is common-centroid (D mb4 mb4 mb3 mb4 mb4 D), with the mb4 groups in ns wells and mb3 in a vdd well, and mb8 and the clamp mp3 of pg follow it in a vdd well of their own. Devices wider than 14 um are split into fingers of 7 um or more, since the kit bins its models by width and narrower fingers would not simulate as the device of the netlist. PMOS groups sit in N+ tap rings and NMOS groups in a P+ ring on vss. The ports are metal3 pins on the south edge, and pg, ng, ns, pr and st carry plain labels for probing. The cell is 114.3 um wide and 49.9 um high, 5701 um², and the mirror row of 4/16 devices sets its width. Run `make layout` to write `build/gds/bias_core.gds`.
 
 ## Results
 
