@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the review of the buffer plan (rows R1 to R12), the second review of the plan (rows S1 to S3) and the review of the change of architecture that the sizing engine brought (rows A1 to A10). Each row gives the failing case in short, its severity, what the project did about it, and the test or run that covers it. A row marked open has no circuit or check yet, and the matching item stays in ``signoff/pending``.
+This table follows the review of the buffer plan (rows R1 to R12), the second review of the plan (rows S1 to S3), the review of the change of architecture that the sizing engine brought (rows A1 to A10) and the review of the second filing (rows R13 and R17 so far, the others with the buffer benches). Each row gives the failing case in short, its severity, what the project did about it, and the test or run that covers it. A row marked open has no circuit or check yet, and the matching item stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,13 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
      - medium
      - ``make check-predictions`` finds its operating point from a power-up transient, and its open-loop runs report ib, which the check compares with the prediction. The benches of the buffer must do the same.
      - ``hoist/check.py``. The benches of the buffer are not built yet.
+   * - R13
+     - The crossing study listed sf and fs only at 27 C, and at sf, -40 C, 1.14 V the landed core gave 3.47 nA, below the 4.5 nA minimum of its reference row.
+     - high
+     - Fixed with the change of the bias core. All five processes at -40 C and 85 C, at 1.14 V and 1.26 V, were run for the landed cell and for each attempt, and the table is in ``doc/bias_core.md``. The kept cell stays between 5.43 nA (sf, -40 C, 1.14 V) and 12.30 nA (ff, -40 C, 1.26 V) on its extracted netlist at commit 73dced7.
+     - Row bias_crossings, at every process at the four crossings, in CI.
+   * - R17
+     - With the gate of mb1 off vss, pd turns mb1 off, so ns and the inner nodes of mb1 float unless they are clamped.
+     - medium
+     - Every attempt that moved the gate of mb1 got a clamp before it was judged. The self-cascode attempt has mp5 on ns, and the kept cell has mp4 on pr and mp5 on ns, both 0.42/2 PMOS gated by pdb. The kept cell's worst inner node sits 2.2 uV from its rail at ff_hot on the extracted netlist.
+     - Row bias_pd_clamp, which takes ns, pr and the inner nodes of mb1, mb2 and ms3.
