@@ -79,10 +79,12 @@ check-size: $(TABLES)
 	diff -u $(BUFFER_SIZES) build/buffer/fresh.sizes.json
 
 # Predictions of the committed sizes against ngspice
+# An engine that can't predict the committed sizes, such as a bias core with no current, fails the check too.
 predict: $(TABLES)
 	$(PYTHON) -m hoist predict $(BUFFER_SIZES) -o $(PREDICTIONS)
 
-check-predictions: predict $(BUFFER)
+check-predictions: $(TABLES) $(BUFFER)
+	@$(PYTHON) -m hoist predict $(BUFFER_SIZES) -o $(PREDICTIONS) || { echo "check-predictions: FAIL the engine made no predictions of $(BUFFER_SIZES)"; exit 1; }
 	$(PYTHON) -m hoist.check --predictions $(PREDICTIONS) --netlist $(BUFFER)
 
 # Sizing time against one operating point

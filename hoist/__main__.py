@@ -59,7 +59,7 @@ def main(argv=None):
             size.predict(arguments.sizes, arguments.spec, arguments.output, arguments.tables)
             print(f"hoist: wrote {arguments.output} from {arguments.sizes}")
     except (SizesError, corners.CornerError, sweep.SweepError, tables.TablesError, MismatchError, size.SizingError,
-            spec.SpecError) as error:
+            spec.SpecError, headroom.BiasError) as error:
         print(f"hoist: {error}", file=sys.stderr)
         return 1
     return 0

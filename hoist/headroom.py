@@ -4,6 +4,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+from scipy import integrate
+
 from . import corners as corner_file
 from . import equations, mismatch, sizes, sweep, tables
 
@@ -20,12 +23,20 @@ DENSITIES = (0.1e-9, 0.33e-9, 1e-9, 2.5e-9, 10e-9)
 CAPACITOR_VOLTAGES = (0.6, 0.3, 0.15, 0.0, -0.3, -0.6)
 ITERATIONS = 60
 TOLERANCE = 1e-5
+CHAIN_STEP = 0.002
+DIODE_TOLERANCE = 1e-6
+BIAS_BRACKET = (0.1e-9, 1e-6)
+BIAS_TOLERANCE = 1e-6
 MARGINS = ("bottom", "gap", "top")
 OPTIONS = {
     "tied": "Well tied to the source",
     "vdd": "Well at vdd",
     "generator": "Well-bias generator",
 }
+
+
+class BiasError(ValueError):
+    """A bias core whose current the tables can't solve."""
 
 
 @dataclass(frozen=True)
@@ -244,22 +255,81 @@ def well_current(stage, length, density, forward):
     return width * stage.pfet.lookup("iwell_w", l=length, vds=stage.vdd - 2 * stage.saturation, vsb=-forward, vgs=0.0)
 
 
-def series_resistance(stage, width, length, units, across):
-    """Resistance of series pfet units from the triode rows, gates at vss and wells at vdd.
+def narrow_rows(stage):
+    if stage.narrow is None:
+        raise BiasError(f"the stage at {stage.corner.name} holds no narrow triode rows")
+    return stage.narrow
 
-    Each unit sits at its own source voltage, taking an equal share of the voltage across the chain. Units of the
-    narrow sweep's size take the narrow rows, since 1 um rows scaled by width miss their narrow-width threshold."""
-    narrow = stage.narrow is not None and math.isclose(width, sweep.NARROW_WIDTH) and math.isclose(length, sweep.NARROW_LENGTH)
-    triode = sweep.NARROW_VDS if narrow else float(stage.pfet.axes["vds"][0])
-    resistance = 0.0
-    for unit in range(units):
-        drop = across * unit / units
-        if narrow:
-            per_width = stage.narrow.lookup("id_w", vsb=drop, vgs=stage.vdd - drop)
+
+def triode_density(stage, vgs, vsb):
+    """id_w of the narrow unit at arrays of gate drive and body bias, from its triode rows.
+
+    The rows are blended on a log scale in vsb and vgs alike, so that this gives what a lookup in them gives."""
+    rows = narrow_rows(stage)
+    density = rows.data["id_w"][0, 0]
+    if np.any(density <= 0):
+        raise BiasError(f"{rows.describe()} holds a current at or below zero, which a log scale can't blend")
+    points = []
+    for name, values in (("vsb", np.asarray(vsb, float)), ("vgs", np.asarray(vgs, float))):
+        axis = rows.axes[name]
+        if np.any(values < axis[0] - tables.EDGE) or np.any(values > axis[-1] + tables.EDGE):
+            raise tables.TablesError(f"{name} from {values.min():g} to {values.max():g} is outside {rows.describe()} "
+                                     f"({axis[0]:g} to {axis[-1]:g})")
+        upper = np.clip(np.searchsorted(axis, values), 1, len(axis) - 1)
+        weight = np.clip((values - axis[upper - 1]) / (axis[upper] - axis[upper - 1]), 0.0, 1.0)
+        points.append((upper, weight))
+    (body, body_weight), (gate, gate_weight) = points
+    logs = np.log(density)
+    blended = ((1 - body_weight) * ((1 - gate_weight) * logs[body - 1, gate - 1] + gate_weight * logs[body - 1, gate])
+               + body_weight * ((1 - gate_weight) * logs[body, gate - 1] + gate_weight * logs[body, gate]))
+    return np.exp(blended)
+
+
+def chain_current(stage, vsg, across, units, centred=False):
+    """Current of series pfet units of the narrow size from vdd, gates vsg below vdd and wells at vdd.
+
+    Where the channel sits v below vdd, a unit has gate drive vsg - v and body bias v, and its conductance is its
+    triode current over the rows' drain voltage. The chain carries the integral of that conductance from 0 to the
+    voltage across it, shared by its units.
+
+    The rows hold the mean conductance over their 10 mV step, so read at the source they give it half a step further
+    from vdd. Centred, they are read half a step nearer vdd. A chain in triode needs that: in ngspice two 0.42 x 10 um
+    units with 70 mV across come out 6% short read at the source and 1.4% short centred. A diode takes the rows at
+    the source, since the kit's saturated current lies 5% to 7% below the centred integral and within 3% of the other."""
+    if across <= 0:
+        return 0.0
+    potential = np.linspace(0.0, across, max(2, math.ceil(across / CHAIN_STEP) + 1))
+    read = potential - sweep.NARROW_VDS / 2 if centred else potential
+
+    # Hold the gate drive within the rows, which a centred read with the gate at vss passes by half a step at ff_hot
+    drive = np.minimum(vsg - read, narrow_rows(stage).axes["vgs"][-1])
+    swept = integrate.trapezoid(triode_density(stage, drive, read), potential)
+    return equations.CHAIN_CURRENT(S_id=swept, W=sweep.NARROW_WIDTH, V_DS0=sweep.NARROW_VDS, N=units)
+
+
+def diode_vsg(stage, current, units, fed=False):
+    """VSG of series narrow units from vdd with every gate on the bottom drain, carrying current.
+
+    Fed, the current comes from an NMOS in weak inversion whose drain is the diode's gate, vdd - VSG above vss, so
+    that it passes only 1 - exp(-(vdd - VSG) / VT) of it. Without the feed, a diode that carries less than the
+    current with vdd across it returns vdd: whatever feeds it then holds its gate at vss."""
+    thermal = stage.corner.thermal_voltage
+
+    def delivered(vsg):
+        if not fed:
+            return current
+        return equations.FEED_CURRENT(I=current, V_DS=stage.vdd - vsg, V_T=thermal)
+
+    low, high = 0.0, stage.vdd
+    if chain_current(stage, high, high, units) <= delivered(high):
+        return high
+    while high - low > DIODE_TOLERANCE:
+        middle = 0.5 * (low + high)
+        if chain_current(stage, middle, middle, units) < delivered(middle):
+            low = middle
         else:
-            per_width = stage.pfet.lookup("id_w", l=length, vds=triode, vsb=drop, vgs=stage.vdd - drop)
-        resistance += triode / (per_width * width)
-    return resistance
+            high = middle
+    return 0.5 * (low + high)
 
 
 def slope_factor(pfet, thermal, length, density, vds, ratio):
@@ -270,23 +340,54 @@ def slope_factor(pfet, thermal, length, density, vds, ratio):
 
 
 def bias_prediction(stage, core):
-    """ib = eta VT ln(b) / R(mb1) of the bias core, solved with eta at the density it gives."""
-    mb1, mb3, mb4 = (core["devices"][name] for name in ("mb1", "mb3", "mb4"))
+    """ib of the bias core: the fixed point of ib = eta VT ln(b) / R(mb1), with the gates of mb1 on the diode mb2.
+
+    Eta comes from mb4 at the density that ib gives. R(mb1) is delta-VGS over the current of the mb1 chain with its
+    gates VSG(mb2) below vdd, where mb2 carries what its feed mb7 passes of ib. In weak inversion the conductance of
+    mb1 grows almost in proportion to ib, so an error in delta-VGS moves ib several times over. The root is therefore
+    bracketed and bisected on a log scale of ib, and a bracket without one fails."""
+    mb1, mb2, mb3, mb4 = (core["devices"][name] for name in ("mb1", "mb2", "mb3", "mb4"))
+    for name, device in (("mb1", mb1), ("mb2", mb2)):
+        if not (math.isclose(device["w"], sweep.NARROW_WIDTH) and math.isclose(device["l"], sweep.NARROW_LENGTH)):
+            raise BiasError(f"{name} has {device['w']:g} x {device['l']:g} um units, but the narrow triode rows describe "
+                            f"{sweep.NARROW_WIDTH:g} x {sweep.NARROW_LENGTH:g} um")
     thermal = stage.corner.thermal_voltage
     b = mb4["units"] / mb3["units"]
-    current = 10e-9
-    for _ in range(ITERATIONS):
+
+    # Follow the loop once around from a trial ib
+    def around(current):
         density = current / (mb4["w"] * mb4["units"])
         eta = slope_factor(stage.pfet, thermal, mb4["l"], density, stage.vdd / 2, b)
         delta = equations.DELTA_VGS(eta=eta, V_T=thermal, b=b)
-        resistance = series_resistance(stage, mb1["w"], mb1["l"], mb1["units"], delta)
-        found = equations.BIAS_CURRENT(eta=eta, V_T=thermal, b=b, R_mb1=resistance)
-        if abs(found - current) < 1e-15:
-            break
-        current = 0.5 * (current + found)
+        vsg = diode_vsg(stage, current, mb2["units"], fed=True)
+        resistance = delta / chain_current(stage, vsg, delta, mb1["units"], centred=True)
+        residual = equations.BIAS_RESIDUAL(eta=eta, V_T=thermal, b=b, R_mb1=resistance, I=current)
+        return residual, {"ib": current, "eta": eta, "delta": delta, "resistance": resistance, "b": b, "vsg_diode": vsg}
+
+    # Bracket the root
+    low, high = (math.log(bound) for bound in BIAS_BRACKET)
+    low_residual, _ = around(BIAS_BRACKET[0])
+    high_residual, _ = around(BIAS_BRACKET[1])
+    if low_residual * high_residual > 0:
+        raise BiasError(f"the bias core has no current between {BIAS_BRACKET[0] * 1e9:g} nA and {BIAS_BRACKET[1] * 1e9:g} nA "
+                        f"at {stage.corner.name}: ib_found / ib - 1 is {low_residual:+.3g} at one end and "
+                        f"{high_residual:+.3g} at the other")
+
+    # Bisect on a log scale of ib
+    while high - low > BIAS_TOLERANCE:
+        middle = 0.5 * (low + high)
+        residual, _ = around(math.exp(middle))
+        if (residual > 0) == (low_residual > 0):
+            low, low_residual = middle, residual
+        else:
+            high = middle
+    _, found = around(math.exp(0.5 * (low + high)))
+
+    # Read the body factor of mb4 at the root
+    density = found["ib"] / (mb4["w"] * mb4["units"])
     gm_id = stage.pfet.lookup("gm_id", l=mb4["l"], vds=stage.vdd / 2, vsb=0.0, id_w=density)
     gmb_id = stage.pfet.lookup("gmb_id", l=mb4["l"], vds=stage.vdd / 2, vsb=0.0, id_w=density)
-    return {"ib": found, "eta": eta, "delta": delta, "resistance": resistance, "b": b, "body": 1 + gmb_id / gm_id}
+    return {**found, "body": 1 + gmb_id / gm_id}
 
 
 def finding(title, choice):
@@ -505,23 +606,31 @@ def leakage(names, stages, lengths):
 
 def bias_core(names, stages, core_sizes):
     core = sizes.load(core_sizes)
-    width = core["devices"]["mb1"]["w"]
+    resistor, diode = core["devices"]["mb1"], core["devices"]["mb2"]
     out = ["## Bias core from the triode rows\n",
-           "The bias core's delta-VGS (mb3 against mb4) sits across the series units of mb1. Here ib is solved from the "
-           "tables. Each unit of mb1 takes its current from the triode rows at its own source voltage, with its gate at "
-           "vss. Eta is the VSG that the density ratio b moves on mb4, over VT ln(b), and the body factor comes from "
-           "gmb/ID and gm/ID of mb4. ib is eta VT ln(b) over R(mb1), the equation that the sizing engine uses. The "
-           f"{width:g} um units of mb1 take the narrow triode rows, a sweep of one {sweep.NARROW_WIDTH:g} x "
-           f"{sweep.NARROW_LENGTH:g} um pfet_01v8 with 10 mV across it, since {sweep.FINGER_WIDTH:g} um rows scaled "
-           "by width miss its narrow-width threshold.\n"]
+           "The bias core's delta-VGS (mb3 against mb4) sits across the series units of mb1, whose gates sit on the diode "
+           "mb2. Here ib is solved from the tables. Eta is the VSG that the density ratio b moves on mb4, over VT ln(b), "
+           "and the body factor comes from gmb/ID and gm/ID of mb4.\n",
+           f"The {resistor['units']} units of mb1 and the {diode['units']} of mb2 take the narrow triode rows, a sweep of one "
+           f"{sweep.NARROW_WIDTH:g} x {sweep.NARROW_LENGTH:g} um pfet_01v8 with {sweep.NARROW_VDS * 1000:g} mV across it, "
+           f"since {sweep.FINGER_WIDTH:g} um rows scaled by width miss its narrow-width threshold. Where the channel of a "
+           "chain sits v below vdd, a unit has gate drive VSG - v and body bias v, and the chain carries the integral of "
+           "its conductance over v, shared by its units. mb1 reads the rows at the middle of their step, and mb2 at the "
+           "source, which is closer to the kit's current of a saturated diode.\n",
+           "VSG(mb2) is the gate drive at which mb2 carries what mb7 passes of ib, 1 - exp(-VDS/VT) of it with its drain "
+           "VSG(mb2) below vdd. R(mb1) is delta-VGS over the current of mb1 at that gate drive. ib is the fixed point of "
+           "eta VT ln(b) over R(mb1), the equation that the sizing engine uses. The conductance of mb1 grows almost in "
+           "proportion to ib, so a small error in delta-VGS or in either chain moves ib several times as much.\n"]
     predictions = {name: bias_prediction(stages[name], core) for name in names}
     reference = predictions[names[0]]["ib"]
     rows = []
     for name in names:
         value = predictions[name]
         rows.append([name, f"{value['delta'] * 1000:.1f}", f"{value['eta']:.3f}", f"{value['body']:.3f}",
-                     f"{value['resistance'] / 1e6:.2f}", f"{value['ib'] * 1e9:.2f}", f"{value['ib'] / reference:.2f}"])
-    out.append(markdown_table(["Corner", "delta-VGS (mV)", "eta", "Body factor", "R(mb1) (Mohm)", "ib (nA)", f"ib / ib({names[0]})"], rows) + "\n")
+                     f"{value['vsg_diode'] * 1000:.0f}", f"{value['resistance'] / 1e6:.2f}", f"{value['ib'] * 1e9:.2f}",
+                     f"{value['ib'] / reference:.2f}"])
+    out.append(markdown_table(["Corner", "delta-VGS (mV)", "eta", "Body factor", "VSG(mb2) (mV)", "R(mb1) (Mohm)", "ib (nA)",
+                               f"ib / ib({names[0]})"], rows) + "\n")
     figures = {name: value["ib"] for name, value in predictions.items()}
     low, high = tables.worst(figures, "least"), tables.worst(figures, "greatest")
     out.append(f"The tables put ib between {low[1] / reference:.2f} times its {names[0]} value ({low[0]}) and "

@@ -15,10 +15,10 @@ CAPACITOR_SIDE = 5.0
 CAPACITOR_STOP = 1.26
 PROCESS_TIMEOUT = 3600
 
-# Narrow triode rows: one series unit of the bias core's triode resistor mb1
+# Narrow triode rows: one series unit of the bias core's triode resistor mb1 and of its gate diode mb2
 NARROW_DEVICE = "pfet_01v8"
 NARROW_WIDTH = 0.42
-NARROW_LENGTH = 8.0
+NARROW_LENGTH = 10.0
 NARROW_VDS = 0.01
 
 # One finger's junctions as a drawn device has them: 0.29 um of diffusion on each side

@@ -2,11 +2,66 @@
 
 import math
 
+import numpy as np
 import pytest
 
-from hoist import headroom, mismatch
+from hoist import equations, headroom, mismatch, sweep, tables
 from hoist.corners import Corner
 from hoist.headroom import Choice, Value
+
+TYPICAL = Corner("tt", "tt", 1.2, 27)
+GATES = np.round(np.arange(127) * 0.01, 6)
+BODIES = np.array([-0.4, -0.2, 0.0, 0.25, 0.5, 0.8, 1.26])
+CONSTANT_DENSITY = 2e-8
+SLOPE = 1e-9
+CORE = {"devices": {
+    "mb1": {"w": sweep.NARROW_WIDTH, "l": sweep.NARROW_LENGTH, "units": 2},
+    "mb2": {"w": sweep.NARROW_WIDTH, "l": sweep.NARROW_LENGTH, "units": 3},
+    "mb3": {"w": 8.0, "l": 4.0, "units": 1},
+    "mb4": {"w": 8.0, "l": 4.0, "units": 4},
+}}
+
+
+def narrow_stage(density):
+    """A stage at tt whose narrow rows hold density(vgs, vsb) in A/um."""
+    gates, bodies = np.meshgrid(GATES, BODIES)
+    data = {"id_w": density(gates, bodies)[np.newaxis, np.newaxis]}
+    axes = {"l": np.array([sweep.NARROW_LENGTH]), "vds": np.array([sweep.NARROW_VDS]), "vsb": BODIES, "vgs": GATES}
+    rows = tables.NarrowTable("narrow stub", "tt", axes, data, "stub")
+    return headroom.Stage(TYPICAL, pfet=None, nfet=None, narrow=rows)
+
+
+def constant(gates, bodies):
+    return np.full(gates.shape, CONSTANT_DENSITY)
+
+
+def switched(gates, bodies):
+    """A constant density once the gate drive reaches 0.3 V, and next to nothing below it."""
+    return np.where(gates > 0.295, CONSTANT_DENSITY, CONSTANT_DENSITY * 1e-9)
+
+
+def linear(gates, bodies):
+    """A density that falls linearly to zero gate drive, kept just above zero there for the log blend."""
+    return SLOPE * np.maximum(gates, 1e-9)
+
+
+def conductance(density):
+    """Conductance of one narrow unit at a density, as the rows give it."""
+    return density * sweep.NARROW_WIDTH / sweep.NARROW_VDS
+
+
+class StubPfet:
+    """gm/ID and gmb/ID of mb4 for the body factor, the only pfet lookups left once eta is set."""
+
+    def lookup(self, out, **given):
+        return {"gm_id": 25.0, "gmb_id": 6.0}[out]
+
+
+def stub_core_stage(monkeypatch, density, eta):
+    monkeypatch.setattr(headroom, "slope_factor", lambda *arguments: eta)
+    stage = narrow_stage(density)
+    stage.pfet = StubPfet()
+    return stage
 
 
 def choice(figures):
@@ -121,3 +176,114 @@ def test_mismatch_log_without_a_voltage_fails(tmp_path):
 def test_mismatch_run_needs_a_typical_corner():
     with pytest.raises(mismatch.MismatchError, match="no tt corner"):
         mismatch.run([Corner("ss_cold", "ss", 1.14, -40)], "sky130A")
+
+
+# Chains of narrow units
+
+@pytest.mark.parametrize("centred", [False, True])
+@pytest.mark.parametrize("vsg, across, units", [(0.6, 0.07, 2), (1.0, 0.3, 3), (0.8, 0.8, 3)])
+def test_chain_of_constant_conductance(vsg, across, units, centred):
+    stage = narrow_stage(constant)
+    found = headroom.chain_current(stage, vsg, across, units, centred=centred)
+    expected = conductance(CONSTANT_DENSITY) * across / units
+    print(f"test_headroom: {units} units, {across:g} V across, {found * 1e9:.4f} nA against {expected * 1e9:.4f} nA", flush=True)
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("vsg, units", [(0.6, 3), (1.1, 2)])
+def test_diode_of_linear_conductance_follows_the_square_law(vsg, units):
+    found = headroom.chain_current(narrow_stage(linear), vsg, vsg, units)
+    expected = conductance(SLOPE) * vsg ** 2 / (2 * units)
+    print(f"test_headroom: diode at {vsg:g} V, {found * 1e9:.4f} nA against {expected * 1e9:.4f} nA", flush=True)
+    assert found == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("centred", [False, True])
+def test_triode_chain_of_linear_conductance(centred):
+    vsg, across, units = 1.0, 0.07, 2
+    found = headroom.chain_current(narrow_stage(linear), vsg, across, units, centred=centred)
+    shift = sweep.NARROW_VDS / 2 if centred else 0.0
+    expected = conductance(SLOPE) * (vsg + shift - across / 2) * across / units
+    assert found == pytest.approx(expected, rel=1e-4)
+
+
+def test_chain_with_nothing_across_carries_nothing():
+    assert headroom.chain_current(narrow_stage(constant), 0.8, 0.0, 2) == 0.0
+
+
+def test_triode_density_equals_a_lookup_in_the_rows():
+    stage = narrow_stage(lambda gates, bodies: 1e-12 * np.exp(12 * gates - 3 * bodies + 2 * gates * bodies))
+    points = [(0.005, -0.3), (0.431, 0.0), (0.777, 0.13), (1.0269, 0.6), (1.255, 1.1)]
+    found = headroom.triode_density(stage, np.array([gate for gate, _ in points]), np.array([body for _, body in points]))
+    for (gate, body), value in zip(points, found):
+        assert value == pytest.approx(stage.narrow.lookup("id_w", vsb=body, vgs=gate), rel=1e-9)
+
+
+def test_triode_density_outside_the_rows_fails():
+    with pytest.raises(tables.TablesError, match="vsb from"):
+        headroom.triode_density(narrow_stage(constant), np.array([0.5]), np.array([1.5]))
+
+
+def test_chain_without_narrow_rows_fails():
+    stage = headroom.Stage(TYPICAL, pfet=None, nfet=None)
+    with pytest.raises(headroom.BiasError, match="no narrow triode rows"):
+        headroom.chain_current(stage, 0.8, 0.07, 2)
+
+
+# Diode inversion
+
+@pytest.mark.parametrize("current", [1e-9, 3e-9, 6e-9])
+def test_diode_carries_the_asked_current(current):
+    stage = narrow_stage(linear)
+    vsg = headroom.diode_vsg(stage, current, 3)
+    print(f"test_headroom: {current * 1e9:g} nA gives VSG {vsg * 1000:.2f} mV", flush=True)
+    assert headroom.chain_current(stage, vsg, vsg, 3) == pytest.approx(current, rel=1e-4)
+    assert vsg == pytest.approx(math.sqrt(2 * 3 * current / conductance(SLOPE)), rel=1e-3)
+
+
+def test_fed_diode_carries_what_its_feed_passes():
+    stage = narrow_stage(linear)
+    current = 20e-9
+    vsg = headroom.diode_vsg(stage, current, 3, fed=True)
+    passed = current * (1 - math.exp(-(TYPICAL.vdd - vsg) / TYPICAL.thermal_voltage))
+    print(f"test_headroom: fed diode at VSG {vsg * 1000:.2f} mV passes {passed * 1e9:.4f} nA", flush=True)
+    assert passed < current
+    assert headroom.chain_current(stage, vsg, vsg, 3) == pytest.approx(passed, rel=1e-4)
+
+
+def test_diode_that_cannot_carry_the_current_holds_its_gate_at_vss():
+    stage = narrow_stage(linear)
+    most = headroom.chain_current(stage, TYPICAL.vdd, TYPICAL.vdd, 3)
+    assert headroom.diode_vsg(stage, 2 * most, 3) == TYPICAL.vdd
+
+
+# Bias core fixed point
+
+def test_bias_root_of_constant_conductance(monkeypatch):
+    # Hold the gate drive of mb2 past 0.3 V: at the root the conductance of mb1 is then constant, and ib is g delta / 2
+    eta = 1.5
+    stage = stub_core_stage(monkeypatch, switched, eta)
+    found = headroom.bias_prediction(stage, CORE)
+    delta = equations.DELTA_VGS(eta=eta, V_T=TYPICAL.thermal_voltage, b=4)
+    expected = conductance(CONSTANT_DENSITY) * delta / 2
+    print(f"test_headroom: ib {found['ib'] * 1e9:.4f} nA against {expected * 1e9:.4f} nA by hand", flush=True)
+    assert found["ib"] == pytest.approx(expected, rel=1e-5)
+    assert found["delta"] == pytest.approx(delta)
+    assert found["resistance"] == pytest.approx(2 / conductance(CONSTANT_DENSITY), rel=1e-5)
+    assert found["b"] == 4
+    assert found["body"] == pytest.approx(1 + 6 / 25)
+    assert found["vsg_diode"] == pytest.approx(0.3 + 3 * expected / conductance(CONSTANT_DENSITY), abs=0.01)
+
+
+def test_bias_bracket_without_a_root_fails(monkeypatch):
+    # Scale the conductance so that the root lies below 0.1 nA
+    stage = stub_core_stage(monkeypatch, lambda gates, bodies: switched(gates, bodies) / 1000, 1.5)
+    with pytest.raises(headroom.BiasError, match="no current between 0.1 nA and 1000 nA at tt"):
+        headroom.bias_prediction(stage, CORE)
+
+
+def test_bias_core_with_units_the_rows_do_not_describe_fails(monkeypatch):
+    stage = stub_core_stage(monkeypatch, switched, 1.5)
+    core = {"devices": {**CORE["devices"], "mb1": {"w": 0.42, "l": 8.0, "units": 6}}}
+    with pytest.raises(headroom.BiasError, match="mb1 has 0.42 x 8 um units"):
+        headroom.bias_prediction(stage, core)

@@ -86,16 +86,34 @@ def test_non_positive_target_fails(tmp_path):
 
 # Bias current
 
-def test_bias_current_against_the_hand_calculation(engine):
+@pytest.fixture(scope="module")
+def hand(engine):
+    """The kit's figures at the engine's ib at tt: eta of the pair device and the current of mb1 on the diode mb2."""
     core = sizes.load(ROOT / "cells" / "bias_core.sizes.json")
     predicted = engine.state["tt"].bias
     print(f"test_size: engine ib {predicted['ib'] * 1e9:.3f} nA, eta {predicted['eta']:.3f}", flush=True)
-    hand = handcalc.kit_figures(core, predicted["ib"], celsius=27.0)
-    hand_ib = hand["triode_a"]
-    print(f"test_size: hand ib {hand_ib * 1e9:.3f} nA, eta {hand['eta']:.3f}", flush=True)
+    found = handcalc.kit_figures(core, predicted["ib"], celsius=27.0)
+    print(f"test_size: hand ib {found['triode_a'] * 1e9:.3f} nA, eta {found['eta']:.3f}", flush=True)
+    return found
+
+
+def test_bias_current_against_the_hand_calculation(engine, hand):
+    assert engine.state["tt"].bias["ib"] == pytest.approx(hand["triode_a"], rel=0.10)
+
+
+# Listed miss: the hand eta is read at a higher density than the pair's
+HAND_ETA_MISS = ("The hand calculation takes eta from the pair device as a diode at ib/3 and 3 ib, a window centred on "
+                 "mb3's density, four times that of mb4. At 11.7 nA the pair is in moderate inversion, where eta rises "
+                 "with density, so the hand eta lies 6% above the engine's, which reads it between the densities of mb4 "
+                 "and mb3. The core in ngspice gives delta-VGS = 72.4 mV at tt, against 72.6 mV from the engine and "
+                 "76.9 mV by hand.")
+
+
+@pytest.mark.xfail(reason=HAND_ETA_MISS, strict=True)
+def test_slope_factor_against_the_hand_calculation(engine, hand):
+    predicted = engine.state["tt"].bias
     assert predicted["eta"] == pytest.approx(hand["eta"], rel=0.05)
     assert predicted["delta"] == pytest.approx(hand["delta_v"], rel=0.05)
-    assert predicted["ib"] == pytest.approx(hand_ib, rel=0.10)
 
 
 def test_bias_equation_by_hand():

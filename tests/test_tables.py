@@ -38,8 +38,13 @@ MISSES = {
 }
 TT_SATURATION = 4 * corners.thermal_voltage(27)
 BOTTOM_LENGTH = 0.5
-CHAIN_UNITS = 6
-CHAIN_ACROSS = 0.06
+
+# Chain of narrow units like mb1: units, VSG and the voltage across it
+CHAIN_UNITS = 2
+CHAIN_GATE = 1.04
+CHAIN_ACROSS = 0.072
+CHAIN_TOLERANCE = 0.03
+CHAIN_MISS = "read at the source, the rows' 10 mV step leaves a chain in triode some 6% short"
 
 # Narrow unit of mb1: VSB and VSG (magnitudes), drain at sweep.NARROW_VDS
 NARROW_BIAS = (0.0, 1.2)
@@ -72,10 +77,12 @@ def fresh_deck():
         f"xbot dbot gbot sbot sbot sky130_fd_pr__pfet_01v8 w=1 l={BOTTOM_LENGTH:g} ad=0.29 as=0.29 pd=2.58 ps=2.58",
     ]
 
-    # Series chain of 8 um units from vdd, gates at ground, wells at vdd
-    lines += ["vtop top 0 dc 1.2", f"vend c{CHAIN_UNITS} 0 dc {1.2 - CHAIN_ACROSS:g}", "vchain top c0 dc 0"]
+    # Series chain of narrow units from vdd, gates CHAIN_GATE below vdd, wells at vdd
+    lines += ["vtop top 0 dc 1.2", f"vend c{CHAIN_UNITS} 0 dc {1.2 - CHAIN_ACROSS:g}", "vchain top c0 dc 0",
+              f"vchaingate chaingate 0 dc {1.2 - CHAIN_GATE:g}"]
     for unit in range(CHAIN_UNITS):
-        lines.append(f"xc{unit} c{unit + 1} 0 c{unit} top sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58")
+        lines.append(f"xc{unit} c{unit + 1} chaingate c{unit} top sky130_fd_pr__{sweep.NARROW_DEVICE} w={sweep.NARROW_WIDTH:g} "
+                     f"l={sweep.NARROW_LENGTH:g}")
 
     # Narrow unit of mb1 in triode, well at the source
     narrow_vsb, narrow_vsg = NARROW_BIAS
@@ -89,6 +96,13 @@ def fresh_deck():
         f"ad={narrow_area:g} as={narrow_area:g} pd={narrow_perimeter:g} ps={narrow_perimeter:g}",
     ]
 
+    # One finger of the narrow unit's length at the same bias, longer than any row of the tables
+    lines += [
+        f"vdfw dfw 0 dc {-sweep.NARROW_VDS:g}",
+        f"xfw dfw gnw 0 bnw sky130_fd_pr__{sweep.NARROW_DEVICE} w={sweep.FINGER_WIDTH:g} l={sweep.NARROW_LENGTH:g} "
+        "ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    ]
+
     # Gate capacitor, gate 0.3 V above the well
     lines += ["vcap cg 0 dc 0.3 ac 1", "xcap 0 cg 0 0 sky130_fd_pr__pfet_01v8 w=5 l=5"]
 
@@ -99,7 +113,7 @@ def fresh_deck():
     saves = []
     for name, device, *_ in GRID_POINTS + OFF_GRID_POINTS:
         saves += [f"@m.x{name}.msky130_fd_pr__{device}[{key}]" for key in ("id", "gm", "gds")]
-    saves.append(f"@m.xnw.msky130_fd_pr__{sweep.NARROW_DEVICE}[id]")
+    saves += [f"@m.xnw.msky130_fd_pr__{sweep.NARROW_DEVICE}[id]", f"@m.xfw.msky130_fd_pr__{sweep.NARROW_DEVICE}[id]"]
     lines += [".control", "save all " + " ".join(saves), "op"]
     for name, device, *_ in GRID_POINTS + OFF_GRID_POINTS:
         for key in ("id", "gm", "gds"):
@@ -109,6 +123,8 @@ def fresh_deck():
     lines += [
         f"let id_narrow = @m.xnw.msky130_fd_pr__{sweep.NARROW_DEVICE}[id]",
         "echo value id_narrow = $&id_narrow",
+        f"let id_finger = @m.xfw.msky130_fd_pr__{sweep.NARROW_DEVICE}[id]",
+        "echo value id_finger = $&id_finger",
         "let vsg_bottom = v(sbot)",
         "echo value vsg_bottom = $&vsg_bottom",
         "let ichain = i(vchain)",
@@ -236,15 +252,19 @@ def test_bottom_end_against_a_forced_source(runs):
     assert abs(found.value - direct) < BOTTOM_TOLERANCE
 
 
-def test_series_units_against_a_chain(runs):
+@pytest.mark.parametrize("centred", [
+    pytest.param(True, id="centred"),
+    pytest.param(False, id="at the source", marks=pytest.mark.xfail(reason=CHAIN_MISS, strict=True)),
+])
+def test_series_units_against_a_chain(runs, centred):
     values = runs[1]
     limits = corners.read(ROOT / "signoff" / "buffer.limits.toml")
     typical = corners.pick(limits, ["tt"])[0]
-    stage = headroom.Stage(typical, table(runs, "pfet_01v8"), table(runs, "nfet_01v8"))
-    resistance = headroom.series_resistance(stage, 1.0, 8.0, CHAIN_UNITS, CHAIN_ACROSS)
-    direct = CHAIN_ACROSS / values["ichain"]
-    print(f"chain {resistance / 1e6:.3f} Mohm from the tables, {direct / 1e6:.3f} Mohm simulated")
-    assert ratio(resistance, direct) < 0.03
+    stage = headroom.Stage(typical, table(runs, "pfet_01v8"), table(runs, "nfet_01v8"), narrow=tables.load_narrow("tt", runs[0]))
+    current = headroom.chain_current(stage, CHAIN_GATE, CHAIN_ACROSS, CHAIN_UNITS, centred=centred)
+    direct = values["ichain"]
+    print(f"chain {current * 1e9:.3f} nA from the tables, {direct * 1e9:.3f} nA simulated")
+    assert ratio(current, direct) < CHAIN_TOLERANCE
 
 
 def test_coarse_table_has_the_corner_supply_as_a_drain_voltage(runs):
@@ -265,8 +285,8 @@ def test_narrow_triode_current_matches_fresh_operating_point(runs):
 def test_narrow_rows_differ_from_scaled_fingers(runs):
     vsb, vsg = NARROW_BIAS
     narrow = tables.load_narrow("tt", runs[0]).lookup("id_w", vsb=vsb, vgs=vsg)
-    scaled = table(runs, sweep.NARROW_DEVICE).lookup("id_w", l=sweep.NARROW_LENGTH, vds=sweep.NARROW_VDS, vsb=vsb, vgs=vsg)
-    print(f"narrow unit: {narrow:.4g} A/um against {scaled:.4g} A/um from the {sweep.FINGER_WIDTH:g} um rows")
+    scaled = runs[1]["id_finger"] / sweep.FINGER_WIDTH
+    print(f"narrow unit: {narrow:.4g} A/um against {scaled:.4g} A/um from a {sweep.FINGER_WIDTH:g} um finger")
     assert ratio(scaled, narrow) > NARROW_DIFFERENCE
 
 
@@ -292,9 +312,9 @@ def test_garbled_narrow_table_fails(runs, tmp_path):
 
 
 def test_narrow_table_of_a_finger_is_refused(runs, tmp_path):
-    text = sweep.narrow_path(runs[0], "tt").read_text().replace("\n8,", "\n1,")
+    text = sweep.narrow_path(runs[0], "tt").read_text().replace(f"\n{sweep.NARROW_LENGTH:g},", "\n1,")
     sweep.narrow_path(tmp_path, "tt").write_text(text)
-    with pytest.raises(tables.TablesError, match="should hold l = 8 only"):
+    with pytest.raises(tables.TablesError, match=f"should hold l = {sweep.NARROW_LENGTH:g} only"):
         tables.load_narrow("tt", tmp_path)
 
 

@@ -198,17 +198,21 @@ The greatest leakage of a minimum-length pfet_01v8 is 13 nA/um, at ff_hot.
 
 ## Bias core from the triode rows
 
-The bias core's delta-VGS (mb3 against mb4) sits across the series units of mb1. Here ib is solved from the tables. Each unit of mb1 takes its current from the triode rows at its own source voltage, with its gate at vss. Eta is the VSG that the density ratio b moves on mb4, over VT ln(b), and the body factor comes from gmb/ID and gm/ID of mb4. ib is eta VT ln(b) over R(mb1), the equation that the sizing engine uses. The 0.42 um units of mb1 take the narrow triode rows, a sweep of one 0.42 x 8 um pfet_01v8 with 10 mV across it, since 1 um rows scaled by width miss its narrow-width threshold.
+The bias core's delta-VGS (mb3 against mb4) sits across the series units of mb1, whose gates sit on the diode mb2. Here ib is solved from the tables. Eta is the VSG that the density ratio b moves on mb4, over VT ln(b), and the body factor comes from gmb/ID and gm/ID of mb4.
 
-| Corner | delta-VGS (mV) | eta | Body factor | R(mb1) (Mohm) | ib (nA) | ib / ib(tt) |
-|---|---|---|---|---|---|---|
-| tt | 73.6 | 2.053 | 1.269 | 6.18 | 11.91 | 1.00 |
-| ss_cold | 65.9 | 2.366 | 1.267 | 12.00 | 5.49 | 0.46 |
-| ff_hot | 78.1 | 1.825 | 1.273 | 4.10 | 19.06 | 1.60 |
-| sf | 71.8 | 2.004 | 1.270 | 7.79 | 9.22 | 0.77 |
-| fs | 75.0 | 2.090 | 1.269 | 5.10 | 14.68 | 1.23 |
+The 2 units of mb1 and the 3 of mb2 take the narrow triode rows, a sweep of one 0.42 x 10 um pfet_01v8 with 10 mV across it, since 1 um rows scaled by width miss its narrow-width threshold. Where the channel of a chain sits v below vdd, a unit has gate drive VSG - v and body bias v, and the chain carries the integral of its conductance over v, shared by its units. mb1 reads the rows at the middle of their step, and mb2 at the source, which is closer to the kit's current of a saturated diode.
 
-The tables put ib between 0.46 times its tt value (ss_cold) and 1.60 times (ff_hot).
+VSG(mb2) is the gate drive at which mb2 carries what mb7 passes of ib, 1 - exp(-VDS/VT) of it with its drain VSG(mb2) below vdd. R(mb1) is delta-VGS over the current of mb1 at that gate drive. ib is the fixed point of eta VT ln(b) over R(mb1), the equation that the sizing engine uses. The conductance of mb1 grows almost in proportion to ib, so a small error in delta-VGS or in either chain moves ib several times as much.
+
+| Corner | delta-VGS (mV) | eta | Body factor | VSG(mb2) (mV) | R(mb1) (Mohm) | ib (nA) | ib / ib(tt) |
+|---|---|---|---|---|---|---|---|
+| tt | 72.6 | 2.025 | 1.267 | 1040 | 6.18 | 11.75 | 1.00 |
+| ss_cold | 67.9 | 2.437 | 1.270 | 1088 | 7.02 | 9.66 | 0.82 |
+| ff_hot | 71.4 | 1.668 | 1.271 | 909 | 9.00 | 7.93 | 0.68 |
+| sf | 72.2 | 2.015 | 1.268 | 1087 | 6.47 | 11.16 | 0.95 |
+| fs | 72.5 | 2.023 | 1.267 | 988 | 6.20 | 11.69 | 1.00 |
+
+The tables put ib between 0.68 times its tt value (ff_hot) and 1.00 times (tt).
 
 ## pfet_01v8 gate capacitor
 

@@ -4,7 +4,7 @@
 
 ## The circuit it sizes
 
-The buffer is a two-stage amplifier in unity gain, biased from the delta-VGS bias core at about 12 nA at tt.
+The buffer is a two-stage amplifier in unity gain, biased from the delta-VGS bias core at about 11 nA at tt.
 
 | Stage | Devices | What the engine chooses |
 |---|---|---|
@@ -49,7 +49,9 @@ Both the sizes file and the netlist are committed. Edit `spec/buffer.toml` and r
 
 ## How the engine works
 
-The engine loads the tables of all five corners and solves the bias current of the core at each one. ib is eta VT ln(b) over R(mb1). Eta is the VSG that the density ratio b moves on mb4, divided by VT ln(b), read from the tables. R(mb1) adds the six 0.42 x 8 um units, each from the narrow triode rows at its own source voltage.
+The engine loads the tables of all five corners and solves the bias current of the core at each one. ib is eta VT ln(b) over R(mb1). Eta is the VSG that the density ratio b moves on mb4, divided by VT ln(b), read from the tables. The gates of mb1, two 0.42 x 10 um units in series, sit on the diode mb2, three such units, which mb7 feeds with a copy of ib. Both chains take the narrow triode rows. Where the channel sits v below vdd, a unit has gate drive VSG - v and body bias v, and a chain of N units carries 1/N of the integral of its conductance over v. mb1 reads the rows at the middle of their 10 mV step, which a chain in triode needs, and mb2 at the source, which lands closer to the kit's current of a saturated diode. VSG(mb2) is the gate drive at which mb2 carries what mb7 passes of ib, 1 - exp(-VDS/VT) of it with its drain VSG(mb2) below vdd, and R(mb1) is delta-VGS over the current of mb1 at that gate drive.
+
+Since ib appears on both sides, the engine bisects for it on a log scale between 0.1 nA and 1 uA, and stops with an error when there is no root there. The conductance of mb1 grows almost in proportion to ib, so an error of a few percent in delta-VGS or in either chain moves ib by tens of percent. Against the bias core alone in ngspice, the engine's ib lies within 9% at tt, sf and fs, 26% low at ff_hot and 40% high at ss_cold, so weigh the engine's figures at those two corners with that in mind.
 
 At each corner it then predicts every figure from the tables.
 
@@ -75,7 +77,7 @@ The engine holds margins of its own beyond the rows, given in `[margins]` of `sp
 
 `make check-predictions` runs the committed netlist at tt and at the corner that the engine names as worst. It powers the buffer up in unity gain to find the operating point, then measures the open loop at both loads, the output noise and supply rejection in unity gain, and the 0.2 V to 1.0 V step with and without boost. The step window is three times the predicted unboosted step time at the slowest corner, so that a step which misses its prediction is still measured. Each figure must lie within its tolerance, and a figure outside it fails the check unless `spec/prediction_misses.toml` lists it with its reason.
 
-The table gives the run of `make check-predictions` on the sizes committed with this guide, at tt and at ss_cold, the corner that the engine names as worst. Relative tolerances compare the ratio, absolute ones the difference.
+The table gives the run of `make check-predictions` on the sizes committed before the bias core took the diode mb2, at tt and at ss_cold, the corner that the engine named as worst for them. For the sizes committed now it names fs. Relative tolerances compare the ratio, absolute ones the difference.
 
 | Figure | Tolerance | tt predicted | tt ngspice | ss_cold predicted | ss_cold ngspice | Verdict |
 |---|---|---|---|---|---|---|
@@ -92,7 +94,7 @@ The table gives the run of `make check-predictions` on the sizes committed with 
 | Output noise at 1 kHz (uV per root Hz) | 40% | 0.531 | 0.628 | 0.751 | 0.940 | within |
 | Supply rejection at 1 Hz (dB) | 5 dB | 88.77 | 55.15 | 78.74 | 57.07 | listed miss |
 
-The engine's weak points are the ones listed in `spec/prediction_misses.toml`, each with its reason. The engine models neither the detector's delay nor the overshoot of the boosted step, and at ss_cold the boost builds far more slowly than it assumes. The slew lies 24% to 32% below the prediction, and the unboosted step approaches its end more slowly than linear settling. The detector lets go at a larger input difference than the engine's rule gives. The engine has no model of the path that sets the supply rejection. These rows of the specification are not signed off by this check. The boosted step at ss_cold misses the 40 us row itself, and the settling rows stay open in `signoff/pending` until the step bench of the buffer measures them.
+The engine's weak points are the ones listed in `spec/prediction_misses.toml`, each with its reason. The engine models neither the detector's delay nor the overshoot of the boosted step, and at ss_cold the boost builds far more slowly than it assumes. In that run the slew lay 24% to 32% below the prediction, and the unboosted step approached its end more slowly than linear settling. The detector lets go at a larger input difference than the engine's rule gives, and at fs it lets go once before the output moves and again on the way up. The engine has no model of the path that sets the supply rejection. These rows of the specification are not signed off by this check. The boosted step at ss_cold misses the 40 us row itself, and the settling rows stay open in `signoff/pending` until the step bench of the buffer measures them.
 
 `tests/test_check.py` holds the measurements themselves against stub amplifiers whose figures the test works out in closed form. A two-pole stub gives the gain, the crossing and the phase margin at both loads, a one-pole stub the slew rate and the step time, and a resistor stub the output noise and the supply rejection.
 

@@ -10,7 +10,7 @@ Run `make tables`. It starts one ngspice process per corner and one mismatch pro
 |---|---|
 | `nfet_01v8_CORNER.csv`, `pfet_01v8_CORNER.csv` | One row per bias point of one 1 um finger |
 | `pfet_capacitor_CORNER.csv` | Gate capacitance per um2 of a 5 x 5 um pfet_01v8 against its gate-to-well voltage |
-| `pfet_01v8_narrow_CORNER.csv` | Triode current of one 0.42 x 8 um pfet_01v8 unit against its gate and body voltages |
+| `pfet_01v8_narrow_CORNER.csv` | Triode current of one 0.42 x 10 um pfet_01v8 unit against its gate and body voltages |
 | `mismatch.csv` | Offsets of 40 diode-connected pairs at each of four sizes per device, tt mismatch models, seed 1 |
 
 The grid is set by `sweep.FULL` in `hoist/sweep.py`. It covers VGS from 0 V to 1.26 V in 10 mV steps, nine lengths from 0.15 um to 8 um, drain voltages from 10 mV up to the corner's supply, and body voltages from 0.4 V forward to 1.26 V reverse. The smallest drain voltage holds the triode rows of the bias resistor. The decks lower ngspice's junction conductance floor to 1e-15 S, because the default of 1e-12 S would pass 1 pA per um at vdd and hide the off-state current of a cold device.
@@ -53,10 +53,10 @@ Between grid points the lookup interpolates linearly, on a log scale for id_w an
 
 ## How the tables are checked
 
-`tests/test_tables.py` regenerates tt on a coarse grid and runs a separate deck that sets each bias point with its own ideal sources. It compares ID, gm and gds at four grid points, two off-grid points, the well current under forward bias, the gate capacitance from an AC current, the noise of one device, the VSG of a pair device with its source driven at the bottom of the input range, and the resistance of a chain of six series units. The tolerances are written in that file. One case is a listed miss that does not fail CI: a deep-subthreshold pfet at L = 0.7 um lies 18% off in current between the 0.5 um and 1 um rows, which is about 6 mV in VSG. The gate voltage found at the simulated current of the same point is checked separately and passes. `tests/test_lookup.py` checks the lookup and its errors on a synthetic device whose interpolated values are known exactly.
+`tests/test_tables.py` regenerates tt on a coarse grid and runs a separate deck that sets each bias point with its own ideal sources. It compares ID, gm and gds at four grid points, two off-grid points, the well current under forward bias, the gate capacitance from an AC current, the noise of one device, the VSG of a pair device with its source driven at the bottom of the input range, and the current of two narrow units in series with their gates 1.04 V below vdd and 72 mV across them. The tolerances are written in that file. Two cases are listed misses that do not fail CI. A deep-subthreshold pfet at L = 0.7 um lies 18% off in current between the 0.5 um and 1 um rows, which is about 6 mV in VSG. The gate voltage found at the simulated current of the same point is checked separately and passes. The narrow chain read with the rows at the source comes out some 6% short, and passes read at the middle of the rows' 10 mV step, as the engine reads it. `tests/test_lookup.py` checks the lookup and its errors on a synthetic device whose interpolated values are known exactly.
 
 ## Limits of the tables
 
-The tables hold one finger width. A device drawn with a narrower finger is not described by them, because its threshold differs. The one exception is the 0.42 x 8 um unit of mb1 in the bias core. Each corner process also sweeps that unit in triode, with 10 mV from drain to source, over its gate and body voltages, into `pfet_01v8_narrow_<corner>.csv`. `tables.load_narrow` reads it, and the bias current of `doc/headroom.md` and of the sizing engine takes R(mb1) from it. Draw any other device from whole 1 um fingers when you want the tables to predict it.
+The tables hold one finger width. A device drawn with a narrower finger is not described by them, because its threshold differs. The one exception is the 0.42 x 10 um unit of mb1 and mb2 in the bias core. Each corner process also sweeps that unit in triode, with 10 mV from drain to source, over its gate and body voltages, into `pfet_01v8_narrow_<corner>.csv`. `tables.load_narrow` reads it, and the bias current of `doc/headroom.md` and of the sizing engine takes the currents of the mb1 and mb2 chains from it. Draw any other device from whole 1 um fingers when you want the tables to predict it.
 
 `make bench-tables` prints the time of all six table processes as a ratio to one ngspice process that loads the same models and solves one operating point.
