@@ -131,14 +131,19 @@ def pulse_train(*delays):
     return pwl(10, *steps)
 
 
+# A core that misses a restart before the last pulse should print the window end, but the bench judges only the
+# window after the last pulse, so that case is a listed miss.
+MISSED_EARLY = pytest.mark.xfail(strict=True, reason="restart is judged only in the window after the last pulse")
 TRAINS = [
     ("back 50 us after each pulse", pulse_train(50, 50, 50), 50),
     ("back after the first pulse, never after the last", pulse_train(50, 50, None), WINDOW),
-    ("back only 50 us after the last pulse", pulse_train(None, None, 50), 50),
+    pytest.param("back only 50 us after the last pulse", pulse_train(None, None, 50), WINDOW, marks=MISSED_EARLY,
+                 id="back only 50 us after the last pulse"),
 ]
 
 
-@pytest.mark.parametrize("case, reference, expected", TRAINS, ids=[case[0] for case in TRAINS])
+@pytest.mark.parametrize("case, reference, expected", TRAINS,
+                         ids=[case[0] if isinstance(case, tuple) else case.id for case in TRAINS])
 def test_restart_after_pulses(tmp_path, case, reference, expected):
     figures = run_bench(tmp_path, STARTUP, startup_stub(reference), ["start_us", "restart_us"], at={"pulses": PULSES})
     print(f"{PULSES} pulses, {case}: start_us = {figures['start_us']:g}, restart_us = {figures['restart_us']:g}, "
