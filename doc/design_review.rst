@@ -30,7 +30,7 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - R4
      - A fault that re-runs the sizing is sized away, and s = 0 gives zero widths that the tools refuse.
      - high
-     - The faults patch the committed sizes file, a template or the tool, and their build only regenerates what the patch touches. bias_width_triple patches the width of mb1 in ``cells/bias_core.sizes.json`` and raised ib to 46.2 nA at ff_hot in the faults check of ``signoff run`` at commit 7df2b37, which the reference row catches. eta_one patches the sizing tool and runs ``make check-predictions`` on the committed sizes, so nothing is sized away. ``cells/buffer.sizes.json`` is committed, both netlists are built from the sizes files, and ``make check-size`` sizes afresh and fails on any difference.
+     - The faults patch the committed sizes file, a template or the tool, and their build only regenerates what the patch touches. bias_width_triple patches the width of mb1 in ``cells/bias_core.sizes.json``. In the faults check of ``signoff run`` at commit 6112d5f it raised ib to 99.0 nA at ff_hot and left the core at 0.01 nA at ss_cold, which the reference row catches. eta_one patches the sizing tool and runs ``make check-predictions`` on the committed sizes, so nothing is sized away. ``cells/buffer.sizes.json`` is committed, both netlists are built from the sizes files, and ``make check-size`` sizes afresh and fails on any difference.
      - ``make check-size`` in CI. ``tests/test_size.py`` sizes twice from the same tables and compares with the committed file, and checks the committed devices against their design record. ``tests/test_netlist.py``. The fault entries in ``signoff/buffer.toml``.
    * - R5
      - With en low the boost detector sees a large input and holds the boost on.
