@@ -13,6 +13,8 @@ All figures were measured on 2026-12-24 at commit 36d0004, on the extracted netl
 | Bench `bias_core_op` under `signoff sim` (an operating point and a 5 ms transient) | all 8 | 2.6 s to 3.0 s over three runs |
 | Whole `signoff run signoff/buffer.toml` (lock, DRC, LVS, extraction, 10 bench runs, 2 faults) | 2 | 22.9 s |
 
+A run of `.ci/run` on a fresh clone at commit 6112d5f, pinned to 2 cores, took 609 s in all. Its sign-off took 138 s. The spec check took 28 s for 75 bench runs of the bias core: `bias_core_op` at the five corners, at the 20 supply and temperature crossings and for 40 mismatch samples at tt, and `bias_core_line` and `bias_core_startup` at the five corners. The three faults took 109 s.
+
 Each wall time includes signoff's own start, the model load and the deck. The combined model library of the PDK loads in well under the 16 s that the plan assumed for `sky130.lib.spice` of `libs.tech/ngspice`, so a bench run costs seconds and the model load no longer dominates.
 
 ## Device tables and sizing
@@ -29,7 +31,7 @@ The device tables load the PDK's combined `sky130.lib.spice`, the same models as
 
 ## Where the time goes in CI
 
-`.ci/run` prints the wall time of each step (system tools, install, versions, tables, test, build, sizing check, sign-off, pending, hand check, headroom check, predictions check) and the total. The sign-off's fault eta_one runs `make check-predictions` twice, once on a clean copy and once with the patch. The pytest suite runs two kit decks in `tests/test_handcalc.py`, one model load each, runs ngspice without models against stub cells in the 18 cases of `tests/test_benches.py`, and in `tests/test_tables.py` runs a coarse table at tt beside one fresh deck, one model load each.
+`.ci/run` prints the wall time of each step (system tools, install, versions, tables, test, build, sizing check, sign-off, pending, hand check, headroom check, predictions check) and the total. The sign-off's fault eta_one runs `make check-predictions` twice, once on a clean copy and once with the patch. The pytest suite runs two kit decks in `tests/test_handcalc.py`, one model load each, runs ngspice without models against stub cells in the 35 cases of `tests/test_benches.py`, and in `tests/test_tables.py` runs a coarse table at tt beside one fresh deck, one model load each.
 
 ## Rules for new benches
 
