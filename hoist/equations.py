@@ -8,19 +8,21 @@ current, gm_in, cc, cl, gm_out, gds_out, rl = sympy.symbols("I g_m1 C_c C_L g_mo
 rout1, frequency, pole3, c1 = sympy.symbols("R_out1 f p_3 C_1", positive=True)
 step, band, slew = sympy.symbols("Delta_V v_band SR", positive=True)
 coefficient, area, ratio = sympy.symbols("A_pair WL gm_ratio", positive=True)
-units, width, triode_vds, swept, drain = sympy.symbols("N W V_DS0 S_id V_DS", positive=True)
+units, width, triode_vds, swept = sympy.symbols("N W V_DS0 S_id", positive=True)
+copy_ratio = sympy.symbols("r_5", positive=True)
+drain_shift = sympy.symbols("V_shift", real=True)
 
 # Bias and transconductance
 delta_vgs = eta * vt * sympy.log(b)
 bias_current = delta_vgs / resistance
-bias_residual = bias_current / current - 1
 weak_inversion_gm = current / (eta * vt)
+
+# Pair at the currents it carries: mb3 passes r_5 of what the b side passes, and mb4 sits at its own drain voltage
+pair_delta_vgs = eta * vt * sympy.log(b * copy_ratio) + drain_shift
+bias_residual = pair_delta_vgs / (resistance * current) - 1
 
 # Series triode units; S_id integrates the triode rows' current density over the channel potential
 chain_current = swept * width / (units * triode_vds)
-
-# Current that a weak-inversion NMOS copy of I passes with its drain V_DS above its source
-feed_current = current * (1 - sympy.exp(-drain / vt))
 
 # Gain, poles and margin
 output_stage_gain = gm_out / (gds_out + 1 / rl)
@@ -64,8 +66,8 @@ def numeric(expression):
 BIAS_CURRENT = numeric(bias_current)
 BIAS_RESIDUAL = numeric(bias_residual)
 CHAIN_CURRENT = numeric(chain_current)
-FEED_CURRENT = numeric(feed_current)
 DELTA_VGS = numeric(delta_vgs)
+PAIR_DELTA_VGS = numeric(pair_delta_vgs)
 GM = numeric(weak_inversion_gm)
 GAIN = numeric(open_loop_gain)
 UGF = numeric(unity_gain_frequency)

@@ -1,11 +1,12 @@
 """Input-stage headroom report"""
 
+import itertools
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy import integrate
+from scipy import integrate, optimize
 
 from . import corners as corner_file
 from . import equations, mismatch, sizes, sweep, tables
@@ -28,6 +29,12 @@ DIODE_TOLERANCE = 1e-6
 BIAS_BRACKET = (0.1e-9, 1e-6)
 BIAS_TOLERANCE = 1e-6
 MARGINS = ("bottom", "gap", "top")
+ROWS = {
+    "narrow": "narrow triode rows",
+    "saturated": "saturated narrow rows",
+    "pair": "pair rows",
+    "mirror": "mirror rows",
+}
 OPTIONS = {
     "tied": "Well tied to the source",
     "vdd": "Well at vdd",
@@ -76,11 +83,14 @@ def gate_voltage(table, length, vds, vsb, density):
 class Stage:
     """The input stage at one corner: two PMOS pairs, the NMOS followers and a set saturation voltage."""
 
-    def __init__(self, corner, pfet, nfet, saturation_vt=SATURATION_VT, narrow=None):
+    def __init__(self, corner, pfet, nfet, saturation_vt=SATURATION_VT, narrow=None, saturated=None, pair=None, mirror=None):
         self.corner = corner
         self.pfet = pfet
         self.nfet = nfet
         self.narrow = narrow
+        self.saturated = saturated
+        self.pair = pair
+        self.mirror = mirror
         self.saturation = saturation_vt * corner.thermal_voltage
         self.vdd = corner.vdd
         self.cache = {}
@@ -255,81 +265,191 @@ def well_current(stage, length, density, forward):
     return width * stage.pfet.lookup("iwell_w", l=length, vds=stage.vdd - 2 * stage.saturation, vsb=-forward, vgs=0.0)
 
 
+def load_rows(corner, folder=tables.FOLDER):
+    """The rows of the bias core's own devices at one corner, as keyword arguments of Stage."""
+    found = {"narrow": tables.load_narrow(corner, folder)}
+    for kind, path, device, length in (
+            ("saturated", sweep.saturated_path(folder, corner), sweep.NARROW_DEVICE, sweep.NARROW_LENGTH),
+            ("pair", sweep.pair_path(folder, corner), sweep.PAIR_DEVICE, sweep.PAIR_LENGTH),
+            ("mirror", sweep.mirror_path(folder, corner), sweep.MIRROR_DEVICE, sweep.MIRROR_LENGTH)):
+        rows = tables.Table.read(path, f"{ROWS[kind]} of {device}", corner, sweep.CORE_COLUMNS)
+        lengths = rows.axes["l"]
+        if len(lengths) != 1 or not math.isclose(lengths[0], length, rel_tol=tables.EDGE):
+            raise tables.TablesError(f"{path} should hold l = {length:g} only, not "
+                                     f"{', '.join(f'{value:g}' for value in lengths)}")
+        found[kind] = rows
+    return found
+
+
+def rows_of(stage, kind):
+    found = getattr(stage, kind)
+    if found is None:
+        raise BiasError(f"the stage at {stage.corner.name} holds no {ROWS[kind]}")
+    return found
+
+
 def narrow_rows(stage):
-    if stage.narrow is None:
-        raise BiasError(f"the stage at {stage.corner.name} holds no narrow triode rows")
-    return stage.narrow
+    return rows_of(stage, "narrow")
 
 
-def triode_density(stage, vgs, vsb):
-    """id_w of the narrow unit at arrays of gate drive and body bias, from its triode rows.
+def row_density(stage, kind, **point):
+    """id_w of one kind of core rows at arrays of some of their axes; every other axis must hold one value.
 
-    The rows are blended on a log scale in vsb and vgs alike, so that this gives what a lookup in them gives."""
-    rows = narrow_rows(stage)
-    density = rows.data["id_w"][0, 0]
-    if np.any(density <= 0):
-        raise BiasError(f"{rows.describe()} holds a current at or below zero, which a log scale can't blend")
-    points = []
-    for name, values in (("vsb", np.asarray(vsb, float)), ("vgs", np.asarray(vgs, float))):
+    The rows are blended on a log scale in every axis given, so that this gives what a lookup in them gives."""
+    rows = rows_of(stage, kind)
+
+    def logarithm():
+        density = rows.data["id_w"]
+        if np.any(density <= 0):
+            raise BiasError(f"{rows.describe()} holds a current at or below zero, which a log scale can't blend")
+        return np.log(density)
+    logs = stage.remember(("logarithm", kind), logarithm)
+
+    # Bracket each given axis
+    brackets = []
+    for name in tables.AXES:
         axis = rows.axes[name]
+        if name not in point:
+            if len(axis) != 1:
+                raise BiasError(f"{rows.describe()} holds {len(axis)} values of {name}, so a point must give it")
+            brackets.append(((0, 1.0),))
+            continue
+        values = np.asarray(point[name], float)
         if np.any(values < axis[0] - tables.EDGE) or np.any(values > axis[-1] + tables.EDGE):
             raise tables.TablesError(f"{name} from {values.min():g} to {values.max():g} is outside {rows.describe()} "
                                      f"({axis[0]:g} to {axis[-1]:g})")
         upper = np.clip(np.searchsorted(axis, values), 1, len(axis) - 1)
         weight = np.clip((values - axis[upper - 1]) / (axis[upper] - axis[upper - 1]), 0.0, 1.0)
-        points.append((upper, weight))
-    (body, body_weight), (gate, gate_weight) = points
-    logs = np.log(density)
-    blended = ((1 - body_weight) * ((1 - gate_weight) * logs[body - 1, gate - 1] + gate_weight * logs[body - 1, gate])
-               + body_weight * ((1 - gate_weight) * logs[body, gate - 1] + gate_weight * logs[body, gate]))
+        brackets.append(((upper - 1, 1 - weight), (upper, weight)))
+
+    # Blend the corners of the cell
+    blended = 0.0
+    for corner in itertools.product(*brackets):
+        blended = blended + math.prod(weight for _, weight in corner) * logs[tuple(index for index, _ in corner)]
     return np.exp(blended)
 
 
-def chain_current(stage, vsg, across, units, centred=False):
-    """Current of series pfet units of the narrow size from vdd, gates vsg below vdd and wells at vdd.
+def triode_density(stage, vgs, vsb):
+    """id_w of the narrow unit at arrays of gate drive and body bias, from its triode rows."""
+    return row_density(stage, "narrow", vsb=vsb, vgs=vgs)
+
+
+def chain_profile(stage, vsg, potential, units):
+    """Current of series pfet units of the narrow size from vdd, in triode, gates vsg below vdd and wells at vdd, with
+    the bottom of the chain at each of an increasing array of potentials below vdd, the first of them 0.
 
     Where the channel sits v below vdd, a unit has gate drive vsg - v and body bias v, and its conductance is its
     triode current over the rows' drain voltage. The chain carries the integral of that conductance from 0 to the
-    voltage across it, shared by its units.
+    voltage across it, shared by its units. The rows hold the mean conductance over their 10 mV step, so each is read
+    at the middle of that step, half a step nearer vdd than the unit's source."""
+    read = potential - sweep.NARROW_VDS / 2
 
-    The rows hold the mean conductance over their 10 mV step, so read at the source they give it half a step further
-    from vdd. Centred, they are read half a step nearer vdd. A chain in triode needs that: in ngspice two 0.42 x 10 um
-    units with 70 mV across come out 6% short read at the source and 1.4% short centred. A diode takes the rows at
-    the source, since the kit's saturated current lies 5% to 7% below the centred integral and within 3% of the other."""
+    # Hold the gate drive within the rows, which a read half a step above vdd passes at ff_hot
+    drive = np.minimum(vsg - read, narrow_rows(stage).axes["vgs"][-1])
+    swept = integrate.cumulative_trapezoid(triode_density(stage, drive, read), potential, initial=0.0)
+
+    # Scale the integral to a current, which the chain equation makes proportional to it
+    return swept * equations.CHAIN_CURRENT(S_id=1.0, W=sweep.NARROW_WIDTH, V_DS0=sweep.NARROW_VDS, N=units)
+
+
+def chain_current(stage, vsg, across, units):
+    """Current of the chain of chain_profile with a voltage across it."""
     if across <= 0:
         return 0.0
     potential = np.linspace(0.0, across, max(2, math.ceil(across / CHAIN_STEP) + 1))
-    read = potential - sweep.NARROW_VDS / 2 if centred else potential
-
-    # Hold the gate drive within the rows, which a centred read with the gate at vss passes by half a step at ff_hot
-    drive = np.minimum(vsg - read, narrow_rows(stage).axes["vgs"][-1])
-    swept = integrate.trapezoid(triode_density(stage, drive, read), potential)
-    return equations.CHAIN_CURRENT(S_id=swept, W=sweep.NARROW_WIDTH, V_DS0=sweep.NARROW_VDS, N=units)
+    return float(chain_profile(stage, vsg, potential, units)[-1])
 
 
-def diode_vsg(stage, current, units, fed=False):
+def diode_chain(stage, vsg, units):
+    """Current of series narrow units from vdd with every gate on the bottom drain, vsg below vdd, and how far the
+    source of the bottom unit sits below vdd.
+
+    The units above the bottom one are in triode and carry the chain current. The bottom unit is saturated, with its
+    own gate drive across it, and takes its current from the saturated rows. The integral of the triode rows does
+    not hold across a saturated unit: at tt the bottom unit of mb2 carries 10.3 nA in ngspice, and the integral over
+    its channel gives 12.5 nA."""
+    lowest = float(rows_of(stage, "saturated").axes["vds"][0])
+    if vsg < lowest:
+        raise BiasError(f"a diode at VSG = {vsg * 1000:.0f} mV lies below the saturated rows, which start at "
+                        f"{lowest * 1000:.0f} mV")
+
+    # Place the bottom unit's source on a fixed grid, so that the grid does not move with vsg
+    potential = np.arange(0.0, vsg - lowest + CHAIN_STEP / 2, CHAIN_STEP)
+    potential = potential[potential <= vsg - lowest]
+    drive = vsg - potential
+    bottom = row_density(stage, "saturated", vds=drive, vsb=potential, vgs=drive) * sweep.NARROW_WIDTH
+    if units == 1 or len(potential) == 1:
+        return float(bottom[0]), 0.0
+    upper = chain_profile(stage, vsg, potential, units - 1)
+
+    # Find where the units above pass what the bottom unit passes, between two grid points
+    excess = upper - bottom
+    above = np.flatnonzero(excess >= 0)
+    if len(above) == 0:
+        raise BiasError(f"the upper units of a diode at VSG = {vsg * 1000:.0f} mV pass less than its bottom unit "
+                        f"with {lowest * 1000:.0f} mV across it")
+    index = above[0]
+    share = -excess[index - 1] / (excess[index] - excess[index - 1])
+    source = potential[index - 1] + share * (potential[index] - potential[index - 1])
+    current = math.exp((1 - share) * math.log(bottom[index - 1]) + share * math.log(bottom[index]))
+    return current, source
+
+
+def diode_vsg(stage, current, units, feed=None):
     """VSG of series narrow units from vdd with every gate on the bottom drain, carrying current.
 
-    Fed, the current comes from an NMOS in weak inversion whose drain is the diode's gate, vdd - VSG above vss, so
-    that it passes only 1 - exp(-(vdd - VSG) / VT) of it. Without the feed, a diode that carries less than the
-    current with vdd across it returns vdd: whatever feeds it then holds its gate at vss."""
-    thermal = stage.corner.thermal_voltage
+    feed, where given, is the share of the current that the device feeding the diode passes at its drain voltage,
+    vdd - VSG above vss. Without it, a diode that carries less than the current with vdd across it returns vdd:
+    whatever feeds it then holds its gate at vss."""
+    def excess(vsg):
+        delivered = current if feed is None else current * feed(stage.vdd - vsg)
+        return diode_chain(stage, vsg, units)[0] - delivered
 
-    def delivered(vsg):
-        if not fed:
-            return current
-        return equations.FEED_CURRENT(I=current, V_DS=stage.vdd - vsg, V_T=thermal)
-
-    low, high = 0.0, stage.vdd
-    if chain_current(stage, high, high, units) <= delivered(high):
+    # Bisect rather than interpolate: near the low end the bottom unit would have less across it than the rows hold
+    low, high = float(rows_of(stage, "saturated").axes["vds"][0]), stage.vdd
+    if excess(low) > 0:
+        raise BiasError(f"a diode of {units} narrow units carries more than {current * 1e9:.3g} nA at "
+                        f"VSG = {low * 1000:.0f} mV, the least that the saturated rows hold")
+    if excess(high) <= 0:
         return high
     while high - low > DIODE_TOLERANCE:
         middle = 0.5 * (low + high)
-        if chain_current(stage, middle, middle, units) < delivered(middle):
+        if excess(middle) < 0:
             low = middle
         else:
             high = middle
     return 0.5 * (low + high)
+
+
+def device_diode(stage, kind, density, feed=None):
+    """Gate voltage of a diode-connected pair or mirror device at a current density, its drain on its gate.
+
+    feed, where given, is the share of the density that the device feeding the diode passes at its drain voltage,
+    vdd less the gate voltage above vss."""
+    rows = rows_of(stage, kind)
+
+    def excess(gate):
+        delivered = density if feed is None else density * feed(stage.vdd - gate)
+        return float(row_density(stage, kind, vds=gate, vgs=gate)) - delivered
+
+    low, high = float(rows.axes["vds"][0]), stage.vdd
+    if excess(low) >= 0 or excess(high) <= 0:
+        raise BiasError(f"{rows.describe()} holds no diode at {density * 1e9:.3g} nA/um between "
+                        f"{low * 1000:.0f} mV and {high * 1000:.0f} mV")
+    return optimize.brentq(excess, low, high, xtol=DIODE_TOLERANCE)
+
+
+def copy_ratio(stage, vgs, drain, reference):
+    """Current of a mirror device with its drain at drain over that of one at reference, both gates at vgs.
+
+    Below the mirror rows' lowest drain voltage the current falls linearly to nothing at 0 V."""
+    lowest = float(rows_of(stage, "mirror").axes["vds"][0])
+
+    def density(vds):
+        share = min(max(vds, 0.0) / lowest, 1.0)
+        return float(row_density(stage, "mirror", vds=max(vds, lowest), vgs=vgs)) * share
+
+    return density(drain) / density(reference)
 
 
 def slope_factor(pfet, thermal, length, density, vds, ratio):
@@ -339,30 +459,71 @@ def slope_factor(pfet, thermal, length, density, vds, ratio):
     return (strong - weak) / (thermal * math.log(ratio))
 
 
-def bias_prediction(stage, core):
-    """ib of the bias core: the fixed point of ib = eta VT ln(b) / R(mb1), with the gates of mb1 on the diode mb2.
+def check_devices(core):
+    """Refuse a core whose devices the core rows do not describe."""
+    described = {
+        "mb1": (sweep.NARROW_WIDTH, sweep.NARROW_LENGTH, "narrow triode rows"),
+        "mb2": (sweep.NARROW_WIDTH, sweep.NARROW_LENGTH, "narrow triode rows"),
+        "mb3": (sweep.PAIR_WIDTH, sweep.PAIR_LENGTH, "pair rows"),
+        "mb4": (sweep.PAIR_WIDTH, sweep.PAIR_LENGTH, "pair rows"),
+        "mb5": (sweep.MIRROR_WIDTH, sweep.MIRROR_LENGTH, "mirror rows"),
+        "mb6": (sweep.MIRROR_WIDTH, sweep.MIRROR_LENGTH, "mirror rows"),
+        "mb7": (sweep.MIRROR_WIDTH, sweep.MIRROR_LENGTH, "mirror rows"),
+    }
+    for name, (width, length, rows) in described.items():
+        device = core["devices"][name]
+        if not (math.isclose(device["w"], width) and math.isclose(device["l"], length)):
+            raise BiasError(f"{name} has {device['w']:g} x {device['l']:g} um units, but the {rows} describe "
+                            f"{width:g} x {length:g} um")
 
-    Eta comes from mb4 at the density that ib gives. R(mb1) is delta-VGS over the current of the mb1 chain with its
-    gates VSG(mb2) below vdd, where mb2 carries what its feed mb7 passes of ib. In weak inversion the conductance of
-    mb1 grows almost in proportion to ib, so an error in delta-VGS moves ib several times over. The root is therefore
-    bracketed and bisected on a log scale of ib, and a bracket without one fails."""
-    mb1, mb2, mb3, mb4 = (core["devices"][name] for name in ("mb1", "mb2", "mb3", "mb4"))
-    for name, device in (("mb1", mb1), ("mb2", mb2)):
-        if not (math.isclose(device["w"], sweep.NARROW_WIDTH) and math.isclose(device["l"], sweep.NARROW_LENGTH)):
-            raise BiasError(f"{name} has {device['w']:g} x {device['l']:g} um units, but the narrow triode rows describe "
-                            f"{sweep.NARROW_WIDTH:g} x {sweep.NARROW_LENGTH:g} um")
+
+def bias_prediction(stage, core):
+    """ib of the bias core, the current of mb4 and mb6: the root of ib = delta-VGS / R(mb1).
+
+    mb5 and mb7 copy the current of the diode mb6 at their own drain voltages, vdd - VSG(mb3) and vdd - VSG(mb2),
+    so that mb3 carries r5 ib and the diode mb2 r7 ib. Delta-VGS is VSG(mb3) less VSG(mb4) at those currents, eta
+    VT ln(b r5) with eta read between their densities at the drain voltage of mb3, plus the shift of VSG(mb4) to its
+    own drain voltage. R(mb1) is delta-VGS over the current of the mb1 chain with its gates VSG(mb2) below vdd. In
+    weak inversion the conductance of mb1 grows almost in proportion to ib, so an error of 1% in any of these moves
+    ib by 2% to 6%. The root is therefore bracketed and bisected on a log scale of ib, and a bracket without one
+    fails."""
+    check_devices(core)
+    mb1, mb2, mb3, mb4, mb5, mb6, mb7 = (core["devices"][name] for name in ("mb1", "mb2", "mb3", "mb4", "mb5", "mb6", "mb7"))
+    pair = rows_of(stage, "pair")
     thermal = stage.corner.thermal_voltage
-    b = mb4["units"] / mb3["units"]
+    b = (mb4["w"] * mb4["units"]) / (mb3["w"] * mb3["units"])
 
     # Follow the loop once around from a trial ib
     def around(current):
+        gate = device_diode(stage, "mirror", current / (mb6["w"] * mb6["units"]))
+
+        def copy(drain):
+            return copy_ratio(stage, gate, drain, gate)
+
+        vsg_diode = diode_vsg(stage, current * mb7["units"] / mb6["units"], mb2["units"], feed=copy)
+        vsg_pair = device_diode(stage, "pair", current * mb5["units"] / (mb6["units"] * mb3["w"] * mb3["units"]), feed=copy)
+        copy_pair = copy(stage.vdd - vsg_pair) * mb5["units"] / mb6["units"]
+        copy_diode = copy(stage.vdd - vsg_diode) * mb7["units"] / mb6["units"]
+
+        # Read eta between the densities of mb4 and mb3 at the drain voltage of mb3
         density = current / (mb4["w"] * mb4["units"])
-        eta = slope_factor(stage.pfet, thermal, mb4["l"], density, stage.vdd / 2, b)
-        delta = equations.DELTA_VGS(eta=eta, V_T=thermal, b=b)
-        vsg = diode_vsg(stage, current, mb2["units"], fed=True)
-        resistance = delta / chain_current(stage, vsg, delta, mb1["units"], centred=True)
-        residual = equations.BIAS_RESIDUAL(eta=eta, V_T=thermal, b=b, R_mb1=resistance, I=current)
-        return residual, {"ib": current, "eta": eta, "delta": delta, "resistance": resistance, "b": b, "vsg_diode": vsg}
+        eta = slope_factor(pair, thermal, mb4["l"], density, vsg_pair, b * copy_pair)
+        same_drain = equations.DELTA_VGS(eta=eta, V_T=thermal, b=b * copy_pair)
+
+        # Shift VSG(mb4) from the drain voltage of mb3 to its own, ns - ng
+        drain = stage.vdd - same_drain - gate
+        shift = (pair.lookup("vgs", l=mb4["l"], vds=vsg_pair, vsb=0.0, id_w=density)
+                 - pair.lookup("vgs", l=mb4["l"], vds=drain, vsb=0.0, id_w=density))
+        delta = equations.PAIR_DELTA_VGS(eta=eta, V_T=thermal, b=b, r_5=copy_pair, V_shift=shift)
+
+        # Count mb1 as open once mb3 runs at no more than the density of mb4, as it does where mb5 leaves saturation
+        carried = chain_current(stage, vsg_diode, delta, mb1["units"])
+        resistance = delta / carried if carried > 0 else math.inf
+        residual = equations.BIAS_RESIDUAL(eta=eta, V_T=thermal, b=b, r_5=copy_pair, V_shift=shift, R_mb1=resistance,
+                                           I=current)
+        return residual, {"ib": current, "eta": eta, "delta": delta, "resistance": resistance, "b": b,
+                          "vsg_diode": vsg_diode, "vsg_pair": vsg_pair, "vgs_mirror": gate, "copy_pair": copy_pair,
+                          "copy_diode": copy_diode, "shift": shift}
 
     # Bracket the root
     low, high = (math.log(bound) for bound in BIAS_BRACKET)
@@ -420,7 +581,7 @@ def introduction():
         "# Input-stage headroom from the device tables\n",
         "This report asks whether a primary PMOS input pair and a second PMOS pair, whose gates NMOS source followers "
         "shift down, can together cover inputs from 50 mV to vdd - 50 mV at every corner of the specification, and with "
-        "which well bias, current density and length. It also gives the off-state leakage, the bias core as the triode "
+        "which well bias, current density and length. It also gives the off-state leakage, the bias core as the core "
         "rows predict it, the gate capacitance of a pfet_01v8 used as a capacitor, and the pair mismatch coefficient "
         "that the offset sizing uses.\n",
         "The figures come from the run of `make tables headroom` at the commit that holds this file. `make tables` runs "
@@ -468,7 +629,7 @@ def report(folder=tables.FOLDER, limits=corner_file.LIMITS, core_sizes="cells/bi
     stages, loaded = {}, {}
     for corner in corners:
         loaded[corner.name] = (tables.load("pfet_01v8", corner.name, folder), tables.load("nfet_01v8", corner.name, folder))
-        stages[corner.name] = Stage(corner, *loaded[corner.name], narrow=tables.load_narrow(corner.name, folder))
+        stages[corner.name] = Stage(corner, *loaded[corner.name], **load_rows(corner.name, folder))
         print(f"headroom: loaded the tables of {corner.name}", flush=True)
     names = [corner.name for corner in corners]
     lengths = [float(value) for value in stages[names[0]].pfet.axes["l"]]
@@ -607,30 +768,36 @@ def leakage(names, stages, lengths):
 def bias_core(names, stages, core_sizes):
     core = sizes.load(core_sizes)
     resistor, diode = core["devices"]["mb1"], core["devices"]["mb2"]
-    out = ["## Bias core from the triode rows\n",
+    out = ["## Bias core from the core rows\n",
            "The bias core's delta-VGS (mb3 against mb4) sits across the series units of mb1, whose gates sit on the diode "
-           "mb2. Here ib is solved from the tables. Eta is the VSG that the density ratio b moves on mb4, over VT ln(b), "
-           "and the body factor comes from gmb/ID and gm/ID of mb4.\n",
-           f"The {resistor['units']} units of mb1 and the {diode['units']} of mb2 take the narrow triode rows, a sweep of one "
-           f"{sweep.NARROW_WIDTH:g} x {sweep.NARROW_LENGTH:g} um pfet_01v8 with {sweep.NARROW_VDS * 1000:g} mV across it, "
-           f"since {sweep.FINGER_WIDTH:g} um rows scaled by width miss its narrow-width threshold. Where the channel of a "
-           "chain sits v below vdd, a unit has gate drive VSG - v and body bias v, and the chain carries the integral of "
-           "its conductance over v, shared by its units. mb1 reads the rows at the middle of their step, and mb2 at the "
-           "source, which is closer to the kit's current of a saturated diode.\n",
-           "VSG(mb2) is the gate drive at which mb2 carries what mb7 passes of ib, 1 - exp(-VDS/VT) of it with its drain "
-           "VSG(mb2) below vdd. R(mb1) is delta-VGS over the current of mb1 at that gate drive. ib is the fixed point of "
-           "eta VT ln(b) over R(mb1), the equation that the sizing engine uses. The conductance of mb1 grows almost in "
-           "proportion to ib, so a small error in delta-VGS or in either chain moves ib several times as much.\n"]
+           "mb2. Here ib, the current of mb4 and of the mirror diode mb6, is solved from the rows that the tables hold of "
+           "the core's own devices, since the kit bins its models by width and the 1 um rows miss the threshold of each.\n",
+           f"The mirror rows sweep one {sweep.MIRROR_WIDTH:g} x {sweep.MIRROR_LENGTH:g} um {sweep.MIRROR_DEVICE}, the device "
+           "of mb5, mb6 and mb7, over its gate and drain voltages. mb5 and mb7 copy mb6 at their own drain voltages, "
+           "vdd - VSG(mb3) and vdd - VSG(mb2), so that mb3 carries r5 ib and mb2 r7 ib. The pair rows sweep one "
+           f"{sweep.PAIR_WIDTH:g} x {sweep.PAIR_LENGTH:g} um {sweep.PAIR_DEVICE}, the device of mb3 and mb4. Delta-VGS is "
+           "VSG(mb3) less VSG(mb4) at the currents they carry, eta VT ln(b r5) with eta read between their densities at "
+           "the drain voltage of mb3, plus the shift of VSG(mb4) to its own drain voltage. The body factor comes from "
+           "gmb/ID and gm/ID of mb4 in the 1 um rows.\n",
+           f"The {resistor['units']} units of mb1 and the upper {diode['units'] - 1} of mb2 take the narrow triode rows, a "
+           f"sweep of one {sweep.NARROW_WIDTH:g} x {sweep.NARROW_LENGTH:g} um pfet_01v8 with {sweep.NARROW_VDS * 1000:g} mV "
+           "across it. Where the channel of a chain sits v below vdd, a unit has gate drive VSG - v and body bias v, and "
+           "the chain carries the integral of its conductance over v, read at the middle of the rows' step and shared by "
+           "its units. The bottom unit of mb2 is saturated, and takes its current from the saturated rows of the same unit "
+           "instead, since the integral overshoots the kit's current across a saturated channel.\n",
+           "R(mb1) is delta-VGS over the current of mb1 with its gates VSG(mb2) below vdd. ib is the root of delta-VGS "
+           "over R(mb1), the equation that the sizing engine uses. The conductance of mb1 grows almost in proportion to "
+           "ib, so an error of 1% in delta-VGS, in either chain or in either copy moves ib by 2% to 6%.\n"]
     predictions = {name: bias_prediction(stages[name], core) for name in names}
     reference = predictions[names[0]]["ib"]
     rows = []
     for name in names:
         value = predictions[name]
-        rows.append([name, f"{value['delta'] * 1000:.1f}", f"{value['eta']:.3f}", f"{value['body']:.3f}",
-                     f"{value['vsg_diode'] * 1000:.0f}", f"{value['resistance'] / 1e6:.2f}", f"{value['ib'] * 1e9:.2f}",
-                     f"{value['ib'] / reference:.2f}"])
-    out.append(markdown_table(["Corner", "delta-VGS (mV)", "eta", "Body factor", "VSG(mb2) (mV)", "R(mb1) (Mohm)", "ib (nA)",
-                               f"ib / ib({names[0]})"], rows) + "\n")
+        rows.append([name, f"{value['copy_pair']:.3f}", f"{value['copy_diode']:.3f}", f"{value['delta'] * 1000:.1f}",
+                     f"{value['eta']:.3f}", f"{value['body']:.3f}", f"{value['vsg_diode'] * 1000:.0f}",
+                     f"{value['resistance'] / 1e6:.2f}", f"{value['ib'] * 1e9:.2f}", f"{value['ib'] / reference:.2f}"])
+    out.append(markdown_table(["Corner", "r5", "r7", "delta-VGS (mV)", "eta", "Body factor", "VSG(mb2) (mV)",
+                               "R(mb1) (Mohm)", "ib (nA)", f"ib / ib({names[0]})"], rows) + "\n")
     figures = {name: value["ib"] for name, value in predictions.items()}
     low, high = tables.worst(figures, "least"), tables.worst(figures, "greatest")
     out.append(f"The tables put ib between {low[1] / reference:.2f} times its {names[0]} value ({low[0]}) and "

@@ -260,8 +260,7 @@ class Corner:
         pfet = tables.load("pfet_01v8", corner.name, folder)
         nfet = tables.load("nfet_01v8", corner.name, folder)
         self.corner = corner
-        narrow = tables.load_narrow(corner.name, folder)
-        self.stage = headroom.Stage(corner, pfet, nfet, saturation_vt=SATURATION_VT, narrow=narrow)
+        self.stage = headroom.Stage(corner, pfet, nfet, saturation_vt=SATURATION_VT, **headroom.load_rows(corner.name, folder))
         self.capacitor = tables.load_capacitor(corner.name, folder)
         self.bias = headroom.bias_prediction(self.stage, core)
         self.vt = corner.thermal_voltage

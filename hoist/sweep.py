@@ -21,6 +21,24 @@ NARROW_WIDTH = 0.42
 NARROW_LENGTH = 10.0
 NARROW_VDS = 0.01
 
+# Step the body by 20 mV from -0.4 V to 1.26 V: the chains read the rows at every channel potential they span, and
+# the log blend across the 0.25 V steps of the main grid left the mb1 chain a further 0.3% to 0.6% short
+NARROW_VSB = tuple(round(-0.4 + 0.02 * step, 6) for step in range(84))
+
+# Saturated copies of the narrow unit, for the bottom unit of a diode chain
+SATURATED_VDS = (0.2, 0.4, 0.6, 0.8, 1.0, 1.26)
+
+# Core rows: the bias core's pair and mirror devices as drawn, since the kit bins its models by width
+PAIR_DEVICE = "pfet_01v8"
+PAIR_WIDTH = 8.0
+PAIR_LENGTH = 4.0
+MIRROR_DEVICE = "nfet_01v8"
+MIRROR_WIDTH = 4.0
+MIRROR_LENGTH = 16.0
+
+# Step the drain by 10 mV up to 0.2 V, where a copy in weak inversion still leaves saturation, and by 50 mV above
+CORE_VDS = tuple(round(0.01 * step, 6) for step in range(1, 21)) + tuple(round(0.2 + 0.05 * step, 6) for step in range(1, 22))
+
 # One finger's junctions as a drawn device has them: 0.29 um of diffusion on each side
 DIFFUSION = 0.29
 
@@ -31,6 +49,7 @@ COLUMNS = (
 )
 CAPACITOR_COLUMNS = ("vgw", "cgg_um2")
 NARROW_COLUMNS = ("l", "vds", "vsb", "vgs", "id_w")
+CORE_COLUMNS = ("l", "vds", "vsb", "vgs", "id_w")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
@@ -94,6 +113,19 @@ def narrow_vectors():
     return [f"@m.xnarrow.msky130_fd_pr__{NARROW_DEVICE}[id]"]
 
 
+def saturated_vectors():
+    return [f"@m.xsaturated{index}.msky130_fd_pr__{NARROW_DEVICE}[id]" for index in range(len(SATURATED_VDS))]
+
+
+def core_vectors():
+    return [f"@m.xpair.msky130_fd_pr__{PAIR_DEVICE}[id]", f"@m.xmirror.msky130_fd_pr__{MIRROR_DEVICE}[id]"]
+
+
+def core_vds(corner):
+    """Drain voltages of the core rows, the corner's supply among them."""
+    return tuple(sorted(set(CORE_VDS) | {corner.vdd}))
+
+
 def library(kit):
     try:
         root = sizes.kit_root(kit)
@@ -105,10 +137,10 @@ def library(kit):
     return path
 
 
-def narrow_junctions():
-    """Junctions of the narrow unit, with a finger's diffusion on each side."""
-    area = DIFFUSION * NARROW_WIDTH
-    perimeter = 2 * (NARROW_WIDTH + DIFFUSION)
+def finger_junctions(width):
+    """Junctions of a one-finger device, with a finger's diffusion on each side."""
+    area = DIFFUSION * width
+    perimeter = 2 * (width + DIFFUSION)
     return f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
 
 
@@ -134,7 +166,7 @@ def corner_deck(corner, grid, kit):
 
     # Chain every drain current into one noise output through unit transresistances
     previous = "0"
-    junctions = f"ad={DIFFUSION * FINGER_WIDTH:g} as={DIFFUSION * FINGER_WIDTH:g} pd={2 * (FINGER_WIDTH + DIFFUSION):g} ps={2 * (FINGER_WIDTH + DIFFUSION):g}"
+    junctions = finger_junctions(FINGER_WIDTH)
     for device in DEVICES:
         suffix = "" if device.startswith("n") else "p"
         lines += ["", f"* {device} at each length"]
@@ -162,7 +194,27 @@ def corner_deck(corner, grid, kit):
         "enarrowdrain narrowdrainp 0 narrowdrain 0 -1",
         "enarrowbody narrowbodyp 0 narrowbody 0 -1",
         f"xnarrow narrowdrainp narrowgatep 0 narrowbodyp sky130_fd_pr__{NARROW_DEVICE} w={NARROW_WIDTH:g} l={NARROW_LENGTH:g} "
-        + narrow_junctions(),
+        + finger_junctions(NARROW_WIDTH),
+    ]
+
+    # Copies of the narrow unit on the same gate and body, each at a drain voltage that saturates it
+    for index, vds in enumerate(SATURATED_VDS):
+        lines += [
+            f"vsaturated{index} saturated{index} 0 dc {-vds:g}",
+            f"xsaturated{index} saturated{index} narrowgatep 0 narrowbodyp sky130_fd_pr__{NARROW_DEVICE} w={NARROW_WIDTH:g} "
+            f"l={NARROW_LENGTH:g} " + finger_junctions(NARROW_WIDTH),
+        ]
+
+    lines += [
+        "",
+        "* Pair and mirror devices of the bias core on shared sources, the pfet mirrored below ground",
+        "vcoregate coregate 0 dc 0",
+        "vcoredrain coredrain 0 dc 0",
+        "ecoregate coregatep 0 coregate 0 -1",
+        "ecoredrain coredrainp 0 coredrain 0 -1",
+        f"xpair coredrainp coregatep 0 0 sky130_fd_pr__{PAIR_DEVICE} w={PAIR_WIDTH:g} l={PAIR_LENGTH:g} {finger_junctions(PAIR_WIDTH)}",
+        f"xmirror coredrain coregate 0 0 sky130_fd_pr__{MIRROR_DEVICE} w={MIRROR_WIDTH:g} l={MIRROR_LENGTH:g} "
+        + finger_junctions(MIRROR_WIDTH),
         "",
         ".control",
         "set wr_singlescale",
@@ -175,12 +227,24 @@ def corner_deck(corner, grid, kit):
     ]
 
     # Sweep the narrow unit's gate at each body bias
-    for body_index, vsb in enumerate(grid.vsb):
+    for body_index, vsb in enumerate(NARROW_VSB):
         lines += [
             f"alter vnarrowbody dc = {-vsb:g}",
-            "save " + " ".join(narrow_vectors()),
+            "save " + " ".join(narrow_vectors() + saturated_vectors()),
             f"dc vnarrowgate 0 {grid.vgs_stop:g} {grid.vgs_step:g}",
             f"wrdata narrow_{body_index}.txt " + " ".join(narrow_vectors()),
+            f"wrdata saturated_{body_index}.txt " + " ".join(saturated_vectors()),
+            "destroy all",
+            "delete all",
+        ]
+
+    # Sweep the gates of the core devices at each drain voltage
+    for drain_index, vds in enumerate(core_vds(corner)):
+        lines += [
+            f"alter vcoredrain dc = {vds:g}",
+            "save " + " ".join(core_vectors()),
+            f"dc vcoregate 0 {grid.vgs_stop:g} {grid.vgs_step:g}",
+            f"wrdata core_{drain_index}.txt " + " ".join(core_vectors()),
             "destroy all",
             "delete all",
         ]
@@ -317,7 +381,7 @@ def collect_narrow(grid, folder):
     vgs = grid.vgs_values()
     count = len(vgs)
     parts = []
-    for body_index, vsb in enumerate(grid.vsb):
+    for body_index, vsb in enumerate(NARROW_VSB):
         path = folder / f"narrow_{body_index}.txt"
         data = read_columns(path, count, 1 + len(narrow_vectors()), log)
         if not np.allclose(data[:, 0], vgs, atol=1e-9):
@@ -327,6 +391,41 @@ def collect_narrow(grid, folder):
             data[:, 1] / NARROW_WIDTH,
         ]))
     return np.vstack(parts)
+
+
+def collect_saturated(grid, folder):
+    """Turn one corner's saturated copies of the narrow unit into rows per um of its width."""
+    log = folder / "ngspice.log"
+    vgs = grid.vgs_values()
+    count = len(vgs)
+    parts = []
+    for body_index, vsb in enumerate(NARROW_VSB):
+        path = folder / f"saturated_{body_index}.txt"
+        data = read_columns(path, count, 1 + len(saturated_vectors()), log)
+        if not np.allclose(data[:, 0], vgs, atol=1e-9):
+            raise SweepError(f"{path} does not sweep the gate over the grid")
+        for index, vds in enumerate(SATURATED_VDS):
+            parts.append(np.column_stack([np.full(count, NARROW_LENGTH), np.full(count, vds), np.full(count, vsb), vgs,
+                                          data[:, 1 + index] / NARROW_WIDTH]))
+    return np.vstack(parts)
+
+
+def collect_core(corner, grid, folder):
+    """Turn one corner's core sweeps into rows per um of width of the pair device and of the mirror device."""
+    log = folder / "ngspice.log"
+    vgs = grid.vgs_values()
+    count = len(vgs)
+    pair, mirror = [], []
+    for drain_index, vds in enumerate(core_vds(corner)):
+        path = folder / f"core_{drain_index}.txt"
+        data = read_columns(path, count, 1 + len(core_vectors()), log)
+        if not np.allclose(data[:, 0], vgs, atol=1e-9):
+            raise SweepError(f"{path} does not sweep the gate over the grid")
+        pair.append(np.column_stack([np.full(count, PAIR_LENGTH), np.full(count, vds), np.zeros(count), vgs,
+                                     data[:, 1] / PAIR_WIDTH]))
+        mirror.append(np.column_stack([np.full(count, MIRROR_LENGTH), np.full(count, vds), np.zeros(count), vgs,
+                                       data[:, 2] / MIRROR_WIDTH]))
+    return np.vstack(pair), np.vstack(mirror)
 
 
 def order(table):
@@ -353,6 +452,18 @@ def capacitor_path(folder, corner_name):
 
 def narrow_path(folder, corner_name):
     return Path(folder) / f"{NARROW_DEVICE}_narrow_{corner_name}.csv"
+
+
+def saturated_path(folder, corner_name):
+    return Path(folder) / f"{NARROW_DEVICE}_saturated_{corner_name}.csv"
+
+
+def pair_path(folder, corner_name):
+    return Path(folder) / f"{PAIR_DEVICE}_pair_{corner_name}.csv"
+
+
+def mirror_path(folder, corner_name):
+    return Path(folder) / f"{MIRROR_DEVICE}_mirror_{corner_name}.csv"
 
 
 def generate(corners, out="build/tables", grid=FULL, kit="sky130A", extra=None):
@@ -383,6 +494,16 @@ def generate(corners, out="build/tables", grid=FULL, kit="sky130A", extra=None):
                   f"at {corner.name} ({corner.process}, {corner.temp:g} C), drain {NARROW_VDS * 1000:g} mV from the source, "
                   "id_w per um of width; vsb > 0 is reverse bias")
         write_csv(narrow_path(out, corner.name), header, NARROW_COLUMNS, order(collect_narrow(grid, out / "run" / corner.name)))
+        header = (f"generated by hoist tables: sky130_fd_pr__{NARROW_DEVICE} unit of {NARROW_WIDTH:g} x {NARROW_LENGTH:g} um "
+                  f"at {corner.name} ({corner.process}, {corner.temp:g} C), drain at voltages that saturate it, "
+                  "id_w per um of width; vsb > 0 is reverse bias")
+        write_csv(saturated_path(out, corner.name), header, CORE_COLUMNS, order(collect_saturated(grid, out / "run" / corner.name)))
+        pair, mirror = collect_core(corner, grid, out / "run" / corner.name)
+        for path, device, width, length, rows in ((pair_path(out, corner.name), PAIR_DEVICE, PAIR_WIDTH, PAIR_LENGTH, pair),
+                                                  (mirror_path(out, corner.name), MIRROR_DEVICE, MIRROR_WIDTH, MIRROR_LENGTH, mirror)):
+            header = (f"generated by hoist tables: sky130_fd_pr__{device} of {width:g} x {length:g} um in one finger at "
+                      f"{corner.name} ({corner.process}, {corner.temp:g} C), source and body together, id_w per um of width")
+            write_csv(path, header, CORE_COLUMNS, order(rows))
         print(f"tables: wrote {corner.name} tables to {out}", flush=True)
     for name, (_, collector) in (extra or {}).items():
         collector(out / "run" / name, out)

@@ -103,10 +103,11 @@ def test_bias_current_against_the_hand_calculation(engine, hand):
 
 # Listed miss: the hand eta is read at a higher density than the pair's
 HAND_ETA_MISS = ("The hand calculation takes eta from the pair device as a diode at ib/3 and 3 ib, a window centred on "
-                 "mb3's density, four times that of mb4. At 11.7 nA the pair is in moderate inversion, where eta rises "
-                 "with density, so the hand eta lies 6% above the engine's, which reads it between the densities of mb4 "
-                 "and mb3. The core in ngspice gives delta-VGS = 72.4 mV at tt, against 72.6 mV from the engine and "
-                 "76.9 mV by hand.")
+                 "mb3's density, four times that of mb4. At 10.4 nA the pair is in moderate inversion, where eta rises "
+                 "with density, so the hand eta lies 5% above the engine's, which reads it between the densities of mb4 "
+                 "and mb3. The hand delta-VGS also takes the full ratio b = 4, where mb3 carries 0.988 of ib, and lies "
+                 "6% above the engine's. The core in ngspice gives delta-VGS = 72.4 mV at tt, against 72.2 mV from the "
+                 "engine and 76.4 mV by hand.")
 
 
 @pytest.mark.xfail(reason=HAND_ETA_MISS, strict=True)

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from hoist import corners, headroom, sweep, tables
+from hoist.corners import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
@@ -44,7 +45,21 @@ CHAIN_UNITS = 2
 CHAIN_GATE = 1.04
 CHAIN_ACROSS = 0.072
 CHAIN_TOLERANCE = 0.03
-CHAIN_MISS = "read at the source, the rows' 10 mV step leaves a chain in triode some 6% short"
+
+# Diode of narrow units like mb2, fed from a current source
+DIODE_UNITS = 3
+DIODE_CURRENT = 10e-9
+DIODE_TOLERANCE = 0.02
+DIODE_MISS = ("the triode rows integrated over the whole diode overshoot by some 6%, since across the saturated bottom "
+              "unit the integral gives some 20% more than the kit's current")
+
+# Pair and mirror devices of the bias core: the pair as a diode at a current, the mirror at one gate and two drains
+PAIR_CURRENT = 10e-9
+PAIR_TOLERANCE = 0.002
+PAIR_DIFFERENCE = 0.05
+MIRROR_GATE = 0.46
+MIRROR_DRAINS = (0.46, 0.083)
+RATIO_TOLERANCE = 0.005
 
 # Narrow unit of mb1: VSB and VSG (magnitudes), drain at sweep.NARROW_VDS
 NARROW_BIAS = (0.0, 1.2)
@@ -84,6 +99,28 @@ def fresh_deck():
         lines.append(f"xc{unit} c{unit + 1} chaingate c{unit} top sky130_fd_pr__{sweep.NARROW_DEVICE} w={sweep.NARROW_WIDTH:g} "
                      f"l={sweep.NARROW_LENGTH:g}")
 
+    # Diode of narrow units like mb2 from vdd, fed from a current source, wells at vdd
+    lines.append(f"idiode d{DIODE_UNITS} 0 dc {DIODE_CURRENT:g}")
+    for unit in range(DIODE_UNITS):
+        source = "top" if unit == 0 else f"d{unit}"
+        lines.append(f"xd{unit} d{unit + 1} d{DIODE_UNITS} {source} top sky130_fd_pr__{sweep.NARROW_DEVICE} "
+                     f"w={sweep.NARROW_WIDTH:g} l={sweep.NARROW_LENGTH:g}")
+
+    # Pair device as a diode from vdd, and one finger of its length at the same current density
+    lines += [
+        f"ipair pg 0 dc {PAIR_CURRENT:g}",
+        f"xpair pg pg top top sky130_fd_pr__{sweep.PAIR_DEVICE} w={sweep.PAIR_WIDTH:g} l={sweep.PAIR_LENGTH:g}",
+        f"ipairfinger pf 0 dc {PAIR_CURRENT * sweep.FINGER_WIDTH / sweep.PAIR_WIDTH:g}",
+        f"xpairfinger pf pf top top sky130_fd_pr__{sweep.PAIR_DEVICE} w={sweep.FINGER_WIDTH:g} l={sweep.PAIR_LENGTH:g}",
+    ]
+
+    # Mirror devices on one gate at two drain voltages
+    lines.append(f"vmg mg 0 dc {MIRROR_GATE:g}")
+    for index, drain in enumerate(MIRROR_DRAINS):
+        lines += [f"vmd{index} md{index} 0 dc {drain:g}",
+                  f"xm{index} md{index} mg 0 0 sky130_fd_pr__{sweep.MIRROR_DEVICE} w={sweep.MIRROR_WIDTH:g} "
+                  f"l={sweep.MIRROR_LENGTH:g}"]
+
     # Narrow unit of mb1 in triode, well at the source
     narrow_vsb, narrow_vsg = NARROW_BIAS
     narrow_area = 0.29 * sweep.NARROW_WIDTH
@@ -114,6 +151,7 @@ def fresh_deck():
     for name, device, *_ in GRID_POINTS + OFF_GRID_POINTS:
         saves += [f"@m.x{name}.msky130_fd_pr__{device}[{key}]" for key in ("id", "gm", "gds")]
     saves += [f"@m.xnw.msky130_fd_pr__{sweep.NARROW_DEVICE}[id]", f"@m.xfw.msky130_fd_pr__{sweep.NARROW_DEVICE}[id]"]
+    saves += [f"@m.xm{index}.msky130_fd_pr__{sweep.MIRROR_DEVICE}[id]" for index in range(len(MIRROR_DRAINS))]
     lines += [".control", "save all " + " ".join(saves), "op"]
     for name, device, *_ in GRID_POINTS + OFF_GRID_POINTS:
         for key in ("id", "gm", "gds"):
@@ -129,6 +167,17 @@ def fresh_deck():
         "echo value vsg_bottom = $&vsg_bottom",
         "let ichain = i(vchain)",
         "echo value ichain = $&ichain",
+        f"let vsg_diode = 1.2 - v(d{DIODE_UNITS})",
+        "echo value vsg_diode = $&vsg_diode",
+        f"let diode_source = 1.2 - v(d{DIODE_UNITS - 1})",
+        "echo value diode_source = $&diode_source",
+        "let vsg_pair = 1.2 - v(pg)",
+        "echo value vsg_pair = $&vsg_pair",
+        "let vsg_pair_finger = 1.2 - v(pf)",
+        "echo value vsg_pair_finger = $&vsg_pair_finger",
+        *[line for index in range(len(MIRROR_DRAINS)) for line in (
+            f"let id_mirror_{index} = @m.xm{index}.msky130_fd_pr__{sweep.MIRROR_DEVICE}[id]",
+            f"echo value id_mirror_{index} = $&id_mirror_{index}")],
         "ac lin 1 1e3 1e3",
         "let cap_n1 = -imag(i(vgn1)) / (2 * pi * 1e3)",
         "let cap_pfet = -imag(i(vcap)) / (2 * pi * 1e3)",
@@ -252,19 +301,64 @@ def test_bottom_end_against_a_forced_source(runs):
     assert abs(found.value - direct) < BOTTOM_TOLERANCE
 
 
-@pytest.mark.parametrize("centred", [
-    pytest.param(True, id="centred"),
-    pytest.param(False, id="at the source", marks=pytest.mark.xfail(reason=CHAIN_MISS, strict=True)),
-])
-def test_series_units_against_a_chain(runs, centred):
-    values = runs[1]
+def core_stage(runs):
+    """The stage at tt with the coarse tables and the rows of the bias core's own devices."""
     limits = corners.read(ROOT / "signoff" / "buffer.limits.toml")
     typical = corners.pick(limits, ["tt"])[0]
-    stage = headroom.Stage(typical, table(runs, "pfet_01v8"), table(runs, "nfet_01v8"), narrow=tables.load_narrow("tt", runs[0]))
-    current = headroom.chain_current(stage, CHAIN_GATE, CHAIN_ACROSS, CHAIN_UNITS, centred=centred)
-    direct = values["ichain"]
+    return headroom.Stage(typical, table(runs, "pfet_01v8"), table(runs, "nfet_01v8"), **headroom.load_rows("tt", runs[0]))
+
+
+def test_series_units_against_a_chain(runs):
+    current = headroom.chain_current(core_stage(runs), CHAIN_GATE, CHAIN_ACROSS, CHAIN_UNITS)
+    direct = runs[1]["ichain"]
     print(f"chain {current * 1e9:.3f} nA from the tables, {direct * 1e9:.3f} nA simulated")
     assert ratio(current, direct) < CHAIN_TOLERANCE
+
+
+def test_diode_of_series_units_against_a_current_source(runs):
+    values = runs[1]
+    stage = core_stage(runs)
+    current, source = headroom.diode_chain(stage, values["vsg_diode"], DIODE_UNITS)
+    vsg = headroom.diode_vsg(stage, DIODE_CURRENT, DIODE_UNITS)
+    print(f"diode at {values['vsg_diode'] * 1000:.1f} mV: {current * 1e9:.3f} nA from the tables, bottom source "
+          f"{source * 1000:.1f} mV against {values['diode_source'] * 1000:.1f} mV; VSG {vsg * 1000:.1f} mV at "
+          f"{DIODE_CURRENT * 1e9:g} nA")
+    assert ratio(current, DIODE_CURRENT) < DIODE_TOLERANCE
+
+
+@pytest.mark.xfail(reason=DIODE_MISS, strict=True)
+def test_diode_as_one_triode_chain_against_a_current_source(runs):
+    vsg = runs[1]["vsg_diode"]
+    current = headroom.chain_current(core_stage(runs), vsg, vsg, DIODE_UNITS)
+    print(f"diode at {vsg * 1000:.1f} mV as one triode chain: {current * 1e9:.3f} nA from the tables")
+    assert ratio(current, DIODE_CURRENT) < DIODE_TOLERANCE
+
+
+def test_pair_diode_against_a_current_source(runs):
+    values = runs[1]
+    found = headroom.device_diode(core_stage(runs), "pair", PAIR_CURRENT / sweep.PAIR_WIDTH)
+    print(f"pair diode: VSG {found * 1000:.1f} mV from the pair rows, {values['vsg_pair'] * 1000:.1f} mV simulated")
+    assert abs(found - values["vsg_pair"]) < PAIR_TOLERANCE
+
+
+def test_pair_device_differs_from_a_finger(runs):
+    values = runs[1]
+    print(f"pair diode: VSG {values['vsg_pair'] * 1000:.1f} mV, {values['vsg_pair_finger'] * 1000:.1f} mV for one "
+          f"{sweep.FINGER_WIDTH:g} um finger at the same density")
+    assert abs(values["vsg_pair"] - values["vsg_pair_finger"]) > PAIR_DIFFERENCE
+
+
+def test_mirror_copy_against_two_devices(runs):
+    values = runs[1]
+    stage = core_stage(runs)
+    reference, drain = MIRROR_DRAINS
+    found = headroom.copy_ratio(stage, MIRROR_GATE, drain, reference)
+    direct = values["id_mirror_1"] / values["id_mirror_0"]
+    current = headroom.row_density(stage, "mirror", vds=reference, vgs=MIRROR_GATE) * sweep.MIRROR_WIDTH
+    print(f"mirror copy at {drain * 1000:g} mV of {reference * 1000:g} mV: {found:.4f} from the rows, {direct:.4f} "
+          f"simulated; {current * 1e9:.3f} nA against {values['id_mirror_0'] * 1e9:.3f} nA")
+    assert abs(found - direct) < RATIO_TOLERANCE
+    assert ratio(current, values["id_mirror_0"]) < GRID_TOLERANCE
 
 
 def test_coarse_table_has_the_corner_supply_as_a_drain_voltage(runs):
@@ -325,8 +419,44 @@ def test_missing_narrow_sweep_fails(tmp_path):
 
 def test_garbled_narrow_sweep_fails(runs, tmp_path):
     run = runs[0] / "run" / "tt"
-    for index in range(len(sweep.COARSE.vsb)):
+    for index in range(len(sweep.NARROW_VSB)):
         text = (run / f"narrow_{index}.txt").read_text()
         (tmp_path / f"narrow_{index}.txt").write_text(text.replace("e-", "x-", 1) if index == 1 else text)
     with pytest.raises(sweep.SweepError, match="narrow_1.txt is garbled"):
         sweep.collect_narrow(sweep.COARSE, tmp_path)
+
+
+def test_missing_core_rows_say_make_tables(runs, tmp_path):
+    for name in ("narrow", "saturated", "pair"):
+        path = getattr(sweep, f"{name}_path")
+        (path(tmp_path, "tt")).write_text(path(runs[0], "tt").read_text())
+    with pytest.raises(tables.TablesError, match="run make tables"):
+        headroom.load_rows("tt", tmp_path)
+
+
+def test_mirror_rows_of_another_length_are_refused(runs, tmp_path):
+    for name in ("narrow", "saturated", "pair"):
+        path = getattr(sweep, f"{name}_path")
+        (path(tmp_path, "tt")).write_text(path(runs[0], "tt").read_text())
+    text = sweep.mirror_path(runs[0], "tt").read_text().replace(f"\n{sweep.MIRROR_LENGTH:g},", "\n8,")
+    sweep.mirror_path(tmp_path, "tt").write_text(text)
+    with pytest.raises(tables.TablesError, match=f"should hold l = {sweep.MIRROR_LENGTH:g} only"):
+        headroom.load_rows("tt", tmp_path)
+
+
+def test_missing_core_sweeps_fail(tmp_path):
+    typical = Corner("tt", "tt", 1.2, 27)
+    with pytest.raises(sweep.SweepError, match="wrote no saturated_0.txt"):
+        sweep.collect_saturated(sweep.COARSE, tmp_path)
+    with pytest.raises(sweep.SweepError, match="wrote no core_0.txt"):
+        sweep.collect_core(typical, sweep.COARSE, tmp_path)
+
+
+def test_garbled_core_sweep_fails(runs, tmp_path):
+    typical = Corner("tt", "tt", 1.2, 27)
+    run = runs[0] / "run" / "tt"
+    for index in range(len(sweep.core_vds(typical))):
+        text = (run / f"core_{index}.txt").read_text()
+        (tmp_path / f"core_{index}.txt").write_text(text.replace("e-", "x-", 1) if index == 2 else text)
+    with pytest.raises(sweep.SweepError, match="core_2.txt is garbled"):
+        sweep.collect_core(typical, sweep.COARSE, tmp_path)

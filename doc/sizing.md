@@ -49,9 +49,9 @@ Both the sizes file and the netlist are committed. Edit `spec/buffer.toml` and r
 
 ## How the engine works
 
-The engine loads the tables of all five corners and solves the bias current of the core at each one. ib is eta VT ln(b) over R(mb1). Eta is the VSG that the density ratio b moves on mb4, divided by VT ln(b), read from the tables. The gates of mb1, two 0.42 x 10 um units in series, sit on the diode mb2, three such units, which mb7 feeds with a copy of ib. Both chains take the narrow triode rows. Where the channel sits v below vdd, a unit has gate drive VSG - v and body bias v, and a chain of N units carries 1/N of the integral of its conductance over v. mb1 reads the rows at the middle of their 10 mV step, which a chain in triode needs, and mb2 at the source, which lands closer to the kit's current of a saturated diode. VSG(mb2) is the gate drive at which mb2 carries what mb7 passes of ib, 1 - exp(-VDS/VT) of it with its drain VSG(mb2) below vdd, and R(mb1) is delta-VGS over the current of mb1 at that gate drive.
+The engine loads the tables of all five corners and solves the bias current of the core at each one, from the rows that the tables hold of the core's own devices (see `doc/tables.md`). ib, the current of mb4 and of the mirror diode mb6, is delta-VGS over R(mb1). mb5 and mb7 copy mb6 at their own drain voltages, vdd - VSG(mb3) and vdd - VSG(mb2), read from the mirror rows, so that mb3 carries r5 ib and mb2 carries r7 ib. At ss_cold those drains sit some 140 mV and 80 mV above vss, and the copies fall to 0.95 and 0.92. Delta-VGS is VSG(mb3) less VSG(mb4) at the currents they carry, from the pair rows. It is eta VT ln(b r5), with eta the VSG that the density ratio b r5 moves at the drain voltage of mb3, divided by VT ln(b r5), plus the shift of VSG(mb4) to its own drain voltage. The gates of mb1, two 0.42 x 10 um units in series, sit on the diode mb2, three such units. Both chains read the narrow triode rows at the middle of their 10 mV step. Where the channel sits v below vdd, a unit has gate drive VSG - v and body bias v, and a chain of N units in triode carries 1/N of the integral of its conductance over v. The bottom unit of mb2 is saturated and takes its current from the saturated rows instead, since across a saturated channel the integral overshoots the kit's current by some 20%. R(mb1) is delta-VGS over the current of mb1 with its gates VSG(mb2) below vdd.
 
-Since ib appears on both sides, the engine bisects for it on a log scale between 0.1 nA and 1 uA, and stops with an error when there is no root there. The conductance of mb1 grows almost in proportion to ib, so an error of a few percent in delta-VGS or in either chain moves ib by tens of percent. Against the bias core alone in ngspice, the engine's ib lies within 9% at tt, sf and fs, 26% low at ff_hot and 40% high at ss_cold, so weigh the engine's figures at those two corners with that in mind.
+Since ib appears on both sides, the engine bisects for it on a log scale between 0.1 nA and 1 uA, and stops with an error when there is no root there. The conductance of mb1 grows almost in proportion to ib, so an error of 1% in delta-VGS, in either chain or in either copy moves ib by 2% to 6%. Against the bias core alone in ngspice (`signoff sim signoff/buffer.toml bias_core_op --schematic`), the engine's ib lies 3.8% low at tt, 1.3% low at ss_cold, 5.1% low at ff_hot, 4.0% low at sf and 3.7% low at fs. The bench measures the copy of mb9 into vdd/2, which lies up to 2% above the current of mb6.
 
 At each corner it then predicts every figure from the tables.
 

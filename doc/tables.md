@@ -11,6 +11,9 @@ Run `make tables`. It starts one ngspice process per corner and one mismatch pro
 | `nfet_01v8_CORNER.csv`, `pfet_01v8_CORNER.csv` | One row per bias point of one 1 um finger |
 | `pfet_capacitor_CORNER.csv` | Gate capacitance per um2 of a 5 x 5 um pfet_01v8 against its gate-to-well voltage |
 | `pfet_01v8_narrow_CORNER.csv` | Triode current of one 0.42 x 10 um pfet_01v8 unit against its gate and body voltages |
+| `pfet_01v8_saturated_CORNER.csv` | Current of the same unit at six drain voltages from 0.2 V to 1.26 V, against its gate and body voltages |
+| `pfet_01v8_pair_CORNER.csv` | Current of one 8 x 4 um pfet_01v8, the pair device of the bias core, against its gate and drain voltages |
+| `nfet_01v8_mirror_CORNER.csv` | Current of one 4 x 16 um nfet_01v8, the mirror device of the bias core, against its gate and drain voltages |
 | `mismatch.csv` | Offsets of 40 diode-connected pairs at each of four sizes per device, tt mismatch models, seed 1 |
 
 The grid is set by `sweep.FULL` in `hoist/sweep.py`. It covers VGS from 0 V to 1.26 V in 10 mV steps, nine lengths from 0.15 um to 8 um, drain voltages from 10 mV up to the corner's supply, and body voltages from 0.4 V forward to 1.26 V reverse. The smallest drain voltage holds the triode rows of the bias resistor. The decks lower ngspice's junction conductance floor to 1e-15 S, because the default of 1e-12 S would pass 1 pA per um at vdd and hide the off-state current of a cold device.
@@ -53,10 +56,19 @@ Between grid points the lookup interpolates linearly, on a log scale for id_w an
 
 ## How the tables are checked
 
-`tests/test_tables.py` regenerates tt on a coarse grid and runs a separate deck that sets each bias point with its own ideal sources. It compares ID, gm and gds at four grid points, two off-grid points, the well current under forward bias, the gate capacitance from an AC current, the noise of one device, the VSG of a pair device with its source driven at the bottom of the input range, and the current of two narrow units in series with their gates 1.04 V below vdd and 72 mV across them. The tolerances are written in that file. Two cases are listed misses that do not fail CI. A deep-subthreshold pfet at L = 0.7 um lies 18% off in current between the 0.5 um and 1 um rows, which is about 6 mV in VSG. The gate voltage found at the simulated current of the same point is checked separately and passes. The narrow chain read with the rows at the source comes out some 6% short, and passes read at the middle of the rows' 10 mV step, as the engine reads it. `tests/test_lookup.py` checks the lookup and its errors on a synthetic device whose interpolated values are known exactly.
+`tests/test_tables.py` regenerates tt on a coarse grid and runs a separate deck that sets each bias point with its own ideal sources. It compares ID, gm and gds at four grid points, two off-grid points, the well current under forward bias, the gate capacitance from an AC current, the noise of one device, the VSG of a pair device with its source driven at the bottom of the input range, the current of two narrow units in series with their gates 1.04 V below vdd and 72 mV across them, a diode of three narrow units fed with 10 nA, the VSG of the pair device as a diode at 10 nA, and the copy of the mirror device at 83 mV of its drain against one at 460 mV. The tolerances are written in that file. Two cases are listed misses that do not fail CI. A deep-subthreshold pfet at L = 0.7 um lies 18% off in current between the 0.5 um and 1 um rows, which is about 6 mV in VSG. The gate voltage found at the simulated current of the same point is checked separately and passes. The diode of three narrow units, integrated over its whole drop as one triode chain, comes out some 6% high, and passes with its bottom unit from the saturated rows, as the engine takes it. `tests/test_lookup.py` checks the lookup and its errors on a synthetic device whose interpolated values are known exactly.
 
 ## Limits of the tables
 
-The tables hold one finger width. A device drawn with a narrower finger is not described by them, because its threshold differs. The one exception is the 0.42 x 10 um unit of mb1 and mb2 in the bias core. Each corner process also sweeps that unit in triode, with 10 mV from drain to source, over its gate and body voltages, into `pfet_01v8_narrow_<corner>.csv`. `tables.load_narrow` reads it, and the bias current of `doc/headroom.md` and of the sizing engine takes the currents of the mb1 and mb2 chains from it. Draw any other device from whole 1 um fingers when you want the tables to predict it.
+The tables hold one finger width. A device drawn with another finger width is not described by them, because the kit bins its models by width and the threshold differs from bin to bin. The exceptions are the devices of the bias core, whose current the loop amplifies, so that an error of a few millivolts in any of them moves ib by several percent. Each corner process also sweeps them as drawn, each on its own sources:
+
+- The 0.42 x 10 um unit of mb1 and mb2, in triode with 10 mV from drain to source, over its gate voltage and over its body voltage in 20 mV steps, into `pfet_01v8_narrow_<corner>.csv`. `tables.load_narrow` reads it. The chains of mb1 and of the upper units of mb2 integrate these rows over their channel potential.
+- The same unit at six drain voltages that saturate it, into `pfet_01v8_saturated_<corner>.csv`. The bottom unit of the diode mb2 takes its current from these rows, since across a saturated channel the integral of the triode rows gives some 20% more than the kit.
+- The 8 x 4 um pair device of mb3 and mb4, over its gate and drain voltages with its source and body together, into `pfet_01v8_pair_<corner>.csv`. Scaled from a 1 um finger at the same length and density, its VSG comes out 80 mV to 93 mV low.
+- The 4 x 16 um mirror device of mb5, mb6 and mb7, likewise, into `nfet_01v8_mirror_<corner>.csv`. The 1 um rows stop at L = 8 um, and the copies of mb5 and mb7 need the drain voltage in 10 mV steps up to 0.2 V, where a weak-inversion copy still leaves saturation.
+
+`headroom.load_rows` reads all four and refuses a file of another length. The bias current of `doc/headroom.md` and of the sizing engine comes from them, and the engine refuses a core whose mb1 to mb7 have other sizes. Draw any other device from whole 1 um fingers when you want the tables to predict it.
+
+The core rows add about 13 s to each corner process, and `make tables` takes about a minute on six processes.
 
 `make bench-tables` prints the time of all six table processes as a ratio to one ngspice process that loads the same models and solves one operating point.
