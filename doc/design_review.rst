@@ -15,17 +15,17 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - R1
      - At ss_cold a short input pair leaves a dead band around vdd/2 between the primary and the secondary pair.
      - high
-     - Fixed in the topology, and held by the engine. A self-biased pfet diode, mw1 with gate, drain and well on the pair's well, forward-biases the primary well by its VSG less 3 VT where VSG is large, and leaves it at vdd where VSG is small. With 3 VT current sources and wide followers the engine treats the bottom, gap and top margin at every corner as a constraint. Before the search it checks that some input stage of its length grid opens all three at every corner, and stops with the margin, the corner and the shortfall when none does. The committed sizes leave 122 mV on the gap and 181 mV on the top margin at ss_cold, the least of the fifteen (``make size``, predictions of the committed sizes, with 200 mV of forward bias there). The tables now come from the PDK's combined models, the ones the sign-off benches load.
+     - Fixed in the topology, and held by the engine. A self-biased pfet diode, mw1 with gate, drain and well on the pair's well, forward-biases the primary well by its VSG less 3 VT where VSG is large, and leaves it at vdd where VSG is small. With 3 VT current sources and wide followers the engine treats the bottom, gap and top margin at every corner as a constraint. Before the search it checks that some input stage of its length grid opens all three at every corner, and stops with the margin, the corner and the shortfall when none does. The committed sizes leave 124 mV on the gap and 168 mV on the top margin at ss_cold, the least of the fifteen (``make size``, predictions of the committed sizes at commit 2f763b8, with 201 mV of forward bias there). The tables now come from the PDK's combined models, the ones the sign-off benches load.
      - ``tests/test_size.py`` (a specification that asks 250 mV of headroom stops ``make size`` naming the gap at ss_cold, and a headroom row past reach names its corner). ``doc/headroom.md``, which CI regenerates and compares. The openloop and offset_range benches are not built yet.
    * - R2
      - At ff_hot a short primary pair is in deep triode at a 50 mV input, and the gain collapses.
      - high
-     - Fixed with R1. At ff_hot the diode's VSG is below 3 VT, so the well sits at vdd and reverse-biases the pair at the bottom end. The committed 0.25 um primary pair keeps 224 mV on the bottom margin at ff_hot, the least bottom margin of the five corners (predictions of the committed sizes).
+     - Fixed with R1. At ff_hot the diode's VSG is below 3 VT, so the well sits at vdd and reverse-biases the pair at the bottom end. The committed 0.25 um primary pair keeps 197 mV on the bottom margin at ff_hot, the least bottom margin of the five corners (predictions of the committed sizes at commit 2f763b8).
      - The bottom margin is a constraint of ``make size`` at every corner, and ``tests/test_size.py`` covers the stop. The openloop and offset_range benches are not built yet.
    * - R3
      - A 10/0.15 input pair alone gives 8 mV of offset sigma, past the 5 mV row.
      - high
-     - Sized. The engine refers the fitted coefficient of the primary pair, the folding sinks, the mirror and both class-AB feedback devices to the input by their gm ratios and holds the sum to 4 mV at every corner. The committed sizes give 2.0 mV to 2.6 mV, the largest at ss_cold. The coefficients are 11.26 mV um for nfet_01v8 and 9.66 mV um for pfet_01v8 from the tt mismatch run of ``make tables``.
+     - Sized. The engine refers the fitted coefficient of the primary pair, the folding sinks, the mirror and both class-AB feedback devices to the input by their gm ratios and holds the sum to 4 mV at every corner. The committed sizes give 2.0 mV to 2.6 mV, the largest at ss_cold (predictions at commit 2f763b8). The coefficients are 5.72 mV um for nfet_01v8 and 7.75 mV um for pfet_01v8 from the tt mismatch run of ``make tables``, as ``doc/headroom.md`` gives them.
      - ``doc/headroom.md`` (pair mismatch) and ``tests/test_headroom.py`` for the fit. ``tests/test_size.py`` checks that a 0.1 mV offset margin stops ``make size``. The offset bench is not built yet, so the predicted sigma is not yet held against a mismatch run.
    * - R4
      - A fault that re-runs the sizing is sized away, and s = 0 gives zero widths that the tools refuse.
@@ -55,8 +55,8 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - R9
      - With its gate at vss, Mb1's overdrive is 0.1 V to 0.35 V, and ib spreads from 4.2 nA to 20.7 nA.
      - high
-     - Predicted at every corner, and the budget is held. The engine gives ib of 5.49 nA at ss_cold to 19.06 nA at ff_hot (0.46 to 1.60 times tt), and ngspice lands within 7% at tt and ss_cold in ``make check-predictions``. Iq is predicted at every corner and held to 90% of the 1.5 uA row, with 1.07 uA at ff_hot. Settling is predicted at every corner, with the boosted step at 31.9 us at ss_cold, which ngspice puts at 60.6 us, a listed miss. The spread of ib itself is the subject of the next change to the bias core.
-     - Rows bias_reference and bias_supply at all five corners. ``make check-predictions`` (ib, Iq and the steps at tt and at the worst corner). The quiescent and step benches of the buffer are not built yet.
+     - Fixed in the bias core, with the supply line still open. The gate of mb1 now sits on mb2, a diode of the same 0.42/10 units that carries the reference, so the threshold drops out. On the extracted netlist ib lies between 6.93 nA (ss_cold) and 10.94 nA (fs), 0.64 to 1.01 times tt, and between 5.43 nA and 12.30 nA over the 20 crossings. Across 1.14 V to 1.26 V it still moves by 10.6% to 23.7%, against the 10% of row bias_line, since the drain of mb7 sits 83 mV above vss at ss_cold. The three attempts are in ``doc/bias_core.md``. The engine solves the new loop and lies within 5.1% of the core alone at every corner. In ``make check-predictions`` at commit 2f763b8 ngspice lands 2.7% from it at tt and at ss_cold. Iq is predicted at every corner, 0.54 uA at most (fs). The boosted step at ss_cold is predicted at 31.9 us, and ngspice gives 73.8 us, a listed miss.
+     - Rows bias_reference, bias_supply, bias_crossings, bias_mismatch_start and bias_line (pending). ``make check-predictions`` (ib, Iq and the steps at tt and at the worst corner). The quiescent and step benches of the buffer are not built yet.
    * - R10
      - A dead circuit passes the start-up bench, because the load holds the output at the input.
      - high
@@ -65,12 +65,12 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - R11
      - With the pair in one well at vdd, the body effect cuts delta-VGS, and no tolerance passes the clean tool and fails eta = 1.
      - high
-     - The engine takes eta from the tables as the VSG that the density ratio b moves on mb4, over VT ln(b). That gives 2.05 at tt, with mb4 in its own well, and ib within 1% of ngspice at tt in ``make check-predictions``. The hand calculation of ``make check-bias`` takes eta from the kit's model and lands within 5% of the engine's.
+     - The engine takes eta from the tables as the VSG that the density ratio b moves on mb4, over VT ln(b). That gives 2.03 at tt, with mb4 in its own well, and ib within 3% of ngspice at tt in ``make check-predictions`` at commit 2f763b8. The hand calculation of ``make check-bias`` takes eta from the kit's model of the pair device over a window centred on mb3's density, and its delta-VGS lies 5.8% above the extracted bench, inside its 15%. Its eta and delta-VGS lie more than 5% from the engine's, which ``tests/test_size.py`` keeps as a listed miss with that reason, while the two values of ib agree within 10%.
      - ``make check-bias`` at tt on the extracted netlist, ``tests/test_handcalc.py``, ``tests/test_size.py`` (engine against the hand calculation), and the fault eta_one, which makes ``make check-predictions`` fail.
    * - R12
      - A short step window leaves the settling measure failed, which voids the run.
      - high
-     - The predictions give the unboosted step time at every corner and name the slowest, ss_cold at 557 us for the committed sizes. ``make check-predictions`` sets its step window to three times that figure, so a step that takes up to three times its predicted time is still measured, and one that takes longer fails the check rather than voiding it. The step bench of the specification is not built yet, and it takes the same rule.
+     - The predictions give the unboosted step time at every corner and name the slowest, ss_cold at 558 us for the committed sizes at commit 2f763b8. ``make check-predictions`` sets its step window to three times that figure, so a step that takes up to three times its predicted time is still measured, and one that takes longer fails the check rather than voiding it. The step bench of the specification is not built yet, and it takes the same rule.
      - ``make check-predictions`` (settle_noboost_us and settle_boost_us at tt and at the worst corner). The step bench is not built yet.
    * - S1
      - The start-up bench passes a buffer whose bias never starts, since the load holds out at the input.
@@ -80,7 +80,7 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - S2
      - Hysteresis holds the boost on after a step when the release threshold is below the replica offset.
      - high
-     - Half done. The release threshold is a sizing constraint: the engine holds the input difference at which the detector lets go above four sigma of the replica pair and its loads, 50.5 mV against 21.2 mV at ss_cold for the committed sizes. In the boosted step at tt ngspice lets go about 110 mV before the output arrives, a listed miss of ``make check-predictions``, and finding A5 below explains why. The quiescent current after a step that ends at vdd/2, over mismatch samples, is not measured yet.
+     - Half done. The release threshold is a sizing constraint: the engine holds the input difference at which the detector lets go above four sigma of the replica pair and its loads, 50.5 mV against 20.8 mV at ss_cold for the committed sizes at commit 2f763b8. In the boosted step at tt ngspice lets go about 116 mV before the output arrives, a listed miss of ``make check-predictions``, and finding A5 below explains why. The quiescent current after a step that ends at vdd/2, over mismatch samples, is not measured yet.
      - ``make size`` (the boost release row). Pending row ``buffer:spec:quiescent_current*``.
    * - S3
      - restart_us and idis_ua are measured but never limited.
@@ -90,7 +90,7 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - A1
      - After a boosted step the output crept toward its final value for tens of microseconds, and the rising step missed 40 us at sf (72.9 us) and ss_cold.
      - high
-     - Fixed in part. Each gate node now has a pair of MOS capacitors facing both ways, so its Miller capacitance stays level as out moves. The boosted rising step then settles in 16.4 us at tt (``make check-predictions``), 22.9 us at sf, 9.7 us at ff_hot and 14.5 us at fs (the boosted step deck of ``hoist/check.py`` run alone on the committed netlist). At ss_cold it still takes 60.6 us, see A6.
+     - Fixed in part. Each gate node now has a pair of MOS capacitors facing both ways, so its Miller capacitance stays level as out moves. The boosted rising step then settled in 16.4 us at tt (``make check-predictions``), 22.9 us at sf, 9.7 us at ff_hot and 14.5 us at fs (the boosted step deck of ``hoist/check.py`` run alone on the netlist of commit 6ce718e). With the new bias core and fresh sizes, ``make check-predictions`` at commit 2f763b8 gives 17.5 us at tt and 73.8 us at ss_cold, see A6.
      - ``make check-predictions`` at tt and ss_cold. The step bench of the buffer is not built yet.
    * - A2
      - The guide said that one Miller capacitor sits in accumulation at mid-supply, but mcc2 was depleted there, and each capacitor swung from 2.9 pF to 12.6 pF.

@@ -4,7 +4,7 @@
 
 ## The circuit it sizes
 
-The buffer is a two-stage amplifier in unity gain, biased from the delta-VGS bias core at about 11 nA at tt.
+The buffer is a two-stage amplifier in unity gain, biased from the delta-VGS bias core at about 10.4 nA at tt.
 
 | Stage | Devices | What the engine chooses |
 |---|---|---|
@@ -77,24 +77,24 @@ The engine holds margins of its own beyond the rows, given in `[margins]` of `sp
 
 `make check-predictions` runs the committed netlist at tt and at the corner that the engine names as worst. It powers the buffer up in unity gain to find the operating point, then measures the open loop at both loads, the output noise and supply rejection in unity gain, and the 0.2 V to 1.0 V step with and without boost. The step window is three times the predicted unboosted step time at the slowest corner, so that a step which misses its prediction is still measured. Each figure must lie within its tolerance, and a figure outside it fails the check unless `spec/prediction_misses.toml` lists it with its reason.
 
-The table gives the run of `make check-predictions` on the sizes committed before the bias core took the diode mb2, at tt and at ss_cold, the corner that the engine named as worst for them. For the sizes committed now it names fs. Relative tolerances compare the ratio, absolute ones the difference.
+The table gives the run of `make check-predictions` in `.ci/run` on a fresh clone at commit 2f763b8, at tt and at ss_cold, the corner that the engine names as worst. Relative tolerances compare the ratio, absolute ones the difference.
 
 | Figure | Tolerance | tt predicted | tt ngspice | ss_cold predicted | ss_cold ngspice | Verdict |
 |---|---|---|---|---|---|---|
-| ib (nA) | 30% | 11.91 | 11.79 | 5.49 | 5.12 | within |
-| Quiescent current (uA) | 30% | 0.670 | 0.673 | 0.309 | 0.362 | within |
-| Open-loop gain (dB) | 4 dB | 88.77 | 89.54 | 78.74 | 80.05 | within |
-| Unity-gain frequency at 100 pF (kHz) | 30% | 9.04 | 7.91 | 3.13 | 2.37 | within |
-| Phase margin at 100 pF (degrees) | 10 | 63.97 | 68.59 | 73.15 | 79.30 | within |
-| Phase margin at 10 pF (degrees) | 10 | 83.45 | 83.97 | 85.76 | 86.61 | within |
-| Slew rate without boost (V/us) | 35% | 0.00429 | 0.00325 | 0.00164 | 0.00112 | within |
-| Unboosted step (us) | 35% | 208.3 | 320.4 | 556.8 | 878.1 | listed miss |
-| Boosted step (us) | 35% | 11.32 | 16.43 | 31.88 | 60.62 | listed miss |
-| Boost release (mV) | 35% | 57.8 | 106.7 | 50.5 | 71.0 | listed miss |
-| Output noise at 1 kHz (uV per root Hz) | 40% | 0.531 | 0.628 | 0.751 | 0.940 | within |
-| Supply rejection at 1 Hz (dB) | 5 dB | 88.77 | 55.15 | 78.74 | 57.07 | listed miss |
+| ib (nA) | 30% | 10.40 | 10.68 | 6.84 | 6.65 | within |
+| Quiescent current (uA) | 30% | 0.533 | 0.559 | 0.350 | 0.430 | within |
+| Open-loop gain (dB) | 4 dB | 85.96 | 87.18 | 78.97 | 80.18 | within |
+| Unity-gain frequency at 100 pF (kHz) | 30% | 6.44 | 5.74 | 3.13 | 2.46 | within |
+| Phase margin at 100 pF (degrees) | 10 | 63.69 | 69.18 | 72.98 | 79.33 | within |
+| Phase margin at 10 pF (degrees) | 10 | 82.87 | 83.86 | 85.35 | 86.57 | within |
+| Slew rate without boost (V/us) | 35% | 0.00300 | 0.00234 | 0.00163 | 0.00118 | within |
+| Unboosted step (us) | 35% | 297.3 | 445.3 | 558.4 | 836.0 | listed miss |
+| Boosted step (us) | 35% | 14.91 | 17.54 | 31.89 | 73.83 | within at tt, listed miss at ss_cold |
+| Boost release (mV) | 35% | 57.2 | 115.9 | 50.5 | 73.6 | listed miss |
+| Output noise at 1 kHz (uV per root Hz) | 40% | 0.548 | 0.638 | 0.689 | 0.873 | within |
+| Supply rejection at 1 Hz (dB) | 5 dB | 85.96 | 50.04 | 78.97 | 56.72 | listed miss |
 
-The engine's weak points are the ones listed in `spec/prediction_misses.toml`, each with its reason. The engine models neither the detector's delay nor the overshoot of the boosted step, and at ss_cold the boost builds far more slowly than it assumes. In that run the slew lay 24% to 32% below the prediction, and the unboosted step approached its end more slowly than linear settling. The detector lets go at a larger input difference than the engine's rule gives, and at fs it lets go once before the output moves and again on the way up. The engine has no model of the path that sets the supply rejection. These rows of the specification are not signed off by this check. The boosted step at ss_cold misses the 40 us row itself, and the settling rows stay open in `signoff/pending` until the step bench of the buffer measures them.
+The engine's weak points are the ones listed in `spec/prediction_misses.toml`, each with its reason. The engine models neither the detector's delay nor the overshoot of the boosted step, and at ss_cold the boost builds far more slowly than it assumes. In that run the slew lay 22% to 28% below the prediction, and the unboosted step approached its end more slowly than linear settling. The detector lets go at a larger input difference than the engine's rule gives, and at fs it lets go once before the output moves and again on the way up. The engine has no model of the path that sets the supply rejection. These rows of the specification are not signed off by this check. The boosted step at ss_cold misses the 40 us row itself, and the settling rows stay open in `signoff/pending` until the step bench of the buffer measures them.
 
 `tests/test_check.py` holds the measurements themselves against stub amplifiers whose figures the test works out in closed form. A two-pole stub gives the gain, the crossing and the phase margin at both loads, a one-pole stub the slew rate and the step time, and a resistor stub the output noise and the supply rejection.
 
