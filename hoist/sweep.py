@@ -375,39 +375,31 @@ def collect(corner, grid, folder):
     return {device: np.vstack(parts) for device, parts in rows.items()}, curve
 
 
-def collect_narrow(grid, folder):
-    """Turn one corner's narrow sweeps into triode rows per um of the narrow unit's width."""
+def collect_unit(grid, folder, prefix, drains):
+    """Turn one corner's sweeps of the narrow unit into rows per um of its width, a block for each drain voltage."""
     log = folder / "ngspice.log"
     vgs = grid.vgs_values()
     count = len(vgs)
     parts = []
     for body_index, vsb in enumerate(NARROW_VSB):
-        path = folder / f"narrow_{body_index}.txt"
-        data = read_columns(path, count, 1 + len(narrow_vectors()), log)
+        path = folder / f"{prefix}_{body_index}.txt"
+        data = read_columns(path, count, 1 + len(drains), log)
         if not np.allclose(data[:, 0], vgs, atol=1e-9):
             raise SweepError(f"{path} does not sweep the gate over the grid")
-        parts.append(np.column_stack([
-            np.full(count, NARROW_LENGTH), np.full(count, NARROW_VDS), np.full(count, vsb), vgs,
-            data[:, 1] / NARROW_WIDTH,
-        ]))
-    return np.vstack(parts)
-
-
-def collect_saturated(grid, folder):
-    """Turn one corner's saturated copies of the narrow unit into rows per um of its width."""
-    log = folder / "ngspice.log"
-    vgs = grid.vgs_values()
-    count = len(vgs)
-    parts = []
-    for body_index, vsb in enumerate(NARROW_VSB):
-        path = folder / f"saturated_{body_index}.txt"
-        data = read_columns(path, count, 1 + len(saturated_vectors()), log)
-        if not np.allclose(data[:, 0], vgs, atol=1e-9):
-            raise SweepError(f"{path} does not sweep the gate over the grid")
-        for index, vds in enumerate(SATURATED_VDS):
+        for index, vds in enumerate(drains):
             parts.append(np.column_stack([np.full(count, NARROW_LENGTH), np.full(count, vds), np.full(count, vsb), vgs,
                                           data[:, 1 + index] / NARROW_WIDTH]))
     return np.vstack(parts)
+
+
+def collect_narrow(grid, folder):
+    """Triode rows of the narrow unit."""
+    return collect_unit(grid, folder, "narrow", (NARROW_VDS,))
+
+
+def collect_saturated(grid, folder):
+    """Saturated rows of the narrow unit."""
+    return collect_unit(grid, folder, "saturated", SATURATED_VDS)
 
 
 def collect_core(corner, grid, folder):

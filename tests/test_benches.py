@@ -260,7 +260,7 @@ SLOPES = [
 def test_line_against_the_limit(tmp_path, case, slope, passes):
     figures = run_bench(tmp_path, LINE, line_stub(slope), LINE_NAMES)
     expected = line_by_hand(slope)
-    print(f"{case}: line_pct = {figures['line_pct']:g}, by hand {expected:g}")
+    print(f"{case}: line_pct = {figures['line_pct']:g}, in closed form {expected:g}")
     check_plateaus(figures, slope, 0.0)
     assert figures["line_pct"] == pytest.approx(expected, rel=0.005)
     assert (figures["line_pct"] < LINE_LIMIT) == passes
@@ -277,7 +277,7 @@ PEAKS = [
 def test_line_takes_greatest_minus_least(tmp_path, case, slope):
     figures = run_bench(tmp_path, LINE, line_stub(slope, curve=20), LINE_NAMES)
     expected = line_by_hand(slope, curve=20)
-    print(f"{case}: " + ", ".join(f"{name} = {figures[name]:g}" for name in LINE_NAMES) + f", by hand {expected:g}")
+    print(f"{case}: " + ", ".join(f"{name} = {figures[name]:g}" for name in LINE_NAMES) + f", in closed form {expected:g}")
     check_plateaus(figures, slope, 20)
     assert figures["line_pct"] == pytest.approx(expected, rel=0.005)
 

@@ -440,7 +440,7 @@ def test_bias_root_of_constant_conductance(monkeypatch):
     found = headroom.bias_prediction(stage, CORE)
     delta = equations.DELTA_VGS(eta=eta, V_T=TYPICAL.thermal_voltage, b=4)
     expected = conductance(CONSTANT_DENSITY) * delta / 2
-    print(f"test_headroom: ib {found['ib'] * 1e9:.4f} nA against {expected * 1e9:.4f} nA by hand", flush=True)
+    print(f"test_headroom: ib {found['ib'] * 1e9:.4f} nA against {expected * 1e9:.4f} nA in closed form", flush=True)
     assert found["ib"] == pytest.approx(expected, rel=1e-5)
     assert found["delta"] == pytest.approx(delta)
     assert found["resistance"] == pytest.approx(2 / conductance(CONSTANT_DENSITY), rel=1e-5)
@@ -449,7 +449,7 @@ def test_bias_root_of_constant_conductance(monkeypatch):
     assert found["copy_pair"] == pytest.approx(1.0) and found["copy_diode"] == pytest.approx(1.0)
     assert found["shift"] == pytest.approx(0.0, abs=1e-9)
 
-    # Take the diode mb2 by hand: two upper units of constant conductance over a linear bottom unit
+    # Work out the diode mb2 in closed form: two upper units of constant conductance over a linear bottom unit
     source = 2 * expected / conductance(CONSTANT_DENSITY)
     bottom = SATURATED_THRESHOLD + expected / (sweep.NARROW_WIDTH * SATURATED_SLOPE)
     assert found["vsg_diode"] == pytest.approx(source + bottom, rel=1e-3)
@@ -487,7 +487,7 @@ def test_bias_root_shifts_mb4_to_its_own_drain_voltage(monkeypatch):
     same_drain = found["delta"] - found["shift"]
     drain = TYPICAL.vdd - same_drain - found["vgs_mirror"]
     expected = -SWING * RISE * (found["vsg_pair"] - drain)
-    print(f"test_headroom: shift {found['shift'] * 1000:.4f} mV against {expected * 1000:.4f} mV by hand", flush=True)
+    print(f"test_headroom: shift {found['shift'] * 1000:.4f} mV against {expected * 1000:.4f} mV in closed form", flush=True)
     assert found["shift"] == pytest.approx(expected, rel=1e-4)
     assert found["shift"] < 0
 

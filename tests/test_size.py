@@ -107,7 +107,7 @@ HAND_ETA_MISS = ("The hand calculation takes eta from the pair device as a diode
                  "with density, so the hand eta lies 5% above the engine's, which reads it between the densities of mb4 "
                  "and mb3. The hand delta-VGS also takes the full ratio b = 4, where mb3 carries 0.988 of ib, and lies "
                  "6% above the engine's. The core in ngspice gives delta-VGS = 72.4 mV at tt, against 72.2 mV from the "
-                 "engine and 76.4 mV by hand.")
+                 "engine and 76.4 mV from the hand calculation.")
 
 
 @pytest.mark.xfail(reason=HAND_ETA_MISS, strict=True)
