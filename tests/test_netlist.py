@@ -120,3 +120,29 @@ def test_cli_writes_good_file(tmp_path):
     assert result.stderr == ""
     assert output.read_text() == (ROOT / NETLIST).read_text()
 
+
+
+# Faults that reach the buffer through the bias core
+
+def test_bias_fault_reaches_the_buffer_only_in_mb1(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for name in ("bias_core.sizes.json", "buffer.sizes.json"):
+        (cells / name).write_text((ROOT / "cells" / name).read_text())
+
+    # Plant the fault as signoff does, in a copy
+    patch = ROOT / "tests" / "faults" / "bias_width_triple_buffer.patch"
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    # Render the buffer from the patched core and compare line by line
+    generator = "hoist netlist cells/buffer.sizes.json"
+    faulted = netlist.render(sizes.load(cells / "buffer.sizes.json"), generator, folder=cells).splitlines()
+    clean = (ROOT / "cells" / "buffer.spice").read_text().splitlines()
+    assert len(faulted) == len(clean)
+    changed = [(before, after) for before, after in zip(clean, faulted) if before != after]
+    print(f"test_netlist: {len(changed)} lines differ: " + "; ".join(after for _, after in changed))
+    assert changed
+    for before, after in changed:
+        assert before.startswith("xmb1_") and after.startswith("xmb1_")
+        assert before.replace("w=0.42", "w=1.26") == after
