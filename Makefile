@@ -11,7 +11,7 @@ TEMPLATES = $(wildcard hoist/templates/*.j2)
 GDS = build/gds/bias_core.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install netlist layout signoff check-bias tables headroom check-headroom bench-tables size check-size predict check-predictions bench-size test clean
+.PHONY: all install netlist layout benches signoff check-bias tables headroom check-headroom bench-tables size check-size predict check-predictions bench-size test clean
 
 TABLES = build/tables/.done
 
@@ -45,8 +45,19 @@ $(GDS): $(wildcard layout/*.tcl) $(SIZES) $(NETLIST)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias_core.tcl </dev/null
 	@test -s $@ || { echo "make: magic wrote no $@" >&2; exit 1; }
 
+# Benches
+# xschem ends with status 0 after a malformed schematic or a missing symbol, so netlist.sh reads its log and the netlist.
+BENCH_SCHEMATICS = $(wildcard xschem/*.sch)
+BENCH_DECKS = $(BENCH_SCHEMATICS:xschem/%.sch=build/benches/%.spice)
+
+benches: $(BENCH_DECKS)
+	@test -n "$(BENCH_DECKS)" || { echo "make: no bench schematics in xschem/" >&2; exit 1; }
+
+build/benches/%.spice: xschem/%.sch xschem/netlist.sh xschem/xschemrc $(wildcard xschem/*.sym)
+	xschem/netlist.sh $< $(@D)
+
 # Sign-off
-signoff: netlist layout
+signoff: netlist layout benches
 	signoff run signoff/buffer.toml
 
 # Hand calculation of the bias current against the extracted bench

@@ -1,0 +1,6 @@
+# xschem set-up of the bench schematics
+
+# Search xschem's own devices, then the project's symbols
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH :$XSCHEM_SHAREDIR/xschem_library/devices
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
