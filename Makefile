@@ -11,7 +11,7 @@ TEMPLATES = $(wildcard hoist/templates/*.j2)
 GDS = build/gds/bias_core.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install netlist layout benches signoff check-bias tables headroom check-headroom bench-tables size check-size predict check-predictions bench-size test clean
+.PHONY: all install netlist layout benches check-benches signoff check-bias tables headroom check-headroom bench-tables size check-size predict check-predictions bench-size test clean
 
 TABLES = build/tables/.done
 
@@ -97,6 +97,10 @@ predict: $(TABLES)
 check-predictions: $(TABLES) $(BUFFER)
 	@$(PYTHON) -m hoist predict $(BUFFER_SIZES) -o $(PREDICTIONS) || { echo "check-predictions: FAIL the engine made no predictions of $(BUFFER_SIZES)"; exit 1; }
 	$(PYTHON) -m hoist.check --predictions $(PREDICTIONS) --netlist $(BUFFER)
+
+# Predictions of the committed sizes against the sign-off benches at tt
+check-benches: predict $(BUFFER) benches
+	$(PYTHON) -m hoist.benchcheck --predictions $(PREDICTIONS)
 
 # Sizing time against one operating point
 bench-size: $(TABLES)
