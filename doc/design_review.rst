@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the review of the buffer plan (rows R1 to R12), the second review of the plan (rows S1 to S3), the review of the change of architecture that the sizing engine brought (rows A1 to A10) and the review of the second filing (rows R13 and R17 so far, the others with the buffer benches). Each row gives the failing case in short, its severity, what the project did about it, and the test or run that covers it. A row marked open has no circuit or check yet, and the matching item stays in ``signoff/pending``.
+This table follows the review of the buffer plan (rows R1 to R12), the second review of the plan (rows S1 to S3), the review of the change of architecture that the sizing engine brought (rows A1 to A10) and the review of the second filing (rows R13, R15, R16 and R17 so far, R14 with the step and start-up benches). Each row gives the failing case in short, its severity, what the project did about it, and the test or run that covers it. A row marked open has no circuit or check yet, and the matching item stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +142,16 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
      - high
      - Fixed with the change of the bias core. All five processes at -40 C and 85 C, at 1.14 V and 1.26 V, were run for the landed cell and for each attempt, and the table is in ``doc/bias_core.md``. The kept cell stays between 5.43 nA (sf, -40 C, 1.14 V) and 12.30 nA (ff, -40 C, 1.26 V) on its extracted netlist at commit 73dced7.
      - Row bias_crossings, at every process at the four crossings, in CI.
+   * - R15
+     - Until the buffer is laid out, the quiescent and phase-margin rows fail on the clean copy, so a fault on them can't be judged, and a patch of the core's sizes would not reach a buffer built from another copy.
+     - high
+     - signoff judges a fault against the schematic item of a row. In a run of ``signoff run --only spec,faults`` on a scratch clone, bias_width_triple_buffer was caught by ``spec:quiescent_current/schematic`` at every corner, with 2.2 uA or more where the core runs and the guard's 1000 uA at ss_cold. compensation_tenth takes the phase margin at 100 pF down to 12 to 17 degrees on the schematic. Both faults sit on the schematic items until the layout lands. bias_width_triple stays on the core's reference row. The buffer renders the core from the one sizes file of the core.
+     - Fault entries in ``signoff/buffer.toml``. ``tests/test_netlist.py`` shows that the faulted buffer netlist differs from the clean one only in the two mb1 lines.
+   * - R16
+     - The 1 Mohm load holds out at vdd/2, the input, so a buffer that does not run prints about 0 mV of offset and a few nA of supply current, and passes.
+     - high
+     - The quiescent and offset benches move the input to vdd/2 + 0.1 V in the same run and print 1000 when out does not follow within 10 mV. With pd held high the real buffer draws 72 pA, and both benches print 1000. The openloop and loopgain benches print a gain of -180 dB and a phase margin of 0 for a dead amplifier or a loop that never crosses 0 dB. idis_ua belongs to the power-down bench, which is not built yet.
+     - ``tests/test_xschem_benches.py`` and ``tests/test_xschem_loop.py`` with dead stubs held at vdd/2 by their load.
    * - R17
      - With the gate of mb1 off vss, pd turns mb1 off, so ns and the inner nodes of mb1 float unless they are clamped.
      - medium

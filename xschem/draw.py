@@ -4,7 +4,7 @@ import argparse
 import re
 import shutil
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -28,6 +28,31 @@ FOLLOW_MV = 10
 
 # Value printed by a buffer that does not follow its input, past every limit
 DEAD = 1000
+
+# Power-up in optran for the loop benches, long since the bias core's last percent settles over tens of ms
+OPTRAN_MS = 50
+OPTRAN_STEP_US = 20
+
+# AC sweep of the loop benches, whose first point reads the DC gain
+SWEEP = "dec 50 1m 10meg"
+
+# Floor of a gain's magnitude before dB, -180 dB
+GAIN_FLOOR = 1e-9
+
+# Range sweep, in ms: down to the ramp's foot, a hold, then one straight ramp through the judged range.
+# The hold lasts 44 ms, since at 0.9 V and ss_cold the output slews down at some 40 mV/ms, and the ramp a
+# second, so that the output's lag behind it stays below 0.1 mV at the slowest corner.
+RANGE_DOWN = START + 1
+RANGE_FOOT = 50
+RANGE_LEAD = 5
+RANGE_SPAN = 1000
+RANGE_FIRST = RANGE_FOOT + RANGE_LEAD
+RANGE_LAST = RANGE_FIRST + RANGE_SPAN
+RANGE_WINDOW = 5
+RANGE_STEP_US = 50
+
+# Judged range's distance from each rail, in V
+RANGE_EDGE = 0.05
 
 
 class DrawError(RuntimeError):
@@ -196,6 +221,234 @@ tran 2u {number(STOP)}m 0 2u
 {follow_check(name)}.endc"""
 
 
+def loop_frame(*probes):
+    """The frame with inn on its own net for the probes, and every source at its final value.
+
+    optran holds a pwl source at its value at time zero, so the frame's ramps would leave the buffer unpowered.
+    """
+    final = {"vdd": "{vdd}", "ven": "{vdd}", "vmid": "{vdd/2}"}
+    parts = []
+    for part in frame("{vdd/2}"):
+        if part.name == "xdut":
+            part = replace(part, nets={**part.nets, "inn": "inn"})
+        elif part.name in final:
+            part = replace(part, attributes={**part.attributes, "value": final[part.name]})
+        parts.append(part)
+    return parts + list(probes)
+
+
+def voltage_probe():
+    """A source from out to inn that closes the loop at DC and injects 1 V in the AC."""
+    return Part("vsource.sym", "vprobe", 540, 100, {"p": "inn", "m": "out"}, {"value": "dc 0 ac 1"})
+
+
+def current_probe():
+    """A current source into out, idle until altered to inject 1 A."""
+    return Part("isource.sym", "iprobe", 660, 100, {"p": "0", "m": "out"}, {"value": "dc 0 ac 0"})
+
+
+def loop_control(measure):
+    """The bench's parameters and its .control script, the operating point found by a power-up in optran."""
+    return f""".param cload=100p
+
+* Use gear integration, since trapezoidal steps ring on nanoamp nodes
+.options method=gear
+
+.control
+set num_threads=1
+
+* Find the operating point by a {OPTRAN_MS} ms power-up from zero in optran, the supplies stepped on at time zero:
+* ngspice solves the operating point afresh for each analysis, so the end of a tran run would be lost
+optran 0 0 0 {OPTRAN_STEP_US}u {OPTRAN_MS}m 0
+{measure}.endc"""
+
+
+def crossing(gain):
+    """Control lines that put the 0 dB crossing of the vector gain in ugf_khz, and its phase margin in pm_deg.
+
+    A gain that starts below 0 dB or ends above it leaves both at 0, past their limits.
+    """
+    return f"""
+* Floor the magnitude, since db() fails on a buffer with no gain at all
+let {gain}_db = db(mag({gain}) + {GAIN_FLOOR:g})
+let {gain}_phase = 180 * cph({gain}) / pi
+let first_db = {gain}_db[0]
+let last_db = {gain}_db[length({gain}_db) - 1]
+
+* Read the last fall through 0 dB, where the gain starts above it and ends below
+let ugf_khz = 0
+let pm_deg = 0
+if first_db gt 0
+  if last_db lt 0
+    meas ac ugf_hz when {gain}_db=0 fall=last
+    meas ac phase_deg find {gain}_phase when {gain}_db=0 fall=last
+    let ugf_khz = ugf_hz / 1000
+    let pm_deg = 180 + phase_deg
+  end
+end
+"""
+
+
+def open_loop_measure():
+    """The openloop bench's sweep and figures."""
+    return f"""
+* Drive inn through the probe with inp held, so that out over inn is the open-loop gain
+ac {SWEEP}
+let open_loop = -v(out) / v(inn)
+{crossing("open_loop")}
+* Read the gain at the sweep's first point, far below the dominant pole
+let gain_db = open_loop_db[0]
+echo gain_db = $&gain_db
+echo ugf_khz = $&ugf_khz
+"""
+
+
+def loop_gain_measure():
+    """The loopgain bench's two sweeps and figures."""
+    return f"""
+* Inject 1 V at the probe, then 1 A into out, for Tian's double injection
+ac {SWEEP}
+set voltage_sweep = $curplot
+let voltage_gain = -v(out) / v(inn)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac {SWEEP}
+
+* Combine the sweeps by Tian's (Tv Ti - 1) / (Tv + Ti + 2), where Tv is the voltage gain and Ti = (1 - i) / i
+* for the probe's current i from out to inn; multiply through by i, since it is near zero into a gate
+let probe_current = -i(vprobe)
+let voltage_gain = {{$voltage_sweep}}.voltage_gain
+let loop = (voltage_gain * (1 - probe_current) - probe_current) / (voltage_gain * probe_current + 1 + probe_current)
+{crossing("loop")}
+echo pm_deg = $&pm_deg
+echo ugf_khz = $&ugf_khz
+"""
+
+
+def range_input():
+    """Input at vdd/2 from the ramp, down to the foot, then one straight ramp through the judged range.
+
+    The ramp starts RANGE_LEAD before the judged range and ends RANGE_LEAD after it, so that the output's lag has
+    settled when the input crosses RANGE_EDGE. Its corners at the range's ends put time points on them.
+    """
+    rise = f"(vdd-{number(2 * RANGE_EDGE)})*{number(RANGE_LEAD / RANGE_SPAN)}"
+    foot = f"{{{number(RANGE_EDGE)}-{rise}}}"
+    top = f"{{vdd-{number(RANGE_EDGE)}+{rise}}}"
+    return (f"pwl(0 0 {RAMP}m {{vdd/2}} {number(START)}m {{vdd/2}} {number(RANGE_DOWN)}m {foot} "
+            f"{number(RANGE_FOOT)}m {foot} {number(RANGE_FIRST)}m {number(RANGE_EDGE)} "
+            f"{number(RANGE_LAST)}m {{vdd-{number(RANGE_EDGE)}}} {number(RANGE_LAST + RANGE_LEAD)}m {top})")
+
+
+def range_control():
+    """The range bench's parameters and its .control script: the offset's peak-to-peak and the least follow gain."""
+    judged = f"from={number(RANGE_FIRST)}m to={number(RANGE_LAST)}m"
+    lower = round(RANGE_FIRST / RANGE_WINDOW)
+    upper = round(RANGE_LAST / RANGE_WINDOW)
+    return f""".param cload=100p
+
+* Use gear integration, since trapezoidal steps ring on nanoamp nodes
+.options method=gear
+
+.control
+set num_threads=1
+
+* Power up from zero, settle, then sweep the input through the range
+tran {RANGE_WINDOW}m {number(RANGE_LAST + RANGE_LEAD)}m 0 {RANGE_STEP_US}u
+
+* Read the peak-to-peak of out - inp
+let out_minus_inp = v(out) - v(inp)
+meas tran offset_min_v min out_minus_inp {judged}
+meas tran offset_max_v max out_minus_inp {judged}
+let shift_mv = 1000 * (offset_max_v - offset_min_v)
+echo shift_mv = $&shift_mv
+
+* Resample at one point per {RANGE_WINDOW} ms and take the gain of each step to the next, since deriv()
+* swings past the true slope at a sharp corner such as the end of a dead band
+linearize v(inp) v(out)
+let lower_out = v(out)[{lower},{upper - 1}]
+let upper_out = v(out)[{lower + 1},{upper}]
+let lower_inp = v(inp)[{lower},{upper - 1}]
+let upper_inp = v(inp)[{lower + 1},{upper}]
+let step_gain = (upper_out - lower_out) / (upper_inp - lower_inp)
+
+* Find the least gain and the input at the middle of its step
+let follow_gain_min = vecmin(step_gain)
+let follow_gain_min_input_mv = 500 * vecmax((step_gain le follow_gain_min) * (lower_inp + upper_inp))
+echo follow_gain_min = $&follow_gain_min
+echo follow_gain_min_input_mv = $&follow_gain_min_input_mv
+.endc"""
+
+
+def unity_frame():
+    """The loop benches' frame with inn back on out: unity gain, every source at its final value."""
+    return [replace(part, nets={**part.nets, "inn": "out"}) if part.name == "xdut" else part for part in loop_frame()]
+
+
+def follow_sweep():
+    """Control lines that drive inp alone at 1 Hz and keep how far out misses it, for follow_guard."""
+    return """
+* Drive inp alone at 1 Hz and read how far out follows it
+alter vinp acmag=1
+ac lin 1 1 1
+let follow_gain = mag(v(out) / v(inp))
+let follow_miss = abs(1 - follow_gain)
+echo follow_gain = $&follow_gain
+set follow_plot = $curplot
+alter vinp acmag=0
+"""
+
+
+def follow_guard(name, dead):
+    """Control lines that put dead in name when out missed inp by over FOLLOW_MV in MOVE at 1 Hz."""
+    return f"""
+* Set {name} to {dead} when out misses inp by over {FOLLOW_MV} mV per {number(1000 * MOVE)} mV
+let follow_miss = {{$follow_plot}}.follow_miss
+if follow_miss gt {number(FOLLOW_MV / (1000 * MOVE))}
+  let {name} = {dead}
+end
+echo {name} = $&{name}
+"""
+
+
+def psrr_measure():
+    return f"""{follow_sweep()}
+* Drive the supply alone at 1 Hz
+alter vdd acmag=1
+ac lin 1 1 1
+let psrr_db = -db(mag(v(out)) + {GAIN_FLOOR:g})
+{follow_guard("psrr_db", -DEAD)}"""
+
+
+def cmrr_measure():
+    return f"""
+* Quiet the probe, so that inp alone drives the follow sweep
+alter vprobe acmag=0
+{follow_sweep()}
+* Inject at the probe with inp held, so that out over inn is the open-loop gain
+alter vprobe acmag=1
+ac lin 1 1 1
+let open_gain = -v(out) / v(inn)
+set open_plot = $curplot
+
+* Drive inp with the probe, so that both inputs move by 1 V
+alter vinp acmag=1
+ac lin 1 1 1
+
+* Take the differential part out of out, leaving the common-mode gain
+let open_gain = {{$open_plot}}.open_gain
+let common_gain = (v(out) - open_gain * (v(inp) - v(inn))) / ((v(inp) + v(inn)) / 2)
+let cmrr_db = db(mag(open_gain) + {GAIN_FLOOR:g}) - db(mag(common_gain) + {GAIN_FLOOR:g})
+{follow_guard("cmrr_db", -DEAD)}"""
+
+
+def noise_measure():
+    return f"""{follow_sweep()}
+* Read the output noise density at 1 kHz
+noise v(out) vinp lin 1 1k 1k
+let onoise_1k_uv = 1e6 * onoise_spectrum
+{follow_guard("onoise_1k_uv", DEAD)}"""
+
+
 def benches():
     return {
         "quiescent": Bench(
@@ -208,6 +461,30 @@ def benches():
             control("let out_minus_inp = v(out) - v(inp)\n"
                     "meas tran vos_v avg out_minus_inp {window}\n"
                     "let vos_mv = 1000 * vos_v", "vos_mv")),
+        "openloop": Bench(
+            "openloop: open-loop gain into 1 Mohm and its 0 dB crossing, input common mode at vdd/2",
+            loop_frame(voltage_probe()),
+            loop_control(open_loop_measure())),
+        "loopgain": Bench(
+            "loopgain: phase margin of the unity-gain loop by Tian's double injection at out",
+            loop_frame(voltage_probe(), current_probe()),
+            loop_control(loop_gain_measure())),
+        "offset_range": Bench(
+            "offset_range: out - inp in unity gain, input swept from 50 mV to vdd - 50 mV",
+            frame(range_input()),
+            range_control()),
+        "psrr": Bench(
+            "psrr: rejection of the supply at 1 Hz in unity gain",
+            unity_frame(),
+            loop_control(psrr_measure())),
+        "cmrr": Bench(
+            "cmrr: rejection of the input common mode at 1 Hz, biased through the probe as in openloop",
+            loop_frame(voltage_probe()),
+            loop_control(cmrr_measure())),
+        "noise": Bench(
+            "noise: output noise density at 1 kHz in unity gain",
+            unity_frame(),
+            loop_control(noise_measure())),
     }
 
 
