@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from hoist import check, corners
+from hoist import benchcheck, check, corners
 from hoist.check import CheckError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -145,7 +145,8 @@ def test_miss_without_reason_fails(tmp_path):
 
 def test_committed_misses_read():
     misses = check.read_misses(ROOT / "spec" / "prediction_misses.toml")
-    assert all(figure in {*check.RELATIVE, *check.ABSOLUTE} for figure, _ in misses)
+    known = {*check.RELATIVE, *check.ABSOLUTE, *(comparison.key for comparison in benchcheck.COMPARISONS)}
+    assert all(figure in known for figure, _ in misses)
 
 
 # Predictions file
