@@ -15,7 +15,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 TABLES = build/tables/.done
 
-all: install netlist layout signoff check-bias tables check-headroom check-size check-predictions
+all: install netlist layout signoff check-bias tables check-headroom check-size check-predictions check-benches
 
 # Python packages
 # Install once per checkout; the stamp lives in build/ so that a clean clone installs again.

@@ -16,17 +16,17 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
      - At ss_cold a short input pair leaves a dead band around vdd/2 between the primary and the secondary pair.
      - high
      - Fixed in the topology, and held by the engine. A self-biased pfet diode, mw1 with gate, drain and well on the pair's well, forward-biases the primary well by its VSG less 3 VT where VSG is large, and leaves it at vdd where VSG is small. With 3 VT current sources and wide followers the engine treats the bottom, gap and top margin at every corner as a constraint. Before the search it checks that some input stage of its length grid opens all three at every corner, and stops with the margin, the corner and the shortfall when none does. The committed sizes leave 124 mV on the gap and 168 mV on the top margin at ss_cold, the least of the fifteen (``make size``, predictions of the committed sizes at commit 2f763b8, with 201 mV of forward bias there). The tables now come from the PDK's combined models, the ones the sign-off benches load.
-     - ``tests/test_size.py`` (a specification that asks 250 mV of headroom stops ``make size`` naming the gap at ss_cold, and a headroom row past reach names its corner). ``doc/headroom.md``, which CI regenerates and compares. The openloop and offset_range benches are not built yet.
+     - ``tests/test_size.py`` (a specification that asks 250 mV of headroom stops ``make size`` naming the gap at ss_cold, and a headroom row past reach names its corner). ``doc/headroom.md``, which CI regenerates and compares. The offset_range bench at ss_cold follows the input with a gain of 0.994 or more over the whole range, the least at 604 mV where the pairs hand over, so no dead band remains (schematic, ``signoff sim`` at commit 6196959). Row offset_shift holds at every corner, 3.63 mV at most.
    * - R2
      - At ff_hot a short primary pair is in deep triode at a 50 mV input, and the gain collapses.
      - high
      - Fixed with R1. At ff_hot the diode's VSG is below 3 VT, so the well sits at vdd and reverse-biases the pair at the bottom end. The committed 0.25 um primary pair keeps 197 mV on the bottom margin at ff_hot, the least bottom margin of the five corners (predictions of the committed sizes at commit 2f763b8).
-     - The bottom margin is a constraint of ``make size`` at every corner, and ``tests/test_size.py`` covers the stop. The openloop and offset_range benches are not built yet.
+     - The bottom margin is a constraint of ``make size`` at every corner, and ``tests/test_size.py`` covers the stop. At ff_hot the offset_range bench follows at a gain of 0.998 to 1.00 at the bottom end, with the offset at -5.9 mV there against -2.2 mV mid-range, and the openloop bench gives 83.8 dB at vdd/2 (schematic, ``signoff sim`` at commit 6196959).
    * - R3
      - A 10/0.15 input pair alone gives 8 mV of offset sigma, past the 5 mV row.
      - high
      - Sized. The engine refers the fitted coefficient of the primary pair, the folding sinks, the mirror and both class-AB feedback devices to the input by their gm ratios and holds the sum to 4 mV at every corner. The committed sizes give 2.0 mV to 2.6 mV, the largest at ss_cold (predictions at commit 2f763b8). The coefficients are 5.72 mV um for nfet_01v8 and 7.75 mV um for pfet_01v8 from the tt mismatch run of ``make tables``, as ``doc/headroom.md`` gives them.
-     - ``doc/headroom.md`` (pair mismatch) and ``tests/test_headroom.py`` for the fit. ``tests/test_size.py`` checks that a 0.1 mV offset margin stops ``make size``. The offset bench is not built yet, so the predicted sigma is not yet held against a mismatch run.
+     - ``doc/headroom.md`` (pair mismatch) and ``tests/test_headroom.py`` for the fit. ``tests/test_size.py`` checks that a 0.1 mV offset margin stops ``make size``. Row offset_sigma gives 2.39 mV over 40 samples at tt on the schematic, and ``make check-benches`` holds it against the predicted 1.99 mV within 40%.
    * - R4
      - A fault that re-runs the sizing is sized away, and s = 0 gives zero widths that the tools refuse.
      - high

@@ -39,7 +39,7 @@ Run both commands from the root of the repository.
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages, regenerates the netlists, draws the layout with Magic into `build/gds/bias_core.gds`, runs the sign-off and the hand calculation of the bias current, makes the device tables, checks `doc/headroom.md` against them, checks the committed buffer sizes against a fresh sizing and holds the predictions against ngspice |
+| `make` | Installs the Python packages, regenerates the netlists, draws the layout with Magic into `build/gds/bias_core.gds`, runs the sign-off and the hand calculation of the bias current, makes the device tables, checks `doc/headroom.md` against them, checks the committed buffer sizes against a fresh sizing and holds the predictions against ngspice and against the sign-off benches |
 | `make test` | Installs the Python packages, makes the device tables if they are missing, and runs the pytest tests in `tests/` |
 
 Both commands install the Python packages with `python3 -m pip install -e '.[test]'` the first time, which brings NumPy, SciPy, SymPy, Jinja2 and pytest. The CI script `.ci/run` makes the device tables, then runs the tests, the build, the sizing check, the sign-off, the hand calculation, the headroom check and the predictions check on a fresh machine, and prints `signoff/pending` whatever the verdict.
@@ -64,7 +64,8 @@ You also need these tools on your PATH.
 |---|---|
 | `make netlist` | Writes `cells/bias_core.spice` and `cells/buffer.spice` from their sizes files with `python3 -m hoist netlist` |
 | `make layout` | Draws `build/gds/bias_core.gds` from `layout/bias_core.tcl`, again whenever the sizes, the netlist or a layout script changes |
-| `make signoff` | Builds the netlist and layout if needed, then runs `signoff run signoff/buffer.toml` |
+| `make benches` | Netlists the bench schematics in `xschem/` into `build/benches/` with batch xschem, and fails when xschem reports an error or writes no usable netlist |
+| `make signoff` | Builds the netlist, layout and benches if needed, then runs `signoff run signoff/buffer.toml` |
 | `make check-bias` | Compares the hand calculation of the bias current with the extracted bench at tt |
 | `make tables` | Writes the device tables and the pair mismatch samples to `build/tables/` |
 | `make headroom` | Writes `doc/headroom.md` from the tables |
@@ -74,6 +75,7 @@ You also need these tools on your PATH.
 | `make check-size` | Sizes afresh into `build/buffer/` and fails when the result differs from the committed sizes file |
 | `make predict` | Writes the predictions of the committed sizes without a new search |
 | `make check-predictions` | Compares the predictions with ngspice at tt and at the engine's worst corner |
+| `make check-benches` | Compares the predictions at tt with the sign-off benches run on the schematic |
 | `make bench-size` | Times `make size` against one ngspice operating point and prints the ratio (a benchmark, not a test) |
 | `make clean` | Removes `build/` |
 
