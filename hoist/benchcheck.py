@@ -162,7 +162,13 @@ def main(argv=None):
         except json.JSONDecodeError as error:
             raise BenchCheckError(f"{arguments.predictions} is not valid JSON: {error}") from None
         misses = check.read_misses(arguments.misses)
-        printed = {comparison.key: simulate(comparison, arguments.config, arguments.out) for comparison in COMPARISONS}
+        printed = {}
+        runs = {}
+        for comparison in COMPARISONS:
+            run = (comparison.bench, comparison.at, comparison.statistic)
+            if run not in runs:
+                runs[run] = simulate(comparison, arguments.config, arguments.out)
+            printed[comparison.key] = runs[run]
         results = compare(record, printed, misses)
     except (BenchCheckError, check.CheckError) as error:
         print(f"check-benches: FAIL {error}", file=sys.stderr)
