@@ -39,19 +39,6 @@ def copy_project(folder):
     shutil.copytree(XSCHEM, folder / "xschem", ignore=shutil.ignore_patterns("__pycache__"))
 
 
-@pytest.fixture(scope="module")
-def decks(tmp_path_factory):
-    """The benches netlisted by make benches from a copy of the committed schematics."""
-    if shutil.which("xschem") is None:
-        pytest.fail("xschem is not installed")
-    folder = tmp_path_factory.mktemp("project")
-    copy_project(folder)
-    print(f"make benches in {folder}")
-    result = make_benches(folder)
-    print(result.stdout)
-    assert result.returncode == 0, f"make benches failed:\n{result.stdout}{result.stderr}"
-    return folder / "build" / "benches"
-
 
 def run_bench(decks, tmp_path, bench, stub, names, edit=None):
     """Run a netlisted bench against a stub buffer and return its figures, which must include names.

@@ -2,7 +2,6 @@
 
 import cmath
 import math
-import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,7 +10,7 @@ from scipy.optimize import brentq
 
 from hoist import sizes as sizes_file
 from hoist.check import nodesets
-from test_xschem_benches import BenchError, copy_project, make_benches, run_bench, stub
+from test_xschem_benches import BenchError, run_bench, stub
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "sky130A"
@@ -31,20 +30,6 @@ PM_DEG = 0.05
 PM_AGREE_DEG = 3
 UGF_AGREE_REL = 0.03
 
-
-@pytest.fixture(scope="module")
-def decks(tmp_path_factory):
-    """The benches netlisted by make benches from a copy of the committed schematics."""
-    if shutil.which("xschem") is None:
-        pytest.fail("xschem is not installed")
-    folder = tmp_path_factory.mktemp("project")
-    copy_project(folder)
-    print(f"make benches in {folder}")
-    result = make_benches(folder)
-    assert result.returncode == 0, f"make benches failed:\n{result.stdout}{result.stderr}"
-    for bench in ("openloop", "loopgain"):
-        assert (folder / "build" / "benches" / f"{bench}.spice").is_file(), f"make benches wrote no {bench}"
-    return folder / "build" / "benches"
 
 
 @dataclass(frozen=True)

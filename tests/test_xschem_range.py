@@ -1,12 +1,11 @@
 """Tests of the range, rejection and noise benches of the buffer against stub buffers"""
 
 import math
-import shutil
 import tomllib
 
 import pytest
 
-from test_xschem_benches import ROOT, BenchError, copy_project, make_benches, run_bench
+from test_xschem_benches import ROOT, BenchError, run_bench
 
 VDD = 1.2
 EDGE = 0.05
@@ -31,18 +30,6 @@ SHIFT_MAX_MV = limit("offset_range.shift_mv", "max")
 PSRR_MIN_DB = limit("psrr.psrr_db", "min")
 NOISE_MAX_UV = limit("noise.onoise_1k_uv", "max")
 
-
-@pytest.fixture(scope="module")
-def decks(tmp_path_factory):
-    """The benches netlisted by make benches from a copy of the committed schematics."""
-    if shutil.which("xschem") is None:
-        pytest.fail("xschem is not installed")
-    folder = tmp_path_factory.mktemp("project")
-    copy_project(folder)
-    print(f"make benches in {folder}")
-    result = make_benches(folder)
-    assert result.returncode == 0, f"make benches failed:\n{result.stdout}{result.stderr}"
-    return folder / "build" / "benches"
 
 
 def stub(target="v(inp)", common=0.0, live=True, extra=()):

@@ -15,7 +15,7 @@ All figures were measured on 2026-12-24 at commit 36d0004, on the extracted netl
 
 A run of `.ci/run` on a fresh clone at commit 6112d5f, pinned to 2 cores, took 609 s in all. Its sign-off took 138 s. The spec check took 28 s for 75 bench runs of the bias core: `bias_core_op` at the five corners, at the 20 supply and temperature crossings and for 40 mismatch samples at tt, and `bias_core_line` and `bias_core_startup` at the five corners. The three faults took 109 s.
 
-With the buffer's small-signal benches, a run of `.ci/run` on a fresh clone at commit 6693708, pinned to 2 cores, took 1080 s. The sign-off took 362 s, of which the spec check took 235 s and the five faults 126 s. The benches of the buffer run on its schematic, each small-signal one after a 50 ms power-up transient, and `make check-benches` then took 135 s for its eight runs at tt.
+With the buffer's small-signal benches, a run of `.ci/run` on a fresh clone at commit 6693708, pinned to 2 cores, took 1080 s. The sign-off took 362 s, of which the spec check took 235 s and the five faults 126 s. The benches of the buffer run on its schematic, each small-signal one after a 50 ms power-up transient, and `make check-benches` then took 135 s for its nine runs at tt, which now share the run of each load and take eight.
 
 Each wall time includes signoff's own start, the model load and the deck. The combined model library of the PDK loads in well under the 16 s that the plan assumed for `sky130.lib.spice` of `libs.tech/ngspice`, so a bench run costs seconds and the model load no longer dominates.
 
