@@ -54,6 +54,69 @@ RANGE_STEP_US = 50
 # Judged range's distance from each rail, in V
 RANGE_EDGE = 0.05
 
+# Step bench, in ms: power-up at the low level, a window after each edge, and the boost inhibited before the third.
+# Each window is three times the slowest unboosted step that the engine predicts, 558 us at ss_cold, rounded up,
+# so that a step that never gets the boost is still timed at every corner.
+STEP_LOW = 0.2
+STEP_HIGH = 1.0
+STEP_WINDOW = 2
+STEP_RISE = START
+STEP_FALL = STEP_RISE + STEP_WINDOW
+STEP_INHIBIT = STEP_FALL + STEP_WINDOW
+STEP_PLAIN = STEP_INHIBIT + 0.2
+STEP_STOP = STEP_PLAIN + STEP_WINDOW
+STEP_MAX_US = 1
+
+# Input edges, in ms
+EDGE = 1e-5
+
+# Settling band, and the stretch at a window's end that gives the final value
+BAND_MV = 8
+FINAL = 0.05
+
+# A final value this far from the input's level means out never got there
+FINAL_MV = 50
+
+# Idle after a step, in ms: the supply current averaged over IDLE_READ, IDLE_WAIT after an edge that ends at vdd/2.
+# The wait is a hundred of the boost decay's time constants that the engine predicts, 1.02 us at most (ss_cold), and
+# more than twice the 40 us of the settling rows, so that a boost that decays much slower than predicted shows.
+# Each level is held for a step window, so that out has followed by the end even without the boost.
+IDLE_WAIT = 0.1
+IDLE_READ = 0.05
+IDLE_UP = START
+IDLE_TOP = IDLE_UP + STEP_WINDOW
+IDLE_DOWN = IDLE_TOP + STEP_WINDOW
+IDLE_STOP = IDLE_DOWN + STEP_WINDOW
+
+# Start-up bench, in ms: a slow supply ramp with the input at vdd/2, a window, the input moved off vdd/2 and back,
+# then a pd pulse and the same again. The supply current of each start is read over the window's last LATE.
+SUPPLY_RAMP = 10
+START_WINDOW = 2
+START_MOVE = 0.2
+START_FOLLOW = 1
+START_BAND_MV = 12
+PULSE = 0.5
+LATE = 0.5
+FIRST_MOVE = SUPPLY_RAMP + START_WINDOW
+PULSE_RISE = FIRST_MOVE + START_FOLLOW + PULSE
+PULSE_FALL = PULSE_RISE + PULSE
+SECOND_MOVE = PULSE_FALL + START_WINDOW
+START_STOP = SECOND_MOVE + START_FOLLOW
+START_MAX_US = 2
+
+# Power-down bench, in ms: power-up with en low and the input DISABLED_OFFSET below vdd/2, a pd pulse, then en high
+# for as long as the start-up bench lets out follow a move.
+# The disabled current after pd counts only when it is back to half its value before the pulse.
+DISABLED_OFFSET = 0.4
+PD_RISE = START
+PD_FALL = PD_RISE + 5
+ENABLE = PD_FALL + 3
+PD_STOP = ENABLE + START_FOLLOW
+
+# Nodes that pd or the logic clamps to a rail, in the buffer and in its bias core
+CLAMPED = ["vbp", "vbq", "vcp", "vbn", "vcn", "vsw", "psw", "psw2", "wp", "vo1", "vo2", "r", "z", "vb", "vbb",
+           "xcore.pg", "xcore.ng", "xcore.ns", "xcore.pr", "xcore.st", "xcore.sx"]
+
 
 class DrawError(RuntimeError):
     """A description that can't be drawn."""
@@ -160,18 +223,26 @@ def draw(bench, library):
     return "\n".join(lines) + "\n"
 
 
-def frame(input_pwl):
-    """The buffer in unity gain, its pins on plain sources, and the load returned to vdd/2."""
-    ramp = f"pwl(0 0 {RAMP}m {{vdd}})"
+def frame(input_pwl, ramp=RAMP, **values):
+    """The buffer in unity gain, its pins on plain sources, and the load returned to vdd/2.
+
+    The supply, en and vdd/2 rise over ramp ms from zero. values replaces the value of a source, by its name.
+    """
+    supply = f"pwl(0 0 {number(ramp)}m {{vdd}})"
+    sources = {"vdd": supply, "ven": supply, "vpd": "0", "vinh": "0", "vinp": input_pwl,
+               "vmid": f"pwl(0 0 {number(ramp)}m {{vdd/2}})"}
+    if unknown := set(values) - set(sources):
+        raise DrawError(f"the frame has no source {', '.join(sorted(unknown))}")
+    sources.update(values)
     return [
         Part("buffer.sym", "xdut", 0, 0, {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "out", "out": "out",
                                           "pd": "pd", "en": "en", "boost_inh": "boost_inh"}),
-        Part("vsource.sym", "vdd", -600, 300, {"p": "vdd", "m": "0"}, {"value": ramp}),
-        Part("vsource.sym", "ven", -480, 300, {"p": "en", "m": "0"}, {"value": ramp}),
-        Part("vsource.sym", "vpd", -360, 300, {"p": "pd", "m": "0"}, {"value": "0"}),
-        Part("vsource.sym", "vinh", -240, 300, {"p": "boost_inh", "m": "0"}, {"value": "0"}),
-        Part("vsource.sym", "vinp", -120, 300, {"p": "inp", "m": "0"}, {"value": input_pwl}),
-        Part("vsource.sym", "vmid", 0, 300, {"p": "mid", "m": "0"}, {"value": f"pwl(0 0 {RAMP}m {{vdd/2}})"}),
+        Part("vsource.sym", "vdd", -600, 300, {"p": "vdd", "m": "0"}, {"value": sources["vdd"]}),
+        Part("vsource.sym", "ven", -480, 300, {"p": "en", "m": "0"}, {"value": sources["ven"]}),
+        Part("vsource.sym", "vpd", -360, 300, {"p": "pd", "m": "0"}, {"value": sources["vpd"]}),
+        Part("vsource.sym", "vinh", -240, 300, {"p": "boost_inh", "m": "0"}, {"value": sources["vinh"]}),
+        Part("vsource.sym", "vinp", -120, 300, {"p": "inp", "m": "0"}, {"value": sources["vinp"]}),
+        Part("vsource.sym", "vmid", 0, 300, {"p": "mid", "m": "0"}, {"value": sources["vmid"]}),
         Part("res.sym", "rload", 300, 100, {"P": "out", "M": "mid"}, {"value": "1meg", "m": "1"}),
         Part("capa.sym", "cload", 420, 100, {"p": "out", "m": "mid"}, {"value": "{cload}", "m": "1"}),
     ]
@@ -449,6 +520,240 @@ let onoise_1k_uv = 1e6 * onoise_spectrum
 {follow_guard("onoise_1k_uv", DEAD)}"""
 
 
+def seconds(ms):
+    """A time in ms as a number of seconds, for expressions in .control."""
+    return f"{ms * 1e-3:.9g}"
+
+
+def step_input():
+    """Input at STEP_LOW from the ramp, then up, down and up again."""
+    points = [(0, "0"), (RAMP, number(STEP_LOW))]
+    for edge, before, after in [(STEP_RISE, STEP_LOW, STEP_HIGH), (STEP_FALL, STEP_HIGH, STEP_LOW),
+                                (STEP_PLAIN, STEP_LOW, STEP_HIGH)]:
+        points += [(edge, number(before)), (edge + EDGE, number(after))]
+    return "pwl(" + " ".join(f"{number(time)}m {level}" for time, level in points) + ")"
+
+
+def settling(name, edge, level, window=STEP_WINDOW):
+    """Control lines that put in name the time in us from the edge until out stays within BAND_MV of its final value.
+
+    The final value is the mean of out over the window's last FINAL. A window that ends outside the band, or a
+    final value more than FINAL_MV from the input's level, prints the window's length.
+    """
+    end = edge + window
+    short = name.removesuffix("_us")
+    band = number(BAND_MV / 1000)
+    return f"""
+* Time the edge at {number(edge)} ms against the mean of out over the last {number(1000 * FINAL)} us of its window
+meas tran {short}_final avg v(out) from={number(end - FINAL)}m to={number(end)}m
+let {short}_error = abs(v(out) - {short}_final)
+meas tran {short}_error_end find {short}_error at={number(end)}m
+let {short}_outside = ({short}_error gt {band}) * (time gt {seconds(edge)}) * (time lt {seconds(end)})
+let {name} = {number(1000 * window)}
+if abs({short}_final - {number(level)}) lt {number(FINAL_MV / 1000)}
+  if {short}_error_end lt {band}
+    let {name} = 0
+    if vecmax({short}_outside) gt 0
+      meas tran {short}_at when {short}_error={band} cross=last from={number(edge)}m to={number(end)}m
+      let {name} = 1e6 * ({short}_at - {seconds(edge)})
+    end
+  end
+end
+echo {name} = $&{name}
+"""
+
+
+def step_control():
+    """The step bench's parameters and its .control script."""
+    return f""".param cload=100p
+
+* Use gear integration, since trapezoidal steps ring on nanoamp nodes
+.options method=gear
+
+.control
+set num_threads=1
+
+* Power up at the low level, then step up, down, and up again with the boost inhibited
+tran 0.1u {number(STEP_STOP)}m 0 {number(STEP_MAX_US)}u
+{settling("settle_rise_us", STEP_RISE, STEP_HIGH)}{settling("settle_fall_us", STEP_FALL, STEP_LOW)}{settling("settle_rise_noboost_us", STEP_PLAIN, STEP_HIGH)}
+* Read the peak supply current in the boosted rising step
+meas tran ivdd_low min i(vdd) from={number(STEP_RISE)}m to={number(STEP_FALL)}m
+let iboost_peak_ua = -1e6 * ivdd_low
+echo iboost_peak_ua = $&iboost_peak_ua
+.endc"""
+
+
+def mean_current(name, start, stop):
+    """Control lines that put the mean supply current in uA from start to stop, in ms, in name."""
+    return f"""meas tran {name}_a avg i(vdd) from={number(start)}m to={number(stop)}m
+let {name} = -1e6 * {name}_a
+"""
+
+
+def idle_input():
+    """Input at STEP_LOW from the ramp, up to vdd/2, up to STEP_HIGH, and down to vdd/2."""
+    return (f"pwl(0 0 {RAMP}m {number(STEP_LOW)} {number(IDLE_UP)}m {number(STEP_LOW)} "
+            f"{number(IDLE_UP + EDGE)}m {{vdd/2}} {number(IDLE_TOP)}m {{vdd/2}} "
+            f"{number(IDLE_TOP + EDGE)}m {number(STEP_HIGH)} {number(IDLE_DOWN)}m {number(STEP_HIGH)} "
+            f"{number(IDLE_DOWN + EDGE)}m {{vdd/2}})")
+
+
+def idle_control():
+    """The step_idle bench: the larger supply current of the two reads, or DEAD when out missed an edge."""
+    checks = []
+    for label, edge, end in [("up", IDLE_UP, IDLE_TOP), ("top", IDLE_TOP, IDLE_DOWN), ("down", IDLE_DOWN, IDLE_STOP)]:
+        before = f"from={number(edge - FINAL)}m to={number(edge)}m"
+        after = f"from={number(end - FINAL)}m to={number(end)}m"
+        checks.append(f"""meas tran {label}_out_before avg v(out) {before}
+meas tran {label}_out_after avg v(out) {after}
+meas tran {label}_inp_before avg v(inp) {before}
+meas tran {label}_inp_after avg v(inp) {after}
+let {label}_miss_mv = 1000 * abs(({label}_out_after - {label}_out_before) - ({label}_inp_after - {label}_inp_before))
+if {label}_miss_mv gt follow_miss_mv
+  let follow_miss_mv = {label}_miss_mv
+end
+""")
+    return f""".param cload=100p
+
+* Use gear integration, since trapezoidal steps ring on nanoamp nodes
+.options method=gear
+
+.control
+set num_threads=1
+
+* Power up at the low level, step up to vdd/2, up to the high level, and down to vdd/2
+tran 0.1u {number(IDLE_STOP)}m 0 {number(STEP_MAX_US)}u
+
+* Average the supply current {number(1000 * IDLE_WAIT)} us after each edge that ends at vdd/2
+{mean_current("iq_up_ua", IDLE_UP + IDLE_WAIT, IDLE_UP + IDLE_WAIT + IDLE_READ)}\
+{mean_current("iq_down_ua", IDLE_DOWN + IDLE_WAIT, IDLE_DOWN + IDLE_WAIT + IDLE_READ)}echo iq_up_ua = $&iq_up_ua
+echo iq_down_ua = $&iq_down_ua
+let iq_after_step_ua = iq_up_ua
+if iq_down_ua gt iq_up_ua
+  let iq_after_step_ua = iq_down_ua
+end
+
+* Set the figure to {DEAD} when out's move at any edge missed the input's by over {FOLLOW_MV} mV
+let follow_miss_mv = 0
+{"".join(checks)}echo follow_miss_mv = $&follow_miss_mv
+if follow_miss_mv gt {FOLLOW_MV}
+  let iq_after_step_ua = {DEAD}
+end
+echo iq_after_step_ua = $&iq_after_step_ua
+.endc"""
+
+
+def startup_input():
+    """Input at vdd/2 through the slow ramp, moved by START_MOVE after each window."""
+    points = [(0, "0"), (SUPPLY_RAMP, "{vdd/2}")]
+    for move in (FIRST_MOVE, SECOND_MOVE):
+        points += [(move, "{vdd/2}"), (move + EDGE, f"{{vdd/2+{number(START_MOVE)}}}"),
+                   (move + START_FOLLOW, f"{{vdd/2+{number(START_MOVE)}}}"), (move + START_FOLLOW + EDGE, "{vdd/2}")]
+    return "pwl(" + " ".join(f"{number(time)}m {level}" for time, level in points) + ")"
+
+
+def started(name, begin, move):
+    """Control lines that put in name the time in us after begin until out stays within START_BAND_MV of inp.
+
+    The time is clamped at 0. When out does not then follow the move of the input within the band, or is outside
+    it at the move, name gets the window's length.
+    """
+    band = number(START_BAND_MV / 1000)
+    window = number(1000 * (move - begin))
+    check = f"from={number(move + START_FOLLOW - FINAL)}m to={number(move + START_FOLLOW)}m"
+    return f"""
+* Take the last time before the move at {number(move)} ms that out was outside the band
+let {name}_late = vecmax(outside * (time lt {seconds(move)}) * time)
+let {name} = 1e6 * ({name}_late - {seconds(begin)})
+if {name} lt 0
+  let {name} = 0
+end
+
+* Check that out followed the move
+meas tran {name}_miss avg error {check}
+echo {name}_follow_miss_mv = $&{name}_miss
+if {name}_miss gt {band}
+  let {name} = {window}
+end
+echo {name} = $&{name}
+"""
+
+
+def startup_control():
+    return f""".param cload=100p
+
+* Use gear integration, since trapezoidal steps ring on nanoamp nodes
+.options method=gear
+
+.control
+set num_threads=1
+
+* Ramp the supply over {number(SUPPLY_RAMP)} ms from zero, with no initial state, then move the input, pulse pd and move it again
+tran 1u {number(START_STOP)}m 0 {number(START_MAX_US)}u
+let error = abs(v(out) - v(inp))
+let outside = error gt {number(START_BAND_MV / 1000)}
+{started("start_us", SUPPLY_RAMP, FIRST_MOVE)}{started("restart_us", PULSE_FALL, SECOND_MOVE)}
+* Average the supply current over the last {number(1000 * LATE)} us of each window
+{mean_current("iq_after_start_ua", FIRST_MOVE - LATE, FIRST_MOVE)}{mean_current("iq_after_restart_ua", SECOND_MOVE - LATE, SECOND_MOVE)}echo iq_after_start_ua = $&iq_after_start_ua
+echo iq_after_restart_ua = $&iq_after_restart_ua
+.endc"""
+
+
+def powerdown_input():
+    """Input ramped with the supply to DISABLED_OFFSET below vdd/2, and held there."""
+    return f"pwl(0 0 {RAMP}m {{vdd/2-{number(DISABLED_OFFSET)}}})"
+
+
+def powerdown_control():
+    nodes = " ".join(CLAMPED)
+    return f""".param cload=100p
+
+* Use gear integration, since trapezoidal steps ring on nanoamp nodes
+.options method=gear
+
+.control
+set num_threads=1
+
+* Power up disabled with the input off vdd/2, pulse pd, then enable
+tran 1u {number(PD_STOP)}m 0 {number(START_MAX_US)}u
+let error = abs(v(out) - v(inp))
+
+* Read the supply current with pd high
+{mean_current("ipd_ua", PD_FALL - PLATEAU, PD_FALL)}let ipd_na = 1000 * ipd_ua
+echo ipd_na = $&ipd_na
+
+* Take the largest distance of a clamped node from its nearer rail just before pd falls
+let pd_float_uv = 0
+foreach node {nodes}
+  meas tran node_v find v(xdut.$node) at={number(PD_FALL - FINAL)}m
+  meas tran rail_v find v(vdd) at={number(PD_FALL - FINAL)}m
+  let distance = 1e6 * min(abs(node_v), abs(rail_v - node_v))
+  if distance gt pd_float_uv
+    let pd_float_uv = distance
+  end
+end
+echo pd_float_uv = $&pd_float_uv
+
+* Read the disabled current before and after the pulse
+{mean_current("idis_before_ua", PD_RISE - PLATEAU, PD_RISE)}{mean_current("idis_ua", ENABLE - PLATEAU, ENABLE)}echo idis_before_ua = $&idis_before_ua
+
+* Set idis_ua past the limit when the bias has not come back, since a dead bias draws little
+if idis_ua lt (0.5 * idis_before_ua)
+  let idis_ua = {DEAD}
+end
+echo idis_ua = $&idis_ua
+
+* Average the supply current {number(1000 * IDLE_WAIT)} us after en rises, and check that out followed the input
+{mean_current("iq_after_enable_ua", ENABLE + IDLE_WAIT, ENABLE + IDLE_WAIT + IDLE_READ)}meas tran enable_miss avg error from={number(PD_STOP - FINAL)}m to={number(PD_STOP)}m
+let enable_miss_mv = 1000 * enable_miss
+echo enable_miss_mv = $&enable_miss_mv
+if enable_miss_mv gt {START_BAND_MV}
+  let iq_after_enable_ua = {DEAD}
+end
+echo iq_after_enable_ua = $&iq_after_enable_ua
+.endc"""
+
+
 def benches():
     return {
         "quiescent": Bench(
@@ -485,6 +790,27 @@ def benches():
             "noise: output noise density at 1 kHz in unity gain",
             unity_frame(),
             loop_control(noise_measure())),
+        "step": Bench(
+            "step: 0.2 V to 1.0 V input steps at unity gain into the load, the last with the boost inhibited",
+            frame(step_input(), vinh=f"pwl(0 0 {number(STEP_INHIBIT)}m 0 {number(STEP_INHIBIT + EDGE)}m {{vdd}})"),
+            step_control()),
+        "step_idle": Bench(
+            "step_idle: supply current after steps that end at vdd/2, from below and from above",
+            frame(idle_input()),
+            idle_control()),
+        "startup": Bench(
+            "startup: start after a 10 ms supply ramp and restart after a pd pulse, input at vdd/2",
+            frame(startup_input(), ramp=SUPPLY_RAMP,
+                  vpd=f"pwl(0 0 {number(PULSE_RISE)}m 0 {number(PULSE_RISE + EDGE)}m {{vdd}} "
+                      f"{number(PULSE_FALL)}m {{vdd}} {number(PULSE_FALL + EDGE)}m 0)"),
+            startup_control()),
+        "powerdown": Bench(
+            "powerdown: supply current with pd high, with en low after pd, and after en rises, input 0.4 V below vdd/2",
+            frame(powerdown_input(),
+                  ven=f"pwl(0 0 {number(ENABLE)}m 0 {number(ENABLE + EDGE)}m {{vdd}})",
+                  vpd=f"pwl(0 0 {number(PD_RISE)}m 0 {number(PD_RISE + EDGE)}m {{vdd}} "
+                      f"{number(PD_FALL)}m {{vdd}} {number(PD_FALL + EDGE)}m 0)"),
+            powerdown_control()),
     }
 
 
