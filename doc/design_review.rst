@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the review of the buffer plan (rows R1 to R12), the second review of the plan (rows S1 to S3), the review of the change of architecture that the sizing engine brought (rows A1 to A10) and the review of the second filing (rows R13, R15, R16 and R17 so far, R14 with the step and start-up benches). Each row gives the failing case in short, its severity, what the project did about it, and the test or run that covers it. A row marked open has no circuit or check yet, and the matching item stays in ``signoff/pending``.
+This table follows the review of the buffer plan (rows R1 to R12), the second review of the plan (rows S1 to S3), the review of the change of architecture that the sizing engine brought (rows A1 to A10) and the review of the second filing (rows R13 to R17). Each row gives the failing case in short, its severity, what the project did about it, and the test or run that covers it. A row marked open has no circuit or check yet, and the matching item stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - R5
      - With en low the boost detector sees a large input and holds the boost on.
      - medium
-     - Fixed in the templates. The logic drives bstb low, and so allows the boost, only while en is high, pd is low and boost_inh is low. While bstb is high, the pmos switch ms33 cuts the boost source from ms24, and ms34 and ms35 clamp vbb and vb to vss.
-     - ``tests/test_size.py`` runs the committed netlist at tt with the inputs 0.8 V apart in open loop. vbb reaches 0.3 V or more with the boost allowed, and stays within 10 mV of vss with en low, with pd high and with boost_inh high.
+     - Fixed in the templates. The logic drives bstb low, and so allows the boost, only while en is high, pd is low and boost_inh is low. While bstb is high, the pmos switch ms33 cuts the boost source from ms24, and ms34 and ms35 clamp vbb and vb to vss. The powerdown bench powers the buffer up with en low and the input 0.4 V below vdd/2, pulses pd, and reads the supply current once it is back to half its value before the pulse. On the schematic it reads 0.14 uA (ss_cold) to 0.23 uA (ff_hot), no more than before the pulse.
+     - Row disabled_current (idis_ua of bench powerdown) at all five corners. ``tests/test_size.py`` runs the committed netlist at tt with the inputs 0.8 V apart in open loop. vbb reaches 0.3 V or more with the boost allowed, and stays within 10 mV of vss with en low, with pd high and with boost_inh high.
    * - R6
      - Model loading dominates the cost of every ngspice run, and the plan's CI budget was too small.
      - high
@@ -45,8 +45,8 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - R7
      - The clamps leave the bias in its zero-current state after pd falls, and no bench released pd.
      - medium
-     - ms4 charges the start-up node st while pd is asserted, so the injector acts when pd falls, as it does after a supply ramp.
-     - Row bias_restart (restart_us of bench bias_core_startup) at all five corners.
+     - ms4 charges the start-up node st while pd is asserted, so the injector acts when pd falls, as it does after a supply ramp. The buffer's startup bench pulses pd for 0.5 ms after the start and times the restart by the output, which follows again 7.0 us (ff_hot) to 177 us (ss_cold) after pd falls on the schematic.
+     - Row bias_restart (restart_us of bench bias_core_startup) and row restart (restart_us of bench startup), both at all five corners.
    * - R8
      - A minimum-length PMOS that should be off leaks 24 nA per um at ff_hot.
      - medium
@@ -60,8 +60,8 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - R10
      - A dead circuit passes the start-up bench, because the load holds the output at the input.
      - high
-     - Started means the reference current lies inside the band of row bias_reference and the supply current is above half its settled value. The figure is the time after the ramp, clamped at 0, and the window end when it never starts.
-     - Fault startup_branch_removed must fail row bias_startup.
+     - Started means the reference current lies inside the band of row bias_reference and the supply current is above half its settled value. The figure is the time after the ramp, clamped at 0, and the window end when it never starts. The buffer's startup bench counts a start only when out stays within 12 mV of the input and then follows a 0.2 V move of the input to within 12 mV, and prints the 2000 us window otherwise. On the schematic the buffer has started by the end of the 10 ms ramp at every corner, so start_us is 0.
+     - Fault startup_branch_removed must fail row bias_startup. ``tests/test_xschem_large.py`` runs the startup bench against a dead stub held at vdd/2 by its load, which prints the window end.
    * - R11
      - With the pair in one well at vdd, the body effect cuts delta-VGS, and no tolerance passes the clean tool and fails eta = 1.
      - high
@@ -70,23 +70,23 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - R12
      - A short step window leaves the settling measure failed, which voids the run.
      - high
-     - The predictions give the unboosted step time at every corner and name the slowest, ss_cold at 558 us for the committed sizes at commit 2f763b8. ``make check-predictions`` sets its step window to three times that figure, so a step that takes up to three times its predicted time is still measured, and one that takes longer fails the check rather than voiding it. The step bench of the specification is not built yet, and it takes the same rule.
-     - ``make check-predictions`` (settle_noboost_us and settle_boost_us at tt and at the worst corner). The step bench is not built yet.
+     - The predictions give the unboosted step time at every corner and name the slowest, ss_cold at 558 us for the committed sizes. ``make check-predictions`` and the step bench both give each step a window of at least three times that figure, 2 ms in the step bench. A step that ends outside the band, or with its final value more than 50 mV from the input's level, prints the window's length, so it fails its row rather than voiding the run. With boost_inh high the rising step takes 353 us (ff_hot) to 812 us (ss_cold) on the schematic, inside the window.
+     - ``make check-predictions`` and ``make check-benches`` (settling with and without the boost at tt and at the worst corner). ``tests/test_size.py`` checks the step bench's window against three times the slowest prediction. Fault boost_ratio_zero, which leaves out ms26 and ms26p, must fail ``spec:settling_rise/schematic``. The stretch row settling_rise_no_boost prints the unboosted step at every corner.
    * - S1
      - The start-up bench passes a buffer whose bias never starts, since the load holds out at the input.
      - high
-     - For the bias core this cannot happen, because started needs the reference current inside its band, and a dead core prints the window end. The buffer's bench is not built yet. Its rule (step the input 0.2 V off vdd/2 after the ramp and after the restart, and print the window end when out does not follow) is written into the pending row of the start-up row.
-     - Fault startup_branch_removed (bias core). Pending row ``buffer:spec:startup*`` (buffer).
+     - For the bias core this cannot happen, because started needs the reference current inside its band, and a dead core prints the window end. The buffer's startup bench steps the input 0.2 V off vdd/2 after the start window and after the restart window, and prints the 2000 us window when out does not follow to within 12 mV.
+     - Fault startup_branch_removed (bias core). Rows startup and restart, and the dead and live stubs of ``tests/test_xschem_large.py`` (buffer).
    * - S2
      - Hysteresis holds the boost on after a step when the release threshold is below the replica offset.
      - high
-     - Half done. The release threshold is a sizing constraint: the engine holds the input difference at which the detector lets go above four sigma of the replica pair and its loads, 50.5 mV against 20.8 mV at ss_cold for the committed sizes at commit 2f763b8. In the boosted step at tt ngspice lets go about 116 mV before the output arrives, a listed miss of ``make check-predictions``, and finding A5 below explains why. The quiescent current after a step that ends at vdd/2, over mismatch samples, is not measured yet.
-     - ``make size`` (the boost release row). Pending row ``buffer:spec:quiescent_current*``.
+     - Measured, and unmet. The release threshold is a sizing constraint: the engine holds the input difference at which the detector lets go above four sigma of the replica pair and its loads, 50.5 mV against 20.8 mV at ss_cold. The step_idle bench reads the supply current 100 us to 150 us after a step to vdd/2 from 0.2 V and from 1.0 V, a hundred of the engine's boost decay time constants, in 40 mismatch samples at tt. 11 samples read above 1.5 uA, the worst 1.88 uA (sample 15). In that sample the detector has let go, vb sits at 30 mV, and the current falls to 1.18 uA at 200 us and 0.75 uA at 500 us, so the boost is decaying slowly (A4) rather than held on.
+     - Row quiescent_after_step, with 40 samples at tt, pending with its figure.
    * - S3
      - restart_us and idis_ua are measured but never limited.
      - medium
-     - For the bias core, restart_us has its own row, bias_restart, at the start-up limit of the whole buffer. The buffer benches are not built yet, and their rows for restart_us and idis_ua are written into a pending row.
-     - Row bias_restart (bias core). Pending row ``unbuilt:step:xschem_benches`` (buffer).
+     - restart_us has its own rows, bias_restart for the core and restart for the buffer, at the start-up limit of the whole buffer. idis_ua has row disabled_current at the quiescent limit.
+     - Rows bias_restart, restart and disabled_current at all five corners.
    * - A1
      - After a boosted step the output crept toward its final value for tens of microseconds, and the rising step missed 40 us at sf (72.9 us) and ss_cold.
      - high
@@ -105,8 +105,8 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - A4
      - vbb discharges only through the diode ms25, so the boost decays roughly as 1/t, and ms26 still carries more than ib 100 us after a step.
      - medium
-     - Open. The supply current after a step depends on when it is read.
-     - Open. Pending row ``buffer:spec:quiescent_current*``.
+     - Open. The step_idle bench now reads the supply current 100 us after a step to vdd/2, and 11 of 40 samples at tt read above 1.5 uA there, the worst at 1.88 uA.
+     - Open. Pending row ``buffer:spec:quiescent_after_*``.
    * - A5
      - Once the boost is on, the replica, the threshold and the hysteresis scale with it, so the detector no longer measures the input difference. It let go at once at ff_hot and late at sf.
      - high
@@ -142,6 +142,11 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
      - high
      - Fixed with the change of the bias core. All five processes at -40 C and 85 C, at 1.14 V and 1.26 V, were run for the landed cell and for each attempt, and the table is in ``doc/bias_core.md``. The kept cell stays between 5.43 nA (sf, -40 C, 1.14 V) and 12.30 nA (ff, -40 C, 1.26 V) on its extracted netlist at commit 73dced7.
      - Row bias_crossings, at every process at the four crossings, in CI.
+   * - R14
+     - A mode change leaves the boost latched on: during the supply ramp, after pd falls and after en returns high the starved replica reads a large input, and hysteresis can hold the boost on at some 4 uA.
+     - high
+     - Measured. The startup bench reads the mean supply current over the last 0.5 ms of the 2 ms window after the ramp and after the pd pulse, and the powerdown bench 100 us to 150 us after en rises with the input 0.4 V below out. On the schematic these read at most 0.58 uA (sf), 0.60 uA (fs) and 1.12 uA (sf), so no mode change latched the boost at any corner.
+     - Rows quiescent_after_start, quiescent_after_restart and quiescent_after_enable at all five corners, and the stubs of ``tests/test_xschem_large.py`` just past 1.5 uA.
    * - R15
      - Until the buffer is laid out, the quiescent and phase-margin rows fail on the clean copy, so a fault on them can't be judged, and a patch of the core's sizes would not reach a buffer built from another copy.
      - high
@@ -150,8 +155,8 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - R16
      - The 1 Mohm load holds out at vdd/2, the input, so a buffer that does not run prints about 0 mV of offset and a few nA of supply current, and passes.
      - high
-     - The quiescent and offset benches move the input to vdd/2 + 0.1 V in the same run and print 1000 when out does not follow within 10 mV. With pd held high the real buffer draws 72 pA, and both benches print 1000. The openloop and loopgain benches print a gain of -180 dB and a phase margin of 0 for a dead amplifier or a loop that never crosses 0 dB. idis_ua belongs to the power-down bench, which is not built yet.
-     - ``tests/test_xschem_benches.py`` and ``tests/test_xschem_loop.py`` with dead stubs held at vdd/2 by their load.
+     - The quiescent and offset benches move the input to vdd/2 + 0.1 V in the same run and print 1000 when out does not follow within 10 mV. With pd held high the real buffer draws 72 pA, and both benches print 1000. The openloop and loopgain benches print a gain of -180 dB and a phase margin of 0 for a dead amplifier or a loop that never crosses 0 dB. The powerdown bench reads idis_ua only when the supply current with en low after the pd pulse is back to at least half its value before the pulse, and prints 1000 otherwise, since a bias that has not restarted draws little. The step_idle bench prints 1000 when out misses any of its edges by more than 10 mV.
+     - ``tests/test_xschem_benches.py``, ``tests/test_xschem_loop.py`` and ``tests/test_xschem_large.py`` with dead stubs held at vdd/2 by their load.
    * - R17
      - With the gate of mb1 off vss, pd turns mb1 off, so ns and the inner nodes of mb1 float unless they are clamped.
      - medium

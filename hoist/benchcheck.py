@@ -32,10 +32,21 @@ class Comparison:
     prediction: str
     at: str = ""
     statistic: str = ""
+    worst: bool = False
 
     @property
     def key(self):
-        return f"{self.bench}.{self.figure}" + (f"@{self.at}" if self.at else "") + (f".{self.statistic}" if self.statistic else "")
+        return (f"{self.bench}.{self.figure}" + (f"@{self.at}" if self.at else "")
+                + (f".{self.statistic}" if self.statistic else "") + (".worst" if self.worst else ""))
+
+    def corner(self, record):
+        """The corner of this comparison: tt, or the worst corner that the predictions name."""
+        if not self.worst:
+            return CORNER
+        try:
+            return record["worst_corner"]
+        except KeyError:
+            raise BenchCheckError("the predictions name no worst corner") from None
 
 
 COMPARISONS = [
@@ -48,6 +59,14 @@ COMPARISONS = [
     Comparison("offset_range", "shift_mv", "offset_shift_mv"),
     Comparison("noise", "onoise_1k_uv", "noise_1k_uv"),
     Comparison("psrr", "psrr_db", "psrr_db"),
+
+    # Both edges against the engine's step, which has no sense
+    Comparison("step", "settle_rise_us", "settle_boost_us", at="cload=100p"),
+    Comparison("step", "settle_fall_us", "settle_boost_us", at="cload=100p"),
+    Comparison("step", "settle_rise_noboost_us", "settle_noboost_us", at="cload=100p"),
+    Comparison("step", "settle_rise_us", "settle_boost_us", at="cload=100p", worst=True),
+    Comparison("step", "settle_fall_us", "settle_boost_us", at="cload=100p", worst=True),
+    Comparison("step", "settle_rise_noboost_us", "settle_noboost_us", at="cload=100p", worst=True),
 ]
 
 
@@ -117,14 +136,15 @@ def simulate(comparison, config=CONFIG, out=OUT, corner=CORNER):
     return done.stdout
 
 
-def compare(record, printed, misses, corner=CORNER):
+def compare(record, printed, misses):
     """Each comparison judged from the printed text of its run; printed maps a comparison's key to that text."""
-    try:
-        predicted = record["corners"][corner]
-    except KeyError:
-        raise BenchCheckError(f"the predictions hold no corner {corner}") from None
     results = []
     for comparison in COMPARISONS:
+        corner = comparison.corner(record)
+        try:
+            predicted = record["corners"][corner]
+        except KeyError:
+            raise BenchCheckError(f"the predictions hold no corner {corner}") from None
         if comparison.prediction not in predicted:
             raise BenchCheckError(f"the predictions at {corner} hold no {comparison.prediction}")
         if comparison.key not in printed:
@@ -132,23 +152,23 @@ def compare(record, printed, misses, corner=CORNER):
         measured = parse(printed[comparison.key], comparison, corner)
         value = predicted[comparison.prediction]
         ok = within(comparison.prediction, value, measured)
-        results.append((comparison, value, measured, ok, "" if ok else misses.get((comparison.key, corner), "")))
+        results.append((comparison, corner, value, measured, ok, "" if ok else misses.get((comparison.key, corner), "")))
     return results
 
 
-def line(comparison, predicted, measured, ok, listed):
+def line(comparison, corner, predicted, measured, ok, listed):
     kind, band = tolerance(comparison.prediction)
     if kind == "relative":
         error, limit = f"{(measured / predicted - 1) * 100:+7.1f}%", f"within {band * 100:.0f}%"
     else:
         error, limit = f"{measured - predicted:+7.2f}", f"within {band:g}"
     verdict = "pass" if ok else ("listed miss" if listed else "FAIL")
-    return (f"{comparison.key:28s} predicted {predicted:10.4g} measured {measured:10.4g} error {error} ({limit}) "
+    return (f"{comparison.key:40s} {corner:8s} predicted {predicted:10.4g} measured {measured:10.4g} error {error} ({limit}) "
             f"{verdict}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="hoist.benchcheck", description="Hold the engine's predictions against the benches at tt")
+    parser = argparse.ArgumentParser(prog="hoist.benchcheck", description="Hold the engine's predictions against the benches at tt and the worst corner")
     parser.add_argument("--predictions", default=str(PREDICTIONS))
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--misses", default=str(check.MISSES))
@@ -165,9 +185,10 @@ def main(argv=None):
         printed = {}
         runs = {}
         for comparison in COMPARISONS:
-            run = (comparison.bench, comparison.at, comparison.statistic)
+            corner = comparison.corner(record)
+            run = (comparison.bench, comparison.at, comparison.statistic, corner)
             if run not in runs:
-                runs[run] = simulate(comparison, arguments.config, arguments.out)
+                runs[run] = simulate(comparison, arguments.config, arguments.out, corner)
             printed[comparison.key] = runs[run]
         results = compare(record, printed, misses)
     except (BenchCheckError, check.CheckError) as error:
@@ -175,11 +196,11 @@ def main(argv=None):
         return 1
     for result in results:
         print(f"check-benches: {line(*result)}")
-        if result[4]:
-            print(f"check-benches:   listed: {result[4]}")
-    failed = [result for result in results if not result[3] and not result[4]]
+        if result[5]:
+            print(f"check-benches:   listed: {result[5]}")
+    failed = [result for result in results if not result[4] and not result[5]]
     print(f"check-benches: {'FAIL' if failed else 'PASS'} ({len(results)} figures, "
-          f"{sum(1 for result in results if result[4])} listed misses, {len(failed)} unlisted)")
+          f"{sum(1 for result in results if result[5])} listed misses, {len(failed)} unlisted)")
     return 1 if failed else 0
 
 

@@ -9,12 +9,16 @@ LOOPGAIN = benchcheck.Comparison("loopgain", "pm_deg", "pm_deg_100p", at="cload=
 OFFSET = benchcheck.Comparison("offset", "vos_mv", "offset_sigma_mv", statistic="sigma")
 
 
+WORST = "ss_cold"
+
+
 def printed_runs(**figures):
     """The text that signoff sim prints for every comparison, from the figure of each key."""
     runs = {}
     for comparison in benchcheck.COMPARISONS:
         value = figures.get(comparison.key, 1.0)
-        head = f"{comparison.bench} tt" + (f" {comparison.at}" if comparison.at else "")
+        corner = WORST if comparison.worst else "tt"
+        head = f"{comparison.bench} {corner}" + (f" {comparison.at}" if comparison.at else "")
         if comparison.statistic:
             text = f"{head}: {comparison.figure}=0.1\n{head} mismatch: other=1..2(sigma 0.5), {comparison.figure}=-7.7..2.9(sigma {value})\n"
         else:
@@ -23,10 +27,10 @@ def printed_runs(**figures):
     return runs
 
 
-def record(**values):
-    """Predictions at tt of every compared figure, 1.0 unless given."""
-    return {"corners": {"tt": {comparison.prediction: values.get(comparison.prediction, 1.0)
-                               for comparison in benchcheck.COMPARISONS}}}
+def record(worst=None, **values):
+    """Predictions at tt and the worst corner of every compared figure, 1.0 unless given in values or worst."""
+    tt = {comparison.prediction: values.get(comparison.prediction, 1.0) for comparison in benchcheck.COMPARISONS}
+    return {"worst_corner": WORST, "corners": {"tt": tt, WORST: {**tt, **(worst or {})}}}
 
 
 # Reading the runs
@@ -68,20 +72,20 @@ def test_relative_edges(ratio, inside):
     results = benchcheck.compare(record(iq_ua=0.5), printed_runs(**{"quiescent.iq_ua": 0.5 * ratio}), {})
     found = next(result for result in results if result[0].key == "quiescent.iq_ua")
     print(benchcheck.line(*found))
-    assert found[3] is inside
+    assert found[4] is inside
 
 
 @pytest.mark.parametrize("difference, inside", [(9.99, True), (10.01, False), (-9.99, True), (-10.01, False)])
 def test_absolute_edges(difference, inside):
     results = benchcheck.compare(record(pm_deg_100p=60.0), printed_runs(**{"loopgain.pm_deg@cload=100p": 60.0 + difference}), {})
     found = next(result for result in results if result[0].key == "loopgain.pm_deg@cload=100p")
-    assert found[3] is inside
+    assert found[4] is inside
 
 
 def test_sigma_tolerance_catches_a_factor_of_two():
     results = benchcheck.compare(record(offset_sigma_mv=2.0), printed_runs(**{"offset.vos_mv.sigma": 4.0}), {})
     found = next(result for result in results if result[0].key == "offset.vos_mv.sigma")
-    assert not found[3]
+    assert not found[4]
 
 
 # Listed misses and missing inputs
@@ -89,7 +93,7 @@ def test_a_listed_miss_carries_its_reason():
     results = benchcheck.compare(record(psrr_db=86.0), printed_runs(**{"psrr.psrr_db": 50.0}),
                                  {("psrr.psrr_db", "tt"): "no model of the supply path"})
     found = next(result for result in results if result[0].key == "psrr.psrr_db")
-    assert not found[3] and found[4] == "no model of the supply path"
+    assert not found[4] and found[5] == "no model of the supply path"
 
 
 def test_a_missing_run_fails():
@@ -115,3 +119,39 @@ def test_missing_signoff_fails(monkeypatch):
     monkeypatch.setenv("PATH", "/nonexistent")
     with pytest.raises(benchcheck.BenchCheckError, match="not installed"):
         benchcheck.simulate(QUIESCENT)
+
+
+# Step comparisons at the worst corner
+RISE_WORST = "step.settle_rise_us@cload=100p.worst"
+
+
+def test_step_is_compared_at_tt_and_the_worst_corner():
+    results = benchcheck.compare(record(), printed_runs(), {})
+    corners = {(result[0].figure, result[1]) for result in results if result[0].bench == "step"}
+    print(sorted(corners))
+    assert corners == {(figure, corner) for figure in ("settle_rise_us", "settle_fall_us", "settle_rise_noboost_us")
+                       for corner in ("tt", WORST)}
+
+
+@pytest.mark.parametrize("measured, inside", [(40.4, True), (40.6, False), (19.6, True), (19.4, False)])
+def test_worst_corner_step_reads_its_own_prediction(measured, inside):
+    predictions = record(settle_boost_us=15.0, worst={"settle_boost_us": 30.0})
+    results = benchcheck.compare(predictions, printed_runs(**{RISE_WORST: measured}), {})
+    found = next(result for result in results if result[0].key == RISE_WORST)
+    print(benchcheck.line(*found))
+    assert found[1] == WORST and found[2] == 30.0 and found[4] is inside
+
+
+def test_a_listed_miss_at_the_worst_corner_names_that_corner():
+    predictions = record(worst={"settle_boost_us": 30.0})
+    misses = {(RISE_WORST, WORST): "late detector", (RISE_WORST, "tt"): "wrong corner"}
+    results = benchcheck.compare(predictions, printed_runs(**{RISE_WORST: 75.0}), misses)
+    found = next(result for result in results if result[0].key == RISE_WORST)
+    assert not found[4] and found[5] == "late detector"
+
+
+def test_a_missing_worst_corner_fails():
+    predictions = record()
+    del predictions["worst_corner"]
+    with pytest.raises(benchcheck.BenchCheckError, match="worst corner"):
+        benchcheck.compare(predictions, printed_runs(), {})

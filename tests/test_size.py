@@ -1,6 +1,7 @@
 """Tests of the sizing engine and its specification"""
 
 import copy
+import importlib.util
 import json
 import math
 import shutil
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from hoist import handcalc, netlist, size, sizes, spec, sweep, tables
+from hoist import check, handcalc, netlist, size, sizes, spec, sweep, tables
 from hoist.size import SizingError
 from hoist.sizes import SizesError
 from hoist.spec import SpecError
@@ -305,3 +306,19 @@ def test_crossing_with_the_second_pole_at_the_gain_bandwidth():
     expected = 1e4 * math.sqrt((math.sqrt(5) - 1) / 2)
     assert frequency == pytest.approx(expected, rel=1e-3)
     assert margin == pytest.approx(90 - math.degrees(math.atan(expected / 1e4)), abs=0.05)
+
+
+# Step bench window
+def test_step_window_covers_the_slowest_unboosted_step(engine, committed):
+    _, design, ratios = committed
+    judged = copy.copy(engine)
+    judged.ratios = ratios
+    predictions = judged.predict(design)
+    slowest = max(predictions, key=lambda corner: predictions[corner]["settle_noboost_us"])
+    loader = importlib.util.spec_from_file_location("draw", ROOT / "xschem" / "draw.py")
+    draw = importlib.util.module_from_spec(loader)
+    loader.loader.exec_module(draw)
+    window_us = 1000 * draw.STEP_WINDOW
+    needed_us = check.WINDOW_FACTOR * predictions[slowest]["settle_noboost_us"]
+    print(f"step window {window_us:g} us, {check.WINDOW_FACTOR} times {slowest} gives {needed_us:.0f} us")
+    assert window_us >= needed_us

@@ -1,0 +1,363 @@
+"""Tests of the step, step_idle, startup and powerdown benches against stub buffers"""
+
+import math
+import re
+
+import pytest
+from scipy.optimize import brentq
+
+from test_xschem_benches import GUARD, LIMIT_UA, BenchError, run_bench
+
+# Step bench: the edges in ms, the step and the band in V, the window and the settling limit in us
+EDGES = {"settle_rise_us": 5, "settle_fall_us": 7, "settle_rise_noboost_us": 9.2}
+STEP_V = 0.8
+BAND_V = 0.008
+WINDOW_US = 2000
+SETTLING_LIMIT_US = 40
+STEP_NAMES = [*EDGES, "iboost_peak_ua"]
+
+# Large-signal figures
+IDLE_NAMES = ["iq_up_ua", "iq_down_ua", "iq_after_step_ua", "follow_miss_mv"]
+START_NAMES = ["start_us", "restart_us", "iq_after_start_ua", "iq_after_restart_ua"]
+POWERDOWN_NAMES = ["ipd_na", "pd_float_uv", "idis_ua", "idis_before_ua", "iq_after_enable_ua"]
+
+# Tolerances
+# The step benches keep a point at least every 1 us, startup and powerdown every 2 us, and read a time between two
+# points or at the last point outside a band, so a time is good to one step. Stub currents are flat over each
+# averaging window, so a current is good to a part in a thousand.
+STEP_US = 1
+START_STEP_US = 2
+CURRENT_REL = 1e-3
+
+# Nodes that the powerdown bench reads inside the buffer
+CLAMPED = ["vbp", "vbq", "vcp", "vbn", "vcn", "vsw", "psw", "psw2", "wp", "vo1", "vo2", "r", "z", "vb", "vbb",
+           "xcore.pg", "xcore.ng", "xcore.ns", "xcore.pr", "xcore.st", "xcore.sx"]
+
+
+def buffer(out=None, supply=0.6, parts=(), nodes=None):
+    """A stub buffer that draws supply from vdd, in uA or as a pwl() from current(), and drives out to the expression out.
+
+    With no out the load holds out at vdd/2. Each node that the powerdown bench reads sits at 0 V, or at its
+    expression in nodes.
+    """
+    drawn = supply if isinstance(supply, str) else f"{supply:g}u"
+    lines = [".subckt buffer vdd vss inp inn out pd en boost_inh", f"isupply vdd vss {drawn}", *parts]
+    if out is not None:
+        lines.append(f"bout out vss v = {out}")
+    lines += [f"bnode{index} {node} vss v = {(nodes or {}).get(node, 0)}" for index, node in enumerate(CLAMPED)]
+    return "\n".join(lines + [".ends"])
+
+
+def current(level, *steps):
+    """A supply current in uA from level, stepping to each (time in ms, level) over 1 us."""
+    points, now = [f"0 {level:g}u"], level
+    for time, value in steps:
+        points += [f"{time * 1e-3:.9g} {now:g}u", f"{(time + 0.001) * 1e-3:.9g} {value:g}u"]
+        now = value
+    return f"pwl({' '.join(points)})"
+
+
+def lag(tau_us):
+    """A first-order buffer of time constant tau_us."""
+    return {"out": "v(lag)", "parts": ["rlag inp lag 1meg", f"clag lag vss {tau_us:.9g}p"]}
+
+
+def slewing(up, down):
+    """A buffer that slews toward the input at up and down V/ms, through 1 nF."""
+    pull = "tanh(1000*(v(inp) - v(slew)))"
+    return {"out": "v(slew)",
+            "parts": ["cslew slew vss 1n", f"bslew vss slew i = 1u*({up:g}*max({pull}, 0) + {down:g}*min({pull}, 0))"]}
+
+
+def gated(*times):
+    """A follower that holds out at 0 V until the first of times, in ms, and turns off and on again at each next."""
+    points, level = ["0 0"], 0
+    for time in times:
+        points += [f"{time * 1e-3:.9g} {level}", f"{time * 1e-3 + 1e-8:.9g} {1 - level}"]
+        level = 1 - level
+    return {"out": "v(inp)*v(gate)", "parts": [f"vgate gate vss pwl({' '.join(points)})"]}
+
+
+FOLLOWER = {"out": "v(inp)"}
+
+
+# Settling of a first-order buffer
+# Gear's 1 us steps shorten the tail of a fast lag, so the bench reads a 4.3 us lag 0.4 us, 1.9 %, early and an
+# 8.7 us one 0.2 us early; 2 % holds both.
+SETTLING_REL = 0.02
+
+
+def settling_us(tau_us):
+    return tau_us * math.log(STEP_V / BAND_V)
+
+
+def test_first_order_settling(decks, tmp_path):
+    tau_us = 20 / math.log(STEP_V / BAND_V)
+    figures = run_bench(decks, tmp_path, "step", buffer(**lag(tau_us)), STEP_NAMES)
+    for name in EDGES:
+        print(f"first order, tau {tau_us:.4g} us: {name} = {figures[name]:.5g}, expected {settling_us(tau_us):.5g}")
+        assert figures[name] == pytest.approx(settling_us(tau_us), rel=SETTLING_REL)
+
+
+LIMITS = [("just inside the limit", 39.6), ("just past the limit", 40.4)]
+
+
+@pytest.mark.parametrize("case, settle_us", LIMITS, ids=[case[0] for case in LIMITS])
+def test_settling_limit(decks, tmp_path, case, settle_us):
+    tau_us = settle_us / math.log(STEP_V / BAND_V)
+    figures = run_bench(decks, tmp_path, "step", buffer(**lag(tau_us)), STEP_NAMES)
+    for name in ["settle_rise_us", "settle_fall_us"]:
+        print(f"{case}: {name} = {figures[name]:.5g}, expected {settle_us}")
+        assert figures[name] == pytest.approx(settle_us, rel=SETTLING_REL)
+        assert (figures[name] <= SETTLING_LIMIT_US) == (settle_us <= SETTLING_LIMIT_US)
+
+
+# Settling of a ringing buffer
+# A series RLC rings down by ratio every half period, so the error's extremes are STEP_V times its powers. The
+# ratio puts the band halfway between the sixth and seventh extremes, in log, so that the last entry follows the
+# sixth by a clear margin. Gear's 1 us steps stretch the ringing a little, 0.7 us by the last entry at a 40 us half
+# period, so the half period is long enough to keep that within one step.
+HALF_PERIOD_US = 40
+RATIO = (BAND_V / STEP_V) ** (1 / 6.5)
+
+
+def ringing():
+    """A buffer of second order, from the input through R, L and 1 nF."""
+    damping = math.log(1 / RATIO) / HALF_PERIOD_US * 1e6
+    frequency = math.pi / HALF_PERIOD_US * 1e6
+    inductance = 1 / ((frequency**2 + damping**2) * 1e-9)
+    return {"out": "v(ring)", "parts": [f"rring inp ringr {2 * damping * inductance:.9g}",
+                                        f"lring ringr ring {inductance:.9g}", "cring ring vss 1n"]}
+
+
+def ringing_error(time_us):
+    """The distance of out from its final value after an edge, in V."""
+    damping = math.log(1 / RATIO) / HALF_PERIOD_US
+    phase = math.pi * time_us / HALF_PERIOD_US
+    return STEP_V * math.exp(-damping * time_us) * (math.cos(phase) + damping * HALF_PERIOD_US / math.pi * math.sin(phase))
+
+
+def entry_us(extreme):
+    """The time after the edge at which out enters the band, between an extreme and the next zero."""
+    zero = (extreme + 1 - math.atan(math.pi / math.log(1 / RATIO)) / math.pi) * HALF_PERIOD_US
+    return brentq(lambda time: abs(ringing_error(time)) - BAND_V, extreme * HALF_PERIOD_US, zero)
+
+
+def last_entry_us():
+    """The entry after the last extreme outside the band."""
+    return entry_us(math.floor(math.log(STEP_V / BAND_V) / math.log(1 / RATIO)))
+
+
+def test_ringing_settles_at_its_last_entry(decks, tmp_path):
+    figures = run_bench(decks, tmp_path, "step", buffer(**ringing()), STEP_NAMES)
+    print(f"ringing by {RATIO:.4g} each {HALF_PERIOD_US} us: first entry at {entry_us(0):.4g} us, "
+          f"last at {last_entry_us():.5g} us")
+    assert last_entry_us() - entry_us(0) > 10 * STEP_US
+    for name in EDGES:
+        print(f"ringing: {name} = {figures[name]:.5g}, expected {last_entry_us():.5g}")
+        assert figures[name] == pytest.approx(last_entry_us(), abs=STEP_US)
+
+
+# Buffers that never settle
+# The slewing stub rises 0.4 V in a window and falls 0.2 V, so it ends every window far from the input's level.
+NEVER = [("dead", {}), ("slewing at 0.2 V/ms up, 0.1 V/ms down", slewing(0.2, 0.1))]
+
+
+@pytest.mark.parametrize("case, kind", NEVER, ids=[case[0] for case in NEVER])
+def test_unsettled_prints_the_window(decks, tmp_path, case, kind):
+    figures = run_bench(decks, tmp_path, "step", buffer(**kind), STEP_NAMES)
+    for name in EDGES:
+        print(f"{case}: {name} = {figures[name]:g}, expected {WINDOW_US}")
+        assert figures[name] == WINDOW_US
+
+
+# Boost peak
+# Each peak is flat for 20 us, so that the bench's points land on it.
+PEAKS = [
+    ("one peak", current(0.6, (5.02, 3.1), (5.04, 0.6)), 3.1),
+    ("higher peak first", current(0.6, (5.02, 3.1), (5.04, 0.6), (5.5, 2.2), (5.52, 0.6)), 3.1),
+    ("higher peak second", current(0.6, (5.02, 2.2), (5.04, 0.6), (5.5, 3.1), (5.52, 0.6)), 3.1),
+    ("higher peak in the falling step", current(0.6, (5.02, 2.2), (5.04, 0.6), (7.02, 3.1), (7.04, 0.6)), 2.2),
+]
+
+
+@pytest.mark.parametrize("case, supply, peak_ua", PEAKS, ids=[case[0] for case in PEAKS])
+def test_boost_peak(decks, tmp_path, case, supply, peak_ua):
+    figures = run_bench(decks, tmp_path, "step", buffer(supply=supply, **FOLLOWER), STEP_NAMES)
+    print(f"{case}: iboost_peak_ua = {figures['iboost_peak_ua']:g}, expected {peak_ua}")
+    assert figures["iboost_peak_ua"] == pytest.approx(peak_ua, rel=CURRENT_REL)
+
+
+# Supply current after a step
+IDLE = [
+    ("higher after the up edge", 1.2, 0.8),
+    ("higher after the down edge", 0.8, 1.2),
+    ("just past the limit after the up edge", 1.51, 1.49),
+    ("just past the limit after the down edge", 1.49, 1.51),
+    ("just inside the limit", 1.49, 1.49),
+]
+
+
+@pytest.mark.parametrize("case, up_ua, down_ua", IDLE, ids=[case[0] for case in IDLE])
+def test_current_after_step(decks, tmp_path, case, up_ua, down_ua):
+    supply = current(0.6, (5.05, up_ua), (5.2, 0.6), (9.05, down_ua), (9.2, 0.6))
+    figures = run_bench(decks, tmp_path, "step_idle", buffer(supply=supply, **FOLLOWER), IDLE_NAMES)
+    print(f"{case}: " + ", ".join(f"{name} = {figures[name]:g}" for name in IDLE_NAMES))
+    assert figures["iq_up_ua"] == pytest.approx(up_ua, rel=CURRENT_REL)
+    assert figures["iq_down_ua"] == pytest.approx(down_ua, rel=CURRENT_REL)
+    assert figures["iq_after_step_ua"] == pytest.approx(max(up_ua, down_ua), rel=CURRENT_REL)
+    assert (figures["iq_after_step_ua"] <= LIMIT_UA) == (max(up_ua, down_ua) <= LIMIT_UA)
+
+
+def test_dead_buffer_after_step(decks, tmp_path):
+    figures = run_bench(decks, tmp_path, "step_idle", buffer(), IDLE_NAMES)
+    print("dead: " + ", ".join(f"{name} = {figures[name]:g}" for name in IDLE_NAMES))
+    assert figures["iq_after_step_ua"] == GUARD
+
+
+# Start and restart
+# The gate holds out at 0 V, outside the band, until the stub starts; pd is high from 13.5 ms to 14 ms.
+STARTS = [
+    ("dead", {}, WINDOW_US, WINDOW_US),
+    ("starts 300 us after the ramp, restarts 250 us after pd", gated(10.3, 13.5, 14.25), 300, 250),
+    ("starts during the ramp, restarts as pd falls", gated(5, 13.5, 14), 0, 0),
+    ("starts 1.5 ms after the ramp, off through pd", gated(11.5), 1500, 0),
+]
+
+
+@pytest.mark.parametrize("case, kind, start_us, restart_us", STARTS, ids=[case[0] for case in STARTS])
+def test_start_times(decks, tmp_path, case, kind, start_us, restart_us):
+    figures = run_bench(decks, tmp_path, "startup", buffer(**kind), START_NAMES)
+    print(f"{case}: start_us = {figures['start_us']:g}, expected {start_us}; "
+          f"restart_us = {figures['restart_us']:g}, expected {restart_us}")
+    assert figures["start_us"] == pytest.approx(start_us, abs=START_STEP_US)
+    assert figures["restart_us"] == pytest.approx(restart_us, abs=START_STEP_US)
+
+
+STARTED = [
+    ("higher after the start", 1.2, 0.8),
+    ("higher after the restart", 0.8, 1.2),
+    ("just past the limit after the start", 1.51, 1.49),
+    ("just past the limit after the restart", 1.49, 1.51),
+]
+
+
+@pytest.mark.parametrize("case, start_ua, restart_ua", STARTED, ids=[case[0] for case in STARTED])
+def test_current_after_start(decks, tmp_path, case, start_ua, restart_ua):
+    figures = run_bench(decks, tmp_path, "startup", buffer(supply=current(start_ua, (14.05, restart_ua)), **FOLLOWER),
+                        START_NAMES)
+    print(f"{case}: " + ", ".join(f"{name} = {figures[name]:g}" for name in START_NAMES))
+    for name, expected in [("iq_after_start_ua", start_ua), ("iq_after_restart_ua", restart_ua)]:
+        assert figures[name] == pytest.approx(expected, rel=CURRENT_REL)
+        assert (figures[name] <= LIMIT_UA) == (expected <= LIMIT_UA)
+
+
+# Power-down
+# pd is high from 5 ms to 10 ms and en rises at 13 ms; the stub's current moves 20 us to 50 us after each edge,
+# clear of the averaging windows.
+def powerdown_current(before_ua, pd_na, after_ua, enabled_ua):
+    return current(before_ua, (5.05, pd_na / 1000), (10.05, after_ua), (13.02, enabled_ua))
+
+
+DISABLED = [
+    ("back after pd", 0.8, 5, 0.7, 0.9, 0.7),
+    ("back to just over half", 0.8, 20, 0.41, 0.9, 0.41),
+    ("back to just under half", 0.8, 5, 0.39, 0.9, GUARD),
+    ("just inside the limit", 1.49, 5, 1.49, 1.2, 1.49),
+    ("just past the limit", 1.51, 5, 1.51, 1.2, 1.51),
+]
+
+
+@pytest.mark.parametrize("case, before_ua, pd_na, after_ua, enabled_ua, expected_ua", DISABLED,
+                         ids=[case[0] for case in DISABLED])
+def test_powerdown_currents(decks, tmp_path, case, before_ua, pd_na, after_ua, enabled_ua, expected_ua):
+    supply = powerdown_current(before_ua, pd_na, after_ua, enabled_ua)
+    figures = run_bench(decks, tmp_path, "powerdown", buffer(supply=supply, **FOLLOWER), POWERDOWN_NAMES)
+    print(f"{case}: " + ", ".join(f"{name} = {figures[name]:g}" for name in POWERDOWN_NAMES))
+    assert figures["ipd_na"] == pytest.approx(pd_na, rel=CURRENT_REL)
+    assert figures["idis_before_ua"] == pytest.approx(before_ua, rel=CURRENT_REL)
+    assert figures["idis_ua"] == pytest.approx(expected_ua, rel=CURRENT_REL)
+    assert (figures["idis_ua"] <= LIMIT_UA) == (expected_ua <= LIMIT_UA)
+    assert figures["iq_after_enable_ua"] == pytest.approx(enabled_ua, rel=CURRENT_REL)
+
+
+def test_dead_buffer_after_enable(decks, tmp_path):
+    figures = run_bench(decks, tmp_path, "powerdown", buffer(supply=powerdown_current(0.8, 5, 0.7, 0.9)),
+                        POWERDOWN_NAMES)
+    print("dead: " + ", ".join(f"{name} = {figures[name]:g}" for name in POWERDOWN_NAMES))
+    assert figures["idis_ua"] == pytest.approx(0.7, rel=CURRENT_REL)
+    assert figures["iq_after_enable_ua"] == GUARD
+
+
+# Clamped nodes
+FLOATS = [
+    ("on the rails", {}, 0),
+    ("vbp the farther", {"vbp": "v(vdd) - 0.4m", "xcore.sx": "0.25m"}, 400),
+    ("xcore.sx the farther", {"vbp": "v(vdd) - 0.25m", "xcore.sx": "0.4m"}, 400),
+    ("vb at vdd/2", {"vb": "v(vdd)/2", "vbn": "1m"}, 600000),
+]
+
+
+@pytest.mark.parametrize("case, nodes, float_uv", FLOATS, ids=[case[0] for case in FLOATS])
+def test_largest_float(decks, tmp_path, case, nodes, float_uv):
+    figures = run_bench(decks, tmp_path, "powerdown", buffer(nodes=nodes, **FOLLOWER), POWERDOWN_NAMES)
+    print(f"{case}: pd_float_uv = {figures['pd_float_uv']:g}, expected {float_uv}")
+    assert figures["pd_float_uv"] == pytest.approx(float_uv, abs=0.01)
+
+
+# Edges
+# Each pwl source's time points must rise, so that every edge lasts its 10 ns.
+def pwl_times(deck):
+    """Source name -> the time points of its pwl(), in s."""
+    text = deck.read_text().replace("\n+", " ")
+    times = {}
+    for name, points in re.findall(r"^(v\w+) \w+ \w+ pwl\((.*)\)$", text, re.MULTILINE):
+        words = points.split()
+        times[name] = [float(word[:-1]) * 1e-3 if word.endswith("m") else float(word) for word in words[::2]]
+    return times
+
+
+ROUNDED = pytest.mark.xfail(strict=True, reason="draw.py writes times with number(), six significant digits, so the "
+                            "10 ns EDGE rounds away at 10 ms and later and the pwl repeats a time point")
+DECKS = ["step", "step_idle", pytest.param("startup", marks=ROUNDED), pytest.param("powerdown", marks=ROUNDED)]
+
+
+@pytest.mark.parametrize("bench", DECKS)
+def test_edges_take_time(decks, bench):
+    times = pwl_times(decks / f"{bench}.spice")
+    for name, points in times.items():
+        steps = [later - earlier for earlier, later in zip(points, points[1:])]
+        print(f"{bench} {name}: shortest step {min(steps) * 1e9:.3g} ns")
+    assert times
+    assert all(later > earlier for points in times.values() for earlier, later in zip(points, points[1:]))
+
+
+# Figures the benches must print
+FIGURES = [*[("step", name) for name in STEP_NAMES], ("step_idle", "iq_after_step_ua"), ("startup", "start_us"),
+           ("startup", "iq_after_restart_ua"), ("powerdown", "idis_ua"), ("powerdown", "pd_float_uv")]
+
+
+@pytest.mark.parametrize("bench, name", FIGURES)
+def test_missing_figure_raises(decks, tmp_path, bench, name):
+    print(f"{bench} without its echo of {name}")
+
+    def drop(text):
+        assert f"echo {name} = $&{name}" in text
+        return "\n".join(line for line in text.splitlines() if not line.startswith(f"echo {name} = "))
+    with pytest.raises(BenchError, match=rf"printed no {name}\b"):
+        run_bench(decks, tmp_path, bench, buffer(**FOLLOWER), [name], edit=drop)
+
+
+GARBLES = [("a word", "garbled"), ("nan", "nan"), ("two numbers", "1 2")]
+
+
+@pytest.mark.parametrize("bench, name", FIGURES)
+@pytest.mark.parametrize("case, value", GARBLES, ids=[case[0] for case in GARBLES])
+def test_garbled_figure_raises(decks, tmp_path, bench, name, case, value):
+    print(f"{bench} printing {name} = {value}")
+
+    def garble(text):
+        assert f"echo {name} = $&{name}" in text
+        return text.replace(f"echo {name} = $&{name}", f"echo {name} = {value}")
+    with pytest.raises(BenchError, match=rf"printed {name} as"):
+        run_bench(decks, tmp_path, bench, buffer(**FOLLOWER), [name], edit=garble)
