@@ -71,7 +71,7 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
      - A short step window leaves the settling measure failed, which voids the run.
      - high
      - The predictions give the unboosted step time at every corner and name the slowest, ss_cold at 558 us for the committed sizes. ``make check-predictions`` and the step bench both give each step a window of at least three times that figure, 2 ms in the step bench. A step that ends outside the band, or with its final value more than 50 mV from the input's level, prints the window's length, so it fails its row rather than voiding the run. With boost_inh high the rising step takes 353 us (ff_hot) to 812 us (ss_cold) on the schematic, inside the window.
-     - ``make check-predictions`` and ``make check-benches`` (settling with and without the boost at tt and at the worst corner). ``tests/test_size.py`` checks the step bench's window against three times the slowest prediction. Fault boost_ratio_zero, which leaves out ms26 and ms26p, must fail ``spec:settling_rise/schematic``. The stretch row settling_rise_no_boost prints the unboosted step at every corner.
+     - ``make check-predictions`` and ``make check-benches`` (settling with and without the boost at tt and at the worst corner). ``tests/test_size.py`` checks the step bench's window against three times the slowest prediction. Fault boost_ratio_zero leaves out ms26 and ms26p. The clean buffer still misses the settling rows at ss_cold, and signoff judges a fault only on an item that passes without it, so until those rows are met the fault is caught by ``make check-predictions``, where the boosted step at tt goes from 17.5 us to 445 us (a scratch clone at commit 9209370 with the patch applied). The stretch row settling_rise_no_boost prints the unboosted step at every corner.
    * - S1
      - The start-up bench passes a buffer whose bias never starts, since the load holds out at the input.
      - high

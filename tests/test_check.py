@@ -110,6 +110,19 @@ def test_an_unlisted_miss_fails():
     assert len(missed) == 1 and missed[0].listed == "" and "FAIL" in missed[0].line()
 
 
+
+# A listed miss holds whatever ngspice gives, so a fault that worsens a listed figure goes unseen: boost_ratio_zero
+# takes the boosted step at ss_cold from the listed 74 us to 836 us and it still reads as the listed miss.
+@pytest.mark.xfail(strict=True, reason="a listed miss accepts any measured value, however far past the one it "
+                                       "was listed with")
+def test_a_listed_miss_far_past_its_listed_value_fails():
+    predicted, measured = figures(10.0), figures(10.0)
+    measured["settle_boost_us"] = 262.0
+    results = check.compare(predicted, measured, "ss_cold", {("settle_boost_us", "ss_cold"): "listed at 23 us"})
+    missed = [result for result in results if not result.within]
+    print(missed[0].line())
+    assert missed[0].listed == ""
+
 def test_a_figure_ngspice_did_not_print_fails():
     measured = figures(10.0)
     del measured["psrr_db"]

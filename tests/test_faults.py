@@ -11,22 +11,22 @@ ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
 
 
-def faulted_netlist(tmp_path, patch_name):
-    """Apply one fault patch to a copy of the sources and render its netlist there."""
+def faulted_netlist(tmp_path, patch_name, cell="bias_core"):
+    """Apply one fault patch to a copy of the sources and render the netlist of cell there."""
     for folder in ("cells", "hoist"):
         shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
     with open(FAULTS / patch_name) as patch:
         applied = subprocess.run(["patch", "-p1", "-s"], cwd=tmp_path, stdin=patch, capture_output=True, text=True)
     assert applied.returncode == 0, f"{patch_name} does not apply: {applied.stdout}{applied.stderr}"
-    written = subprocess.run([sys.executable, "-m", "hoist", "netlist", "cells/bias_core.sizes.json", "-o", "cells/bias_core.spice"],
+    written = subprocess.run([sys.executable, "-m", "hoist", "netlist", f"cells/{cell}.sizes.json", "-o", f"cells/{cell}.spice"],
                              cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert written.returncode == 0, written.stderr
-    print(f"{patch_name}: rendered the faulted netlist")
-    return (tmp_path / "cells" / "bias_core.spice").read_text().splitlines()
+    print(f"{patch_name}: rendered the faulted netlist of {cell}")
+    return (tmp_path / "cells" / f"{cell}.spice").read_text().splitlines()
 
 
-def clean_netlist():
-    return (ROOT / "cells" / "bias_core.spice").read_text().splitlines()
+def clean_netlist(cell="bias_core"):
+    return (ROOT / "cells" / f"{cell}.spice").read_text().splitlines()
 
 
 @pytest.mark.parametrize("patch_name", sorted(path.name for path in FAULTS.glob("*.patch")))
@@ -52,3 +52,10 @@ def test_startup_branch_removed_drops_only_the_start_up(tmp_path):
     assert {line.split()[0][:3] for line in removed if line.startswith("x")} == {"xms"}
     assert [line for line in removed if not line.startswith("x")] == ["* start-up"]
 
+
+def test_boost_ratio_zero_drops_only_the_boost_mirror(tmp_path):
+    clean, faulted = clean_netlist("buffer"), faulted_netlist(tmp_path, "boost_ratio_zero.patch", "buffer")
+    removed = [line for line in clean if line not in faulted]
+    print("boost_ratio_zero removed: " + "; ".join(removed))
+    assert [line for line in faulted if line not in clean] == []
+    assert sorted(line.split()[0] for line in removed) == ["xms26_1", "xms26p_1"]

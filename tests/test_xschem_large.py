@@ -8,7 +8,7 @@ from scipy.optimize import brentq
 
 from test_xschem_benches import GUARD, LIMIT_UA, BenchError, run_bench
 
-# Step bench: the edges in ms, the step and the band in V, the window and the settling limit in us
+# Step bench
 EDGES = {"settle_rise_us": 5, "settle_fall_us": 7, "settle_rise_noboost_us": 9.2}
 STEP_V = 0.8
 BAND_V = 0.008
@@ -16,29 +16,30 @@ WINDOW_US = 2000
 SETTLING_LIMIT_US = 40
 STEP_NAMES = [*EDGES, "iboost_peak_ua"]
 
-# Large-signal figures
+# Figures of the other benches
 IDLE_NAMES = ["iq_up_ua", "iq_down_ua", "iq_after_step_ua", "follow_miss_mv"]
 START_NAMES = ["start_us", "restart_us", "iq_after_start_ua", "iq_after_restart_ua"]
 POWERDOWN_NAMES = ["ipd_na", "pd_float_uv", "idis_ua", "idis_before_ua", "iq_after_enable_ua"]
 
 # Tolerances
-# The step benches keep a point at least every 1 us, startup and powerdown every 2 us, and read a time between two
-# points or at the last point outside a band, so a time is good to one step. Stub currents are flat over each
+# The step bench keeps a point at least every 0.5 us, step_idle every 1 us, startup and powerdown every 2 us, and
+# each reads a time between two points or at the last point outside a band, so a time is good to one step. Stub currents are flat over each
 # averaging window, so a current is good to a part in a thousand.
-STEP_US = 1
+STEP_US = 0.5
 START_STEP_US = 2
 CURRENT_REL = 1e-3
 
-# Nodes that the powerdown bench reads inside the buffer
+# Nodes the powerdown bench reads
 CLAMPED = ["vbp", "vbq", "vcp", "vbn", "vcn", "vsw", "psw", "psw2", "wp", "vo1", "vo2", "r", "z", "vb", "vbb",
            "xcore.pg", "xcore.ng", "xcore.ns", "xcore.pr", "xcore.st", "xcore.sx"]
 
 
+# Stub buffers
 def buffer(out=None, supply=0.6, parts=(), nodes=None):
-    """A stub buffer that draws supply from vdd, in uA or as a pwl() from current(), and drives out to the expression out.
+    """A stub that draws supply from vdd, in uA or as a pwl() from current(), and drives out to the expression out.
 
-    With no out the load holds out at vdd/2. Each node that the powerdown bench reads sits at 0 V, or at its
-    expression in nodes.
+    With no out the load holds out at vdd/2, unless parts drive it. Each node that the powerdown bench reads sits
+    at 0 V, or at its expression in nodes.
     """
     drawn = supply if isinstance(supply, str) else f"{supply:g}u"
     lines = [".subckt buffer vdd vss inp inn out pd en boost_inh", f"isupply vdd vss {drawn}", *parts]
@@ -57,6 +58,9 @@ def current(level, *steps):
     return f"pwl({' '.join(points)})"
 
 
+FOLLOWER = {"out": "v(inp)"}
+
+
 def lag(tau_us):
     """A first-order buffer of time constant tau_us."""
     return {"out": "v(lag)", "parts": ["rlag inp lag 1meg", f"clag lag vss {tau_us:.9g}p"]}
@@ -69,21 +73,24 @@ def slewing(up, down):
             "parts": ["cslew slew vss 1n", f"bslew vss slew i = 1u*({up:g}*max({pull}, 0) + {down:g}*min({pull}, 0))"]}
 
 
-def gated(*times):
-    """A follower that holds out at 0 V until the first of times, in ms, and turns off and on again at each next."""
+def gated(*times, driven=True):
+    """A follower that is off until the first of times, in ms, and turns off and on again at each next.
+
+    Off, it holds out at 0 V, or when not driven leaves out to the load. On, it drives out to the input.
+    """
     points, level = ["0 0"], 0
     for time in times:
         points += [f"{time * 1e-3:.9g} {level}", f"{time * 1e-3 + 1e-8:.9g} {1 - level}"]
         level = 1 - level
-    return {"out": "v(inp)*v(gate)", "parts": [f"vgate gate vss pwl({' '.join(points)})"]}
-
-
-FOLLOWER = {"out": "v(inp)"}
+    gate = f"vgate gate vss pwl({' '.join(points)})"
+    if driven:
+        return {"out": "v(inp)*v(gate)", "parts": [gate]}
+    return {"parts": [gate, "bout out vss i = 1m*v(gate)*(v(out) - v(inp))"]}
 
 
 # Settling of a first-order buffer
-# Gear's 1 us steps shorten the tail of a fast lag, so the bench reads a 4.3 us lag 0.4 us, 1.9 %, early and an
-# 8.7 us one 0.2 us early; 2 % holds both.
+# Gear's 0.5 us steps shorten the tail of a fast lag, so the bench reads a 4.3 us lag 0.08 us (0.4 %) early and an
+# 8.7 us one 0.04 us early, well inside the 2 % asked of the measurement.
 SETTLING_REL = 0.02
 
 
@@ -113,10 +120,9 @@ def test_settling_limit(decks, tmp_path, case, settle_us):
 
 
 # Settling of a ringing buffer
-# A series RLC rings down by ratio every half period, so the error's extremes are STEP_V times its powers. The
-# ratio puts the band halfway between the sixth and seventh extremes, in log, so that the last entry follows the
-# sixth by a clear margin. Gear's 1 us steps stretch the ringing a little, 0.7 us by the last entry at a 40 us half
-# period, so the half period is long enough to keep that within one step.
+# A series RLC rings down by RATIO each half period, so the error's extremes are STEP_V times its powers. The ratio
+# puts the band halfway between the sixth and seventh extremes, in log, so that the last entry is clear of both.
+# Gear's 0.5 us steps stretch the ringing, by 0.2 us at the last entry for a 40 us half period, within one step.
 HALF_PERIOD_US = 40
 RATIO = (BAND_V / STEP_V) ** (1 / 6.5)
 
@@ -134,7 +140,8 @@ def ringing_error(time_us):
     """The distance of out from its final value after an edge, in V."""
     damping = math.log(1 / RATIO) / HALF_PERIOD_US
     phase = math.pi * time_us / HALF_PERIOD_US
-    return STEP_V * math.exp(-damping * time_us) * (math.cos(phase) + damping * HALF_PERIOD_US / math.pi * math.sin(phase))
+    return STEP_V * math.exp(-damping * time_us) * (math.cos(phase)
+                                                     + damping * HALF_PERIOD_US / math.pi * math.sin(phase))
 
 
 def entry_us(extreme):
@@ -216,16 +223,30 @@ def test_dead_buffer_after_step(decks, tmp_path):
 
 
 # Start and restart
-# The gate holds out at 0 V, outside the band, until the stub starts; pd is high from 13.5 ms to 14 ms.
+# The supply ramp ends at 10 ms, the input moves at 12 ms and 16 ms, and pd is high from 13.5 ms to 14 ms.
+# A buffer that is off while the load holds out at vdd/2 sits in the band, since the input is there too, so only
+# its supply current, below half its settled value, shows that it has not started.
+HIDDEN_START = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                 reason="the load holds an output that is still off at vdd/2, the input's level, and "
+                                        "the bench tells a late start only by the supply current, so a stub that "
+                                        "draws its settled current while off and starts 1.5 ms after the ramp or pd "
+                                        "reads 0 us")
 STARTS = [
     ("dead", {}, WINDOW_US, WINDOW_US),
     ("starts 300 us after the ramp, restarts 250 us after pd", gated(10.3, 13.5, 14.25), 300, 250),
     ("starts during the ramp, restarts as pd falls", gated(5, 13.5, 14), 0, 0),
-    ("starts 1.5 ms after the ramp, off through pd", gated(11.5), 1500, 0),
+    ("starts 1.5 ms after the ramp, on through pd", gated(11.5), 1500, 0),
+    ("starts and restarts after each move", gated(12.5, 13.5, 16.5), WINDOW_US, WINDOW_US),
+    ("starts and restarts 1.5 ms late, left to the load and drawing a tenth while off",
+     {**gated(11.5, 13.5, 15.5, driven=False), "supply": current(0.06, (11.5, 0.6), (13.5, 0.06), (15.5, 0.6))},
+     1500, 1500),
+    pytest.param("starts and restarts 1.5 ms late, left to the load", gated(11.5, 13.5, 15.5, driven=False),
+                 1500, 1500, marks=HIDDEN_START, id="starts and restarts 1.5 ms late, left to the load"),
 ]
 
 
-@pytest.mark.parametrize("case, kind, start_us, restart_us", STARTS, ids=[case[0] for case in STARTS])
+@pytest.mark.parametrize("case, kind, start_us, restart_us", STARTS,
+                         ids=[case[0] if isinstance(case, tuple) else case.id for case in STARTS])
 def test_start_times(decks, tmp_path, case, kind, start_us, restart_us):
     figures = run_bench(decks, tmp_path, "startup", buffer(**kind), START_NAMES)
     print(f"{case}: start_us = {figures['start_us']:g}, expected {start_us}; "
@@ -244,8 +265,8 @@ STARTED = [
 
 @pytest.mark.parametrize("case, start_ua, restart_ua", STARTED, ids=[case[0] for case in STARTED])
 def test_current_after_start(decks, tmp_path, case, start_ua, restart_ua):
-    figures = run_bench(decks, tmp_path, "startup", buffer(supply=current(start_ua, (14.05, restart_ua)), **FOLLOWER),
-                        START_NAMES)
+    stub = buffer(supply=current(start_ua, (14.05, restart_ua)), **FOLLOWER)
+    figures = run_bench(decks, tmp_path, "startup", stub, START_NAMES)
     print(f"{case}: " + ", ".join(f"{name} = {figures[name]:g}" for name in START_NAMES))
     for name, expected in [("iq_after_start_ua", start_ua), ("iq_after_restart_ua", restart_ua)]:
         assert figures[name] == pytest.approx(expected, rel=CURRENT_REL)
@@ -253,8 +274,8 @@ def test_current_after_start(decks, tmp_path, case, start_ua, restart_ua):
 
 
 # Power-down
-# pd is high from 5 ms to 10 ms and en rises at 13 ms; the stub's current moves 20 us to 50 us after each edge,
-# clear of the averaging windows.
+# pd is high from 5 ms to 10 ms and en rises at 13 ms. The stub's current moves 20 us to 50 us after each edge,
+# clear of the averaging windows and of the point past each window's end that ngspice's avg takes in.
 def powerdown_current(before_ua, pd_na, after_ua, enabled_ua):
     return current(before_ua, (5.05, pd_na / 1000), (10.05, after_ua), (13.02, enabled_ua))
 
@@ -282,8 +303,8 @@ def test_powerdown_currents(decks, tmp_path, case, before_ua, pd_na, after_ua, e
 
 
 def test_dead_buffer_after_enable(decks, tmp_path):
-    figures = run_bench(decks, tmp_path, "powerdown", buffer(supply=powerdown_current(0.8, 5, 0.7, 0.9)),
-                        POWERDOWN_NAMES)
+    stub = buffer(supply=powerdown_current(0.8, 5, 0.7, 0.9))
+    figures = run_bench(decks, tmp_path, "powerdown", stub, POWERDOWN_NAMES)
     print("dead: " + ", ".join(f"{name} = {figures[name]:g}" for name in POWERDOWN_NAMES))
     assert figures["idis_ua"] == pytest.approx(0.7, rel=CURRENT_REL)
     assert figures["iq_after_enable_ua"] == GUARD
@@ -305,8 +326,7 @@ def test_largest_float(decks, tmp_path, case, nodes, float_uv):
     assert figures["pd_float_uv"] == pytest.approx(float_uv, abs=0.01)
 
 
-# Edges
-# Each pwl source's time points must rise, so that every edge lasts its 10 ns.
+# Input and control edges
 def pwl_times(deck):
     """Source name -> the time points of its pwl(), in s."""
     text = deck.read_text().replace("\n+", " ")
@@ -317,17 +337,15 @@ def pwl_times(deck):
     return times
 
 
-ROUNDED = pytest.mark.xfail(strict=True, reason="draw.py writes times with number(), six significant digits, so the "
-                            "10 ns EDGE rounds away at 10 ms and later and the pwl repeats a time point")
-DECKS = ["step", "step_idle", pytest.param("startup", marks=ROUNDED), pytest.param("powerdown", marks=ROUNDED)]
+DECKS = ["step", "step_idle", "startup", "powerdown"]
 
 
 @pytest.mark.parametrize("bench", DECKS)
 def test_edges_take_time(decks, bench):
     times = pwl_times(decks / f"{bench}.spice")
     for name, points in times.items():
-        steps = [later - earlier for earlier, later in zip(points, points[1:])]
-        print(f"{bench} {name}: shortest step {min(steps) * 1e9:.3g} ns")
+        shortest = min(later - earlier for earlier, later in zip(points, points[1:]))
+        print(f"{bench} {name}: shortest interval {shortest * 1e6:.3g} us")
     assert times
     assert all(later > earlier for points in times.values() for earlier, later in zip(points, points[1:]))
 

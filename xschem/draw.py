@@ -65,7 +65,7 @@ STEP_FALL = STEP_RISE + STEP_WINDOW
 STEP_INHIBIT = STEP_FALL + STEP_WINDOW
 STEP_PLAIN = STEP_INHIBIT + 0.2
 STEP_STOP = STEP_PLAIN + STEP_WINDOW
-STEP_MAX_US = 1
+STEP_MAX_US = 0.5
 
 # Input edges, in ms
 EDGE = 1e-5
@@ -87,6 +87,7 @@ IDLE_UP = START
 IDLE_TOP = IDLE_UP + STEP_WINDOW
 IDLE_DOWN = IDLE_TOP + STEP_WINDOW
 IDLE_STOP = IDLE_DOWN + STEP_WINDOW
+IDLE_MAX_US = 1
 
 # Start-up bench, in ms: a slow supply ramp with the input at vdd/2, a window, the input moved off vdd/2 and back,
 # then a pd pulse and the same again. The supply current of each start is read over the window's last LATE.
@@ -191,7 +192,8 @@ def properties(attributes):
 
 
 def number(value):
-    return f"{value:g}"
+    """A value with nine significant digits, so that a 10 ns edge stays apart from its corner at 10 ms."""
+    return f"{value:.9g}"
 
 
 def draw(bench, library):
@@ -622,7 +624,7 @@ end
 set num_threads=1
 
 * Power up at the low level, step up to vdd/2, up to the high level, and down to vdd/2
-tran 0.1u {number(IDLE_STOP)}m 0 {number(STEP_MAX_US)}u
+tran 0.1u {number(IDLE_STOP)}m 0 {number(IDLE_MAX_US)}u
 
 * Average the supply current {number(1000 * IDLE_WAIT)} us after each edge that ends at vdd/2
 {mean_current("iq_up_ua", IDLE_UP + IDLE_WAIT, IDLE_UP + IDLE_WAIT + IDLE_READ)}\
@@ -653,26 +655,34 @@ def startup_input():
 
 
 def started(name, begin, move):
-    """Control lines that put in name the time in us after begin until out stays within START_BAND_MV of inp.
+    """Control lines that put in name the time in us after begin until the buffer has started, clamped at 0.
 
-    The time is clamped at 0. When out does not then follow the move of the input within the band, or is outside
-    it at the move, name gets the window's length.
+    Started means that out lies within START_BAND_MV of inp and the supply current above half its mean over the
+    window's last LATE, which the lines before must leave in name's iq_..._ua. When the buffer has not started at
+    the move, or out does not then follow the move within the band, name gets the window's length.
     """
+    short = name.removesuffix("_us")
     band = number(START_BAND_MV / 1000)
     window = number(1000 * (move - begin))
     check = f"from={number(move + START_FOLLOW - FINAL)}m to={number(move + START_FOLLOW)}m"
     return f"""
-* Take the last time before the move at {number(move)} ms that out was outside the band
-let {name}_late = vecmax(outside * (time lt {seconds(move)}) * time)
-let {name} = 1e6 * ({name}_late - {seconds(begin)})
+* Take the last time before the move at {number(move)} ms that the buffer had not started
+let {short}_ok = (error le {band}) * (supply gt 0.5e-6 * iq_after_{short}_ua)
+let {short}_late = vecmax((1 - {short}_ok) * (time lt {seconds(move)}) * time)
+let {name} = 1e6 * ({short}_late - {seconds(begin)})
 if {name} lt 0
   let {name} = 0
 end
+meas tran {short}_at_move find {short}_ok at={number(move)}m
+if {short}_at_move lt 1
+  let {name} = {window}
+end
 
 * Check that out followed the move
-meas tran {name}_miss avg error {check}
-echo {name}_follow_miss_mv = $&{name}_miss
-if {name}_miss gt {band}
+meas tran {short}_miss avg error {check}
+let {short}_follow_miss_mv = 1000 * {short}_miss
+echo {short}_follow_miss_mv = $&{short}_follow_miss_mv
+if {short}_miss gt {band}
   let {name} = {window}
 end
 echo {name} = $&{name}
@@ -691,12 +701,13 @@ set num_threads=1
 * Ramp the supply over {number(SUPPLY_RAMP)} ms from zero, with no initial state, then move the input, pulse pd and move it again
 tran 1u {number(START_STOP)}m 0 {number(START_MAX_US)}u
 let error = abs(v(out) - v(inp))
-let outside = error gt {number(START_BAND_MV / 1000)}
-{started("start_us", SUPPLY_RAMP, FIRST_MOVE)}{started("restart_us", PULSE_FALL, SECOND_MOVE)}
+let supply = -i(vdd)
+
 * Average the supply current over the last {number(1000 * LATE)} us of each window
-{mean_current("iq_after_start_ua", FIRST_MOVE - LATE, FIRST_MOVE)}{mean_current("iq_after_restart_ua", SECOND_MOVE - LATE, SECOND_MOVE)}echo iq_after_start_ua = $&iq_after_start_ua
+{mean_current("iq_after_start_ua", FIRST_MOVE - LATE, FIRST_MOVE)}{mean_current("iq_after_restart_ua", SECOND_MOVE - LATE, SECOND_MOVE)}\
+echo iq_after_start_ua = $&iq_after_start_ua
 echo iq_after_restart_ua = $&iq_after_restart_ua
-.endc"""
+{started("start_us", SUPPLY_RAMP, FIRST_MOVE)}{started("restart_us", PULSE_FALL, SECOND_MOVE)}.endc"""
 
 
 def powerdown_input():

@@ -75,7 +75,7 @@ You also need these tools on your PATH.
 | `make check-size` | Sizes afresh into `build/buffer/` and fails when the result differs from the committed sizes file |
 | `make predict` | Writes the predictions of the committed sizes without a new search |
 | `make check-predictions` | Compares the predictions with ngspice at tt and at the engine's worst corner |
-| `make check-benches` | Compares the predictions at tt with the sign-off benches run on the schematic |
+| `make check-benches` | Compares the predictions at tt, and the settling times also at the worst corner, with the sign-off benches run on the schematic |
 | `make bench-size` | Times `make size` against one ngspice operating point and prints the ratio (a benchmark, not a test) |
 | `make clean` | Removes `build/` |
 

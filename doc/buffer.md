@@ -6,7 +6,7 @@ The buffer is a two-stage rail-to-rail amplifier in unity gain, biased from `bia
 
 Each bench is an xschem schematic in `xschem/`, drawn with xschem's own source, resistor and capacitor symbols around the symbol `xschem/buffer.sym`. `xschem/draw.py` types the schematics out from a short description of each bench, so you change a bench there and run `python3 xschem/draw.py`, never the `.sch` file. `make benches` netlists every schematic in batch into `build/benches/<bench>.spice`, and `signoff run signoff/buffer.toml` runs those decks at every corner. The netlists carry the schematic's absolute path, so they are built, not committed.
 
-Every bench holds the buffer in unity gain, with en high and pd and boost_inh low on plain sources, a 1 Mohm load from out to a vdd/2 source and the load capacitor `{cload}`, 100 pF unless a row sets it. The buffer powers up from zero first. The transient benches ramp the supply over 1 ms and settle for 4 ms. The small-signal benches take their operating point from a 50 ms power-up transient (ngspice's `optran`), because a plain operating point can land on a state that the buffer never reaches from power-up.
+Every bench holds the buffer in unity gain, with en high and pd and boost_inh low on plain sources unless the bench drives them, a 1 Mohm load from out to a vdd/2 source and the load capacitor `{cload}`, 100 pF unless a row sets it. The buffer powers up from zero first, with no initial state. The transient benches ramp the supply over 1 ms and settle for 4 ms, except startup, which ramps it over 10 ms. The small-signal benches take their operating point from a 50 ms power-up transient (ngspice's `optran`), because a plain operating point can land on a state that the buffer never reaches from power-up.
 
 | Bench | Prints | Method |
 |---|---|---|
@@ -18,14 +18,28 @@ Every bench holds the buffer in unity gain, with en high and pd and boost_inh lo
 | psrr | psrr_db | 1 V of AC on vdd at 1 Hz |
 | cmrr | cmrr_db | both inputs moved together at 1 Hz in the open-loop frame |
 | noise | onoise_1k_uv | output noise density at 1 kHz into 100 pF |
+| step | settle_rise_us, settle_fall_us, settle_rise_noboost_us, iboost_peak_ua | input stepped from 0.2 V to 1.0 V, back, and up again with boost_inh high, each edge followed by a 2 ms window, and the peak supply current of the first rise |
+| step_idle | iq_after_step_ua | mean supply current 100 us to 150 us after a step to vdd/2 from 0.2 V and from 1.0 V, the larger of the two |
+| startup | start_us, restart_us, iq_after_start_ua, iq_after_restart_ua | supply ramped over 10 ms with the input at vdd/2, a 2 ms window, a 0.5 ms pd pulse and another window, with the mean supply current over each window's last 0.5 ms |
+| powerdown | ipd_na, pd_float_uv, idis_ua, iq_after_enable_ua | power-up with en low and the input 0.4 V below vdd/2, pd high for 5 ms, then en high after 3 ms |
+
+## Large-signal timing
+
+The step bench times each edge against the output's final value, the mean of out over the last 50 us of the window, and reports the last time out crossed into the 8 mV band around it. Each window lasts 2 ms, more than three times the slowest unboosted step that the engine predicts (558 us at ss_cold), so an edge that gets no boost is still timed. A window that ends outside the band, or whose final value lies more than 50 mV from the input's level, prints its length, 2000 us, so the row fails and the run goes on.
+
+The startup bench counts the buffer as started once out stays within 12 mV of the input, and then checks that out follows a 0.2 V move of the input to within 12 mV. start_us is counted from the end of the ramp and clamped at 0, and restart_us from the fall of pd. A buffer that never follows prints the 2000 us window.
+
+The powerdown bench reads ipd_na and the clamped nodes over the last part of the pd pulse. pd_float_uv is the largest distance of a bias rail, cascode gate, gain node, boost node or core node from its nearer rail. idis_ua is the supply current with en low, read 2.5 ms to 3 ms after pd falls.
+
+The step_idle bench and the after-figures of startup and powerdown catch a boost that stays on. step_idle waits 100 us after each edge, a hundred of the boost decay time constants that the engine predicts (1.02 us at most, at ss_cold), before it reads the current.
 
 ## Dead samples
 
-The load returns out to vdd/2, the input, so a buffer that does not run reads almost no offset and a few nA of supply current. The quiescent and offset benches therefore move the input to vdd/2 + 0.1 V in the same run, and print 1000 when out does not follow within 10 mV. The small-signal benches first check that out follows the input at 1 Hz, and print a figure past every limit when it does not. The openloop and loopgain benches print a gain of -180 dB and a phase margin of 0 for a loop that never crosses 0 dB.
+The load returns out to vdd/2, the input, so a buffer that does not run reads almost no offset and a few nA of supply current. The quiescent and offset benches therefore move the input to vdd/2 + 0.1 V in the same run, and print 1000 when out does not follow within 10 mV. step_idle prints 1000 when out misses any of its edges by more than 10 mV, and powerdown prints 1000 for iq_after_enable_ua when out ends more than 12 mV from the input. The powerdown bench also prints 1000 for idis_ua unless the supply current after pd is back to at least half its value before the pulse, because a bias that has not restarted draws little. The small-signal benches first check that out follows the input at 1 Hz, and print a figure past every limit when it does not. The openloop and loopgain benches print a gain of -180 dB and a phase margin of 0 for a loop that never crosses 0 dB.
 
 ## Checks
 
-The tests in `tests/test_xschem_benches.py`, `tests/test_xschem_loop.py` and `tests/test_xschem_range.py` run each netlisted bench against behavioural stub buffers whose figures they work out in closed form, including dead stubs and stubs just past each limit. One test compares the loop-gain probe's phase margin on the real buffer at tt and 100 pF with the open-loop response through a DC-only feedback path, and fails beyond 3 degrees. `make check-benches` compares each bench figure at tt with the engine's prediction, with the tolerances of `make check-predictions` and the listed misses of `spec/prediction_misses.toml`.
+The tests in `tests/test_xschem_benches.py`, `tests/test_xschem_loop.py`, `tests/test_xschem_range.py` and `tests/test_xschem_large.py` run each netlisted bench against behavioural stub buffers whose figures they work out in closed form, including dead stubs and stubs just past each limit. One test compares the loop-gain probe's phase margin on the real buffer at tt and 100 pF with the open-loop response through a DC-only feedback path, and fails beyond 3 degrees. `make check-benches` compares each bench figure at tt with the engine's prediction, and the settling times also at the worst corner, with the tolerances of `make check-predictions` and the listed misses of `spec/prediction_misses.toml`.
 
 ## Results
 
