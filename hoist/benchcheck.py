@@ -130,7 +130,9 @@ def simulate(comparison, config=CONFIG, out=OUT, corner=CORNER):
         raise BenchCheckError("the signoff command is not installed") from None
     except subprocess.TimeoutExpired:
         raise BenchCheckError(f"signoff sim of {comparison.bench} did not finish in {TIMEOUT} s") from None
-    if done.returncode != 0:
+    # Take exit code 1 as a missed row, unless a run gave no value
+    voided = [line for line in done.stdout.splitlines() if "not measured" in line]
+    if done.returncode not in (0, 1) or (done.returncode == 1 and (voided or "missed" not in done.stdout)):
         raise BenchCheckError(f"signoff sim of {comparison.bench} failed with exit code {done.returncode}: "
                               f"{done.stdout[-400:]}{done.stderr[-400:]}")
     return done.stdout
@@ -163,7 +165,7 @@ def line(comparison, corner, predicted, measured, ok, listed):
     else:
         error, limit = f"{measured - predicted:+7.2f}", f"within {band:g}"
     verdict = "pass" if ok else ("listed miss" if listed else "FAIL")
-    return (f"{comparison.key:40s} {corner:8s} predicted {predicted:10.4g} measured {measured:10.4g} error {error} ({limit}) "
+    return (f"{comparison.key:46s} {corner:8s} predicted {predicted:10.4g} measured {measured:10.4g} error {error} ({limit}) "
             f"{verdict}")
 
 

@@ -155,3 +155,31 @@ def test_a_missing_worst_corner_fails():
     del predictions["worst_corner"]
     with pytest.raises(benchcheck.BenchCheckError, match="worst corner"):
         benchcheck.compare(predictions, printed_runs(), {})
+
+
+# Exit codes of signoff sim
+MISSED = "step ss_cold cload=100p: settle_rise_us=72.5\nrow settling_rise, missed on the schematic: 72.5 us (at most 40)\n"
+VOIDED = ("step ss_cold cload=100p: ngspice: Error: vector x is not available\n"
+          "row settling_rise, not measured: 1 of 1 runs gave no value\n")
+RUNS = [
+    ("a missed row", MISSED, 1, True),
+    ("all rows met", "step ss_cold cload=100p: settle_rise_us=20\nrow settling_rise, met on the schematic\n", 0, True),
+    ("a run that gave no value", VOIDED, 1, False),
+    ("exit 1 with no missed row", "step ss_cold cload=100p: settle_rise_us=20\n", 1, False),
+    ("a configuration it can't read", "SIGNOFF ERROR: no such file\n", 2, False),
+]
+
+
+@pytest.mark.parametrize("case, text, code, accepted", RUNS, ids=[run[0] for run in RUNS])
+def test_signoff_sim_exit_codes(tmp_path, monkeypatch, case, text, code, accepted):
+    fake = tmp_path / "signoff"
+    fake.write_text(f"#!/bin/sh\nprintf '%s' '{text}'\nexit {code}\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    comparison = benchcheck.Comparison("step", "settle_rise_us", "settle_boost_us", at="cload=100p", worst=True)
+    print(f"{case}: exit {code}")
+    if accepted:
+        assert benchcheck.simulate(comparison, out=tmp_path / "out", corner=WORST) == text
+    else:
+        with pytest.raises(benchcheck.BenchCheckError, match="failed with exit code"):
+            benchcheck.simulate(comparison, out=tmp_path / "out", corner=WORST)

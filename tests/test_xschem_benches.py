@@ -110,7 +110,10 @@ def terminals(deck):
     """Net -> count of element terminals on it, outside the .control script."""
     counts = {}
     inside = False
-    for line in deck.read_text().splitlines():
+
+    # Join each continuation line to the line it continues
+    text = re.sub(r"\n\+", " ", deck.read_text())
+    for line in text.splitlines():
         words = line.lower().split()
         if not words or words[0].startswith("*"):
             continue
