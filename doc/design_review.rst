@@ -35,7 +35,7 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - R5
      - With en low the boost detector sees a large input and holds the boost on.
      - medium
-     - Fixed in the templates. The logic drives bstb low, and so allows the boost, only while en is high, pd is low and boost_inh is low. While bstb is high, the pmos switch ms33 cuts the boost source from ms24, and ms34 and ms35 clamp vbb and vb to vss. The powerdown bench powers the buffer up with en low and the input 0.4 V below vdd/2, pulses pd, and reads the supply current once it is back to half its value before the pulse. On the schematic it reads 0.14 uA (ss_cold) to 0.23 uA (ff_hot), no more than before the pulse.
+     - Fixed in the templates. The logic drives bstb low, and so allows the boost, only while en is high, pd is low and boost_inh is low. While bstb is high, the pmos switch ms33 cuts the boost source from ms24, and ms34 and ms35 clamp vbb and vb to vss. The powerdown bench powers the buffer up with en low and the input 0.4 V below vdd/2, pulses pd, and reads the supply current once it is back to half its value before the pulse. On the schematic it reads 0.14 uA (ss_cold) to 0.23 uA (ff_hot), no more than before the pulse (``signoff run`` in ``.ci/run`` at commit af5672c).
      - Row disabled_current (idis_ua of bench powerdown) at all five corners. ``tests/test_size.py`` runs the committed netlist at tt with the inputs 0.8 V apart in open loop. vbb reaches 0.3 V or more with the boost allowed, and stays within 10 mV of vss with en low, with pd high and with boost_inh high.
    * - R6
      - Model loading dominates the cost of every ngspice run, and the plan's CI budget was too small.
@@ -45,7 +45,7 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - R7
      - The clamps leave the bias in its zero-current state after pd falls, and no bench released pd.
      - medium
-     - ms4 charges the start-up node st while pd is asserted, so the injector acts when pd falls, as it does after a supply ramp. The buffer's startup bench pulses pd for 0.5 ms after the start and times the restart by the output, which follows again 7.0 us (ff_hot) to 177 us (ss_cold) after pd falls on the schematic.
+     - ms4 charges the start-up node st while pd is asserted, so the injector acts when pd falls, as it does after a supply ramp. The buffer's startup bench pulses pd for 0.5 ms after the start and times the restart by the output, which follows again 7.1 us (ff_hot) to 176 us (ss_cold) after pd falls on the schematic (``signoff run`` in ``.ci/run`` at commit af5672c).
      - Row bias_restart (restart_us of bench bias_core_startup) and row restart (restart_us of bench startup), both at all five corners.
    * - R8
      - A minimum-length PMOS that should be off leaks 24 nA per um at ff_hot.
@@ -60,7 +60,7 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - R10
      - A dead circuit passes the start-up bench, because the load holds the output at the input.
      - high
-     - Started means the reference current lies inside the band of row bias_reference and the supply current is above half its settled value. The figure is the time after the ramp, clamped at 0, and the window end when it never starts. The buffer's startup bench counts a start only when out stays within 12 mV of the input and then follows a 0.2 V move of the input to within 12 mV, and prints the 2000 us window otherwise. On the schematic the buffer has started by the end of the 10 ms ramp at every corner, so start_us is 0.
+     - Started means the reference current lies inside the band of row bias_reference and the supply current is above half its settled value. The figure is the time after the ramp, clamped at 0, and the window end when it never starts. The buffer's startup bench counts a start only when out stays within 12 mV of the input and then follows a 0.2 V move of the input to within 12 mV, and prints the 2000 us window otherwise. On the schematic the buffer has started by the end of the 10 ms ramp at every corner, so start_us is 0 (``signoff run`` in ``.ci/run`` at commit af5672c).
      - Fault startup_branch_removed must fail row bias_startup. ``tests/test_xschem_large.py`` runs the startup bench against a dead stub held at vdd/2 by its load, which prints the window end.
    * - R11
      - With the pair in one well at vdd, the body effect cuts delta-VGS, and no tolerance passes the clean tool and fails eta = 1.
@@ -70,7 +70,7 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - R12
      - A short step window leaves the settling measure failed, which voids the run.
      - high
-     - The predictions give the unboosted step time at every corner and name the slowest, ss_cold at 558 us for the committed sizes. ``make check-predictions`` and the step bench both give each step a window of at least three times that figure, 2 ms in the step bench. A step that ends outside the band, or with its final value more than 50 mV from the input's level, prints the window's length, so it fails its row rather than voiding the run. With boost_inh high the rising step takes 353 us (ff_hot) to 812 us (ss_cold) on the schematic, inside the window.
+     - The predictions give the unboosted step time at every corner and name the slowest, ss_cold at 558 us for the committed sizes. ``make check-predictions`` and the step bench both give each step a window of at least three times that figure, 2 ms in the step bench. A step that ends outside the band, or with its final value more than 50 mV from the input's level, prints the window's length, so it fails its row rather than voiding the run. With boost_inh high the rising step takes 353 us (ff_hot) to 812 us (ss_cold) on the schematic, inside the window (``signoff run`` in ``.ci/run`` at commit af5672c).
      - ``make check-predictions`` and ``make check-benches`` (settling with and without the boost at tt and at the worst corner). ``tests/test_size.py`` checks the step bench's window against three times the slowest prediction. Fault boost_ratio_zero leaves out ms26 and ms26p. The clean buffer still misses the settling rows at ss_cold, and signoff judges a fault only on an item that passes without it, so until those rows are met the fault is caught by ``make check-predictions``, where the boosted step at tt goes from 17.5 us to 445 us (a scratch clone at commit 9209370 with the patch applied). The stretch row settling_rise_no_boost prints the unboosted step at every corner.
    * - S1
      - The start-up bench passes a buffer whose bias never starts, since the load holds out at the input.
@@ -80,7 +80,7 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - S2
      - Hysteresis holds the boost on after a step when the release threshold is below the replica offset.
      - high
-     - Measured, and unmet. The release threshold is a sizing constraint: the engine holds the input difference at which the detector lets go above four sigma of the replica pair and its loads, 50.5 mV against 20.8 mV at ss_cold. The step_idle bench reads the supply current 100 us to 150 us after a step to vdd/2 from 0.2 V and from 1.0 V, a hundred of the engine's boost decay time constants, in 40 mismatch samples at tt. 11 samples read above 1.5 uA, the worst 1.88 uA (sample 15). In that sample the detector has let go, vb sits at 30 mV, and the current falls to 1.18 uA at 200 us and 0.75 uA at 500 us, so the boost is decaying slowly (A4) rather than held on.
+     - Measured, and unmet. The release threshold is a sizing constraint: the engine holds the input difference at which the detector lets go above four sigma of the replica pair and its loads, 50.5 mV against 20.8 mV at ss_cold. The step_idle bench reads the supply current 100 us to 150 us after a step to vdd/2 from 0.2 V and from 1.0 V, a hundred of the engine's boost decay time constants, in 40 mismatch samples at tt. 11 samples read above 1.5 uA, the worst 1.88 uA (sample 15, ``signoff run`` in ``.ci/run`` at commit af5672c). A rerun of that sample's deck with probes added shows the current falling to 1.18 uA 200 us and 0.75 uA 500 us after the rising edge, and vb at 30 mV 1.5 ms after the falling edge, so the detector has let go and the boost decays slowly (A4) rather than being held on.
      - Row quiescent_after_step, with 40 samples at tt, pending with its figure.
    * - S3
      - restart_us and idis_ua are measured but never limited.
@@ -105,7 +105,7 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - A4
      - vbb discharges only through the diode ms25, so the boost decays roughly as 1/t, and ms26 still carries more than ib 100 us after a step.
      - medium
-     - Open. The step_idle bench now reads the supply current 100 us after a step to vdd/2, and 11 of 40 samples at tt read above 1.5 uA there, the worst at 1.88 uA.
+     - Open. The step_idle bench now reads the supply current 100 us after a step to vdd/2, and 11 of 40 samples at tt read above 1.5 uA there, the worst at 1.88 uA (``signoff run`` in ``.ci/run`` at commit af5672c).
      - Open. Pending row ``buffer:spec:quiescent_after_*``.
    * - A5
      - Once the boost is on, the replica, the threshold and the hysteresis scale with it, so the detector no longer measures the input difference. It let go at once at ff_hot and late at sf.
@@ -145,7 +145,7 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - R14
      - A mode change leaves the boost latched on: during the supply ramp, after pd falls and after en returns high the starved replica reads a large input, and hysteresis can hold the boost on at some 4 uA.
      - high
-     - Measured. The startup bench reads the mean supply current over the last 0.5 ms of the 2 ms window after the ramp and after the pd pulse, and the powerdown bench 100 us to 150 us after en rises with the input 0.4 V below out. On the schematic these read at most 0.58 uA (sf), 0.60 uA (fs) and 1.12 uA (sf), so no mode change latched the boost at any corner.
+     - Measured. The startup bench reads the mean supply current over the last 0.5 ms of the 2 ms window after the ramp and after the pd pulse, and the powerdown bench 100 us to 150 us after en rises with the input 0.4 V below out. On the schematic these read at most 0.58 uA (sf), 0.60 uA (fs) and 1.13 uA (sf), so no mode change latched the boost at any corner (``signoff run`` in ``.ci/run`` at commit af5672c).
      - Rows quiescent_after_start, quiescent_after_restart and quiescent_after_enable at all five corners, and the stubs of ``tests/test_xschem_large.py`` just past 1.5 uA.
    * - R15
      - Until the buffer is laid out, the quiescent and phase-margin rows fail on the clean copy, so a fault on them can't be judged, and a patch of the core's sizes would not reach a buffer built from another copy.

@@ -43,7 +43,7 @@ The tests in `tests/test_xschem_benches.py`, `tests/test_xschem_loop.py`, `tests
 
 ## Results
 
-The table is copied from `build/signoff/buffer/spec/table.md` of the `signoff run signoff/buffer.toml` in `.ci/run` on a fresh clone at commit 6693708. The buffer is not laid out yet, so every figure comes from the schematic netlist, and each row's layout item stays open in `signoff/pending`. The step, start-up and power-down benches are not drawn yet.
+The table is copied from `build/signoff/buffer/spec/table.md` of the `signoff run signoff/buffer.toml` in `.ci/run` on a fresh clone at commit af5672c. The buffer is not laid out yet, so every figure comes from the schematic netlist, and each row's layout item stays open in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -52,12 +52,30 @@ The table is copied from `build/signoff/buffer/spec/table.md` of the `signoff ru
 | Phase margin of the unity-gain loop, by a loop-gain probe, at each load | at least 55 | 64.681 | deg | ff_hot cload=100p | 64.681 | 86.249 | met on the schematic |
 | Input offset at vdd/2, sigma of 40 fixed-seed mismatch samples | at most 5 | 2.3881 | mV | tt, sigma of 40 samples | 2.3881 | 2.3881 | met on the schematic |
 | Peak-to-peak offset change for input from 50 mV to vdd - 50 mV | at most 10 | 3.6307 | mV | ff_hot | 0.64454 | 3.6307 | met on the schematic |
+| 0.2 V to 1.0 V input step, time to stay within 1% (8 mV) of the final output | at most 40 | 72.539 | us | ss_cold cload=100p | 13.865 | 72.539 | missed on the schematic |
+| 1.0 V to 0.2 V input step, time to stay within 1% (8 mV) of the final output | at most 40 | 82.107 | us | ss_cold cload=100p | 16.399 | 82.107 | missed on the schematic |
+| Supply ramped from 0 V over 10 ms, input at vdd/2, time after the ramp until the output stays within 12 mV of the input | at most 1000 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Output noise density at 1 kHz, unity gain, 100 pF | at most 10 | 0.87264 | uV/rtHz | ss_cold | 0.62279 | 0.87264 | met on the schematic (stretch) |
 | DC rejection of the supply, unity gain | at least 60 | 48.34 | dB | fs | 48.34 | 56.326 | missed on the schematic (stretch) |
 | DC rejection of the input common mode, measured for the datasheet | no limit | 70.267 | dB | tt | 47.745 | 81.709 | measured on the schematic (stretch) |
 | Operation at 0.9 V: open-loop gain | at least 70 | 43.798 | dB | ss_cold vdd=0.9 | 43.798 | 72.168 | missed on the schematic (stretch) |
 | Operation at 0.9 V: offset change for input from 50 mV to vdd - 50 mV | at most 10 | 205.69 | mV | ss_cold vdd=0.9 | 0.20939 | 205.69 | missed on the schematic (stretch) |
+| settling_rise_15us | at most 15 | 72.539 | us | ss_cold cload=100p | 13.865 | 72.539 | missed on the schematic (stretch) |
+| settling_fall_15us | at most 15 | 82.107 | us | ss_cold cload=100p | 16.399 | 82.107 | missed on the schematic (stretch) |
+| Supply current with the buffer powered down | at most 10 | 0.19953 | nA | ff_hot | 0.056753 | 0.19953 | met on the schematic (stretch) |
+| The rising step with the boost inhibited, for comparison | no limit | 423.28 | us | tt cload=100p | 353.13 | 811.81 | measured on the schematic (stretch) |
+| Peak supply current during the rising step | no limit | 74.957 | uA | tt cload=100p | 8.3633 | 173.03 | measured on the schematic (stretch) |
+| Time after a 0.5 ms pd pulse until the output stays within 12 mV of the input and follows a 0.2 V move | at most 1000 | 176.38 | us | ss_cold | 7.1112 | 176.38 | met on the schematic |
+| Supply current with en low and the input 0.4 V below vdd/2, read once the bias is back after pd | at most 1.5 | 0.2328 | uA | ff_hot | 0.13581 | 0.2328 | met on the schematic |
+| Mean supply current 1.5 ms to 2 ms after a 10 ms supply ramp, input at vdd/2 | at most 1.5 | 0.57911 | uA | sf | 0.44546 | 0.57911 | met on the schematic |
+| Mean supply current 1.5 ms to 2 ms after pd falls, input at vdd/2 | at most 1.5 | 0.60232 | uA | fs | 0.46431 | 0.60232 | met on the schematic |
+| Mean supply current 100 us to 150 us after en rises with the input 0.4 V below the output | at most 1.5 | 1.1253 | uA | sf | 0.38677 | 1.1253 | met on the schematic |
+| Mean supply current 100 us to 150 us after a step to vdd/2 from 0.2 V and from 1.0 V, the larger, every one of 40 mismatch samples at tt | at most 1.5 | 1.8818 | uA | tt sample 15 | 1.0378 | 1.8818 | missed on the schematic |
 
 signoff notes that the operating points of the small-signal benches converged only by ngspice's transient fallback. That is the 50 ms power-up that these benches ask for on purpose, not a failed solve.
 
-The supply rejection misses its stretch row at every corner, and the engine has no model of the path that sets it. At 0.9 V the open-loop gain falls short of 70 dB at tt, ss_cold and sf, and at ss_cold the output tops out near 0.64 V. The faults compensation_tenth and bias_width_triple_buffer fail the phase-margin and quiescent rows on the schematic in the same run.
+The supply rejection misses its stretch row at every corner, and the engine has no model of the path that sets it. At 0.9 V the open-loop gain falls short of 70 dB at tt, ss_cold and sf, and at ss_cold the output tops out near 0.64 V.
+
+Both steps miss 40 us at ss_cold only, where the detector fires late and lets go early (findings A5 and A6 of `doc/design_review.rst`). The boost peak runs from 8.4 uA at ss_cold to 173 uA at ff_hot, because the switch ms24 sets it rather than the boost ratio (A3). After a step to vdd/2, 11 of the 40 samples at tt still draw more than 1.5 uA 100 us later, where the boost decays roughly as 1/t (A4). No mode change left the boost on, and the disabled current stays at or below 0.23 uA.
+
+In the same run the faults compensation_tenth and bias_width_triple_buffer fail the phase-margin and quiescent rows on the schematic, and boost_ratio_zero fails `make check-predictions`, whose boosted step at tt takes the unboosted time without Ms26 and Ms26'. The settling rows can't judge that fault yet, since they miss at ss_cold without it.
