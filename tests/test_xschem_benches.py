@@ -91,6 +91,26 @@ def stub(supply_ua=0.6, offset_mv=0.0, follow=1.0, live=True):
     return "\n".join(lines + [".ends"])
 
 
+# Edits of a deck's figures
+GARBLES = [("a word", "garbled"), ("nan", "nan"), ("two numbers", "1 2")]
+
+
+def dropped(name):
+    """An edit that removes the echo of name."""
+    def drop(text):
+        assert f"echo {name} = $&{name}" in text
+        return "\n".join(line for line in text.splitlines() if not line.startswith(f"echo {name} = "))
+    return drop
+
+
+def garbled(name, value):
+    """An edit that echoes value in place of name's figure."""
+    def garble(text):
+        assert f"echo {name} = $&{name}" in text
+        return text.replace(f"echo {name} = $&{name}", f"echo {name} = {value}")
+    return garble
+
+
 # Netlists
 def test_netlists_name_their_schematics(decks):
     for deck in sorted(decks.glob("*.spice")):
@@ -220,26 +240,16 @@ def test_partial_follow(decks, tmp_path, bench, name, case, follow, guarded):
 @pytest.mark.parametrize("bench, name", BENCHES)
 def test_missing_figure_raises(decks, tmp_path, bench, name):
     print(f"{bench} without its echo of {name}")
-
-    def drop(text):
-        return "\n".join(line for line in text.splitlines() if not line.startswith(f"echo {name} = "))
     with pytest.raises(BenchError, match=rf"printed no {name}\b"):
-        run_bench(decks, tmp_path, bench, stub(), [name], edit=drop)
-
-
-GARBLES = [("a word", "garbled"), ("nan", "nan"), ("two numbers", "1 2")]
+        run_bench(decks, tmp_path, bench, stub(), [name], edit=dropped(name))
 
 
 @pytest.mark.parametrize("bench, name", BENCHES)
 @pytest.mark.parametrize("case, value", GARBLES, ids=[case[0] for case in GARBLES])
 def test_garbled_figure_raises(decks, tmp_path, bench, name, case, value):
     print(f"{bench} printing {name} = {value}")
-
-    def garble(text):
-        assert f"echo {name} = $&{name}" in text
-        return text.replace(f"echo {name} = $&{name}", f"echo {name} = {value}")
     with pytest.raises(BenchError, match=rf"printed {name} as"):
-        run_bench(decks, tmp_path, bench, stub(), [name], edit=garble)
+        run_bench(decks, tmp_path, bench, stub(), [name], edit=garbled(name, value))
 
 
 # Netlisting failures

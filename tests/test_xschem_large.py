@@ -6,7 +6,7 @@ import re
 import pytest
 from scipy.optimize import brentq
 
-from test_xschem_benches import GUARD, LIMIT_UA, BenchError, run_bench
+from test_xschem_benches import GARBLES, GUARD, LIMIT_UA, BenchError, dropped, garbled, run_bench
 
 # Step bench
 EDGES = {"settle_rise_us": 5, "settle_fall_us": 7, "settle_rise_noboost_us": 9.2}
@@ -358,24 +358,13 @@ FIGURES = [*[("step", name) for name in STEP_NAMES], ("step_idle", "iq_after_ste
 @pytest.mark.parametrize("bench, name", FIGURES)
 def test_missing_figure_raises(decks, tmp_path, bench, name):
     print(f"{bench} without its echo of {name}")
-
-    def drop(text):
-        assert f"echo {name} = $&{name}" in text
-        return "\n".join(line for line in text.splitlines() if not line.startswith(f"echo {name} = "))
     with pytest.raises(BenchError, match=rf"printed no {name}\b"):
-        run_bench(decks, tmp_path, bench, buffer(**FOLLOWER), [name], edit=drop)
-
-
-GARBLES = [("a word", "garbled"), ("nan", "nan"), ("two numbers", "1 2")]
+        run_bench(decks, tmp_path, bench, buffer(**FOLLOWER), [name], edit=dropped(name))
 
 
 @pytest.mark.parametrize("bench, name", FIGURES)
 @pytest.mark.parametrize("case, value", GARBLES, ids=[case[0] for case in GARBLES])
 def test_garbled_figure_raises(decks, tmp_path, bench, name, case, value):
     print(f"{bench} printing {name} = {value}")
-
-    def garble(text):
-        assert f"echo {name} = $&{name}" in text
-        return text.replace(f"echo {name} = $&{name}", f"echo {name} = {value}")
     with pytest.raises(BenchError, match=rf"printed {name} as"):
-        run_bench(decks, tmp_path, bench, buffer(**FOLLOWER), [name], edit=garble)
+        run_bench(decks, tmp_path, bench, buffer(**FOLLOWER), [name], edit=garbled(name, value))

@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 from hoist import sizes as sizes_file
 from hoist.check import nodesets
-from test_xschem_benches import BenchError, run_bench, stub
+from test_xschem_benches import GARBLES, BenchError, dropped, garbled, run_bench, stub
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "sky130A"
@@ -248,27 +248,16 @@ FIGURES = [("openloop", "gain_db"), ("openloop", "ugf_khz"), ("loopgain", "pm_de
 @pytest.mark.parametrize("bench, name", FIGURES)
 def test_missing_figure_raises(decks, tmp_path, bench, name):
     print(f"{bench} without its echo of {name}")
-
-    def drop(text):
-        assert f"echo {name} = $&{name}" in text
-        return "\n".join(line for line in text.splitlines() if not line.startswith(f"echo {name} = "))
     with pytest.raises(BenchError, match=rf"printed no {name}\b"):
-        run_at(decks, tmp_path, bench, Amplifier(1e4).subckt(), [name], edit=drop)
-
-
-GARBLES = [("a word", "garbled"), ("nan", "nan"), ("two numbers", "1 2")]
+        run_at(decks, tmp_path, bench, Amplifier(1e4).subckt(), [name], edit=dropped(name))
 
 
 @pytest.mark.parametrize("bench, name", FIGURES)
 @pytest.mark.parametrize("case, value", GARBLES, ids=[case[0] for case in GARBLES])
 def test_garbled_figure_raises(decks, tmp_path, bench, name, case, value):
     print(f"{bench} printing {name} = {value}")
-
-    def garble(text):
-        assert f"echo {name} = $&{name}" in text
-        return text.replace(f"echo {name} = $&{name}", f"echo {name} = {value}")
     with pytest.raises(BenchError, match=rf"printed {name} as"):
-        run_at(decks, tmp_path, bench, Amplifier(1e4).subckt(), [name], edit=garble)
+        run_at(decks, tmp_path, bench, Amplifier(1e4).subckt(), [name], edit=garbled(name, value))
 
 
 # The buffer at tt and 100 pF, by the probe and by the open loop

@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from test_xschem_benches import ROOT, BenchError, run_bench
+from test_xschem_benches import GARBLES, ROOT, BenchError, dropped, garbled, run_bench
 
 VDD = 1.2
 EDGE = 0.05
@@ -220,24 +220,13 @@ FIGURES = [("offset_range", "shift_mv"), ("psrr", "psrr_db"), ("cmrr", "cmrr_db"
 @pytest.mark.parametrize("bench, name", FIGURES, ids=[bench[0] for bench in FIGURES])
 def test_missing_figure_raises(decks, tmp_path, bench, name):
     print(f"{bench} without its echo of {name}")
-
-    def drop(text):
-        assert f"echo {name} = $&{name}" in text
-        return "\n".join(line for line in text.splitlines() if not line.startswith(f"echo {name} = "))
     with pytest.raises(BenchError, match=rf"printed no {name}\b"):
-        run_bench(decks, tmp_path, bench, stub(), [name], edit=drop)
-
-
-GARBLES = [("a word", "garbled"), ("nan", "nan"), ("two numbers", "1 2")]
+        run_bench(decks, tmp_path, bench, stub(), [name], edit=dropped(name))
 
 
 @pytest.mark.parametrize("bench, name", FIGURES, ids=[bench[0] for bench in FIGURES])
 @pytest.mark.parametrize("case, value", GARBLES, ids=[case[0] for case in GARBLES])
 def test_garbled_figure_raises(decks, tmp_path, bench, name, case, value):
     print(f"{bench} printing {name} = {value}")
-
-    def garble(text):
-        assert f"echo {name} = $&{name}" in text
-        return text.replace(f"echo {name} = $&{name}", f"echo {name} = {value}")
     with pytest.raises(BenchError, match=rf"printed {name} as"):
-        run_bench(decks, tmp_path, bench, stub(), [name], edit=garble)
+        run_bench(decks, tmp_path, bench, stub(), [name], edit=garbled(name, value))

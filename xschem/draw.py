@@ -119,6 +119,17 @@ CLAMPED = ["vbp", "vbq", "vcp", "vbn", "vcn", "vsw", "psw", "psw2", "wp", "vo1",
            "xcore.pg", "xcore.ng", "xcore.ns", "xcore.pr", "xcore.st", "xcore.sx"]
 
 
+# Parameters and integration of every bench, up to the start of its .control script
+PREAMBLE = """.param cload=100p
+
+* Use gear integration, since trapezoidal steps ring on nanoamp nodes
+.options method=gear
+
+.control
+set num_threads=1
+"""
+
+
 class DrawError(RuntimeError):
     """A description that can't be drawn."""
 
@@ -278,14 +289,7 @@ echo {name} = $&{name}
 def control(measure, name):
     """The bench's parameters and its .control script around one measure."""
     window = f"from={number(START - PLATEAU)}m to={number(START)}m"
-    return f""".param cload=100p
-
-* Use gear integration, since trapezoidal steps ring on nanoamp nodes
-.options method=gear
-
-.control
-set num_threads=1
-
+    return f"""{PREAMBLE}
 * Power up from zero, settle, then move the input
 tran 2u {number(STOP)}m 0 2u
 
@@ -322,14 +326,7 @@ def current_probe():
 
 def loop_control(measure):
     """The bench's parameters and its .control script, the operating point found by a power-up in optran."""
-    return f""".param cload=100p
-
-* Use gear integration, since trapezoidal steps ring on nanoamp nodes
-.options method=gear
-
-.control
-set num_threads=1
-
+    return f"""{PREAMBLE}
 * Find the operating point by a {OPTRAN_MS} ms power-up from zero in optran, the supplies stepped on at time zero:
 * ngspice solves the operating point afresh for each analysis, so the end of a tran run would be lost
 optran 0 0 0 {OPTRAN_STEP_US}u {OPTRAN_MS}m 0
@@ -417,14 +414,7 @@ def range_control():
     judged = f"from={number(RANGE_FIRST)}m to={number(RANGE_LAST)}m"
     lower = round(RANGE_FIRST / RANGE_WINDOW)
     upper = round(RANGE_LAST / RANGE_WINDOW)
-    return f""".param cload=100p
-
-* Use gear integration, since trapezoidal steps ring on nanoamp nodes
-.options method=gear
-
-.control
-set num_threads=1
-
+    return f"""{PREAMBLE}
 * Power up from zero, settle, then sweep the input through the range
 tran {RANGE_WINDOW}m {number(RANGE_LAST + RANGE_LEAD)}m 0 {RANGE_STEP_US}u
 
@@ -567,14 +557,7 @@ echo {name} = $&{name}
 
 def step_control():
     """The step bench's parameters and its .control script."""
-    return f""".param cload=100p
-
-* Use gear integration, since trapezoidal steps ring on nanoamp nodes
-.options method=gear
-
-.control
-set num_threads=1
-
+    return f"""{PREAMBLE}
 * Power up at the low level, then step up, down, and up again with the boost inhibited
 tran 0.1u {number(STEP_STOP)}m 0 {number(STEP_MAX_US)}u
 {settling("settle_rise_us", STEP_RISE, STEP_HIGH)}{settling("settle_fall_us", STEP_FALL, STEP_LOW)}{settling("settle_rise_noboost_us", STEP_PLAIN, STEP_HIGH)}
@@ -615,14 +598,7 @@ if {label}_miss_mv gt follow_miss_mv
   let follow_miss_mv = {label}_miss_mv
 end
 """)
-    return f""".param cload=100p
-
-* Use gear integration, since trapezoidal steps ring on nanoamp nodes
-.options method=gear
-
-.control
-set num_threads=1
-
+    return f"""{PREAMBLE}
 * Power up at the low level, step up to vdd/2, up to the high level, and down to vdd/2
 tran 0.1u {number(IDLE_STOP)}m 0 {number(IDLE_MAX_US)}u
 
@@ -690,14 +666,7 @@ echo {name} = $&{name}
 
 
 def startup_control():
-    return f""".param cload=100p
-
-* Use gear integration, since trapezoidal steps ring on nanoamp nodes
-.options method=gear
-
-.control
-set num_threads=1
-
+    return f"""{PREAMBLE}
 * Ramp the supply over {number(SUPPLY_RAMP)} ms from zero, with no initial state, then move the input, pulse pd and move it again
 tran 1u {number(START_STOP)}m 0 {number(START_MAX_US)}u
 let error = abs(v(out) - v(inp))
@@ -717,14 +686,7 @@ def powerdown_input():
 
 def powerdown_control():
     nodes = " ".join(CLAMPED)
-    return f""".param cload=100p
-
-* Use gear integration, since trapezoidal steps ring on nanoamp nodes
-.options method=gear
-
-.control
-set num_threads=1
-
+    return f"""{PREAMBLE}
 * Power up disabled with the input off vdd/2, pulse pd, then enable
 tran 1u {number(PD_STOP)}m 0 {number(START_MAX_US)}u
 let error = abs(v(out) - v(inp))
