@@ -267,23 +267,33 @@ def input_step():
     return (f"pwl(0 0 {RAMP}m {{vdd/2}} {number(START)}m {{vdd/2}} {number(edge)}m {{vdd/2+{number(MOVE)}}})")
 
 
+def move_miss(label, before, after):
+    """Control lines that put in {label}miss_mv how far out's move between two windows missed the input's, in mV."""
+    return f"""meas tran {label}out_before avg v(out) {before}
+meas tran {label}out_after avg v(out) {after}
+meas tran {label}inp_before avg v(inp) {before}
+meas tran {label}inp_after avg v(inp) {after}
+let {label}miss_mv = 1000 * abs(({label}out_after - {label}out_before) - ({label}inp_after - {label}inp_before))
+"""
+
+
+def dead_past(name, miss, limit):
+    """Control lines that put DEAD in name when miss is past limit, then print name."""
+    return f"""if {miss} gt {limit}
+  let {name} = {DEAD}
+end
+echo {name} = $&{name}
+"""
+
+
 def follow_check(name):
     """Control lines that put DEAD in name when out moved less or more than the input, by over FOLLOW_MV."""
     before = f"from={number(START - PLATEAU)}m to={number(START)}m"
     after = f"from={number(STOP - FOLLOW)}m to={number(STOP)}m"
     return f"""
 * Set {name} to {DEAD} when out does not follow the input's move within {FOLLOW_MV} mV
-meas tran out_before avg v(out) {before}
-meas tran out_after avg v(out) {after}
-meas tran inp_before avg v(inp) {before}
-meas tran inp_after avg v(inp) {after}
-let miss_mv = 1000 * abs((out_after - out_before) - (inp_after - inp_before))
-echo follow_miss_mv = $&miss_mv
-if miss_mv gt {FOLLOW_MV}
-  let {name} = {DEAD}
-end
-echo {name} = $&{name}
-"""
+{move_miss("", before, after)}echo follow_miss_mv = $&miss_mv
+{dead_past(name, "miss_mv", FOLLOW_MV)}"""
 
 
 def control(measure, name):
@@ -589,12 +599,7 @@ def idle_control():
     for label, edge, end in [("up", IDLE_UP, IDLE_TOP), ("top", IDLE_TOP, IDLE_DOWN), ("down", IDLE_DOWN, IDLE_STOP)]:
         before = f"from={number(edge - FINAL)}m to={number(edge)}m"
         after = f"from={number(end - FINAL)}m to={number(end)}m"
-        checks.append(f"""meas tran {label}_out_before avg v(out) {before}
-meas tran {label}_out_after avg v(out) {after}
-meas tran {label}_inp_before avg v(inp) {before}
-meas tran {label}_inp_after avg v(inp) {after}
-let {label}_miss_mv = 1000 * abs(({label}_out_after - {label}_out_before) - ({label}_inp_after - {label}_inp_before))
-if {label}_miss_mv gt follow_miss_mv
+        checks.append(f"""{move_miss(f"{label}_", before, after)}if {label}_miss_mv gt follow_miss_mv
   let follow_miss_mv = {label}_miss_mv
 end
 """)
@@ -614,11 +619,7 @@ end
 * Set the figure to {DEAD} when out's move at any edge missed the input's by over {FOLLOW_MV} mV
 let follow_miss_mv = 0
 {"".join(checks)}echo follow_miss_mv = $&follow_miss_mv
-if follow_miss_mv gt {FOLLOW_MV}
-  let iq_after_step_ua = {DEAD}
-end
-echo iq_after_step_ua = $&iq_after_step_ua
-.endc"""
+{dead_past("iq_after_step_ua", "follow_miss_mv", FOLLOW_MV)}.endc"""
 
 
 def startup_input():
@@ -720,11 +721,7 @@ echo idis_ua = $&idis_ua
 {mean_current("iq_after_enable_ua", ENABLE + IDLE_WAIT, ENABLE + IDLE_WAIT + IDLE_READ)}meas tran enable_miss avg error from={number(PD_STOP - FINAL)}m to={number(PD_STOP)}m
 let enable_miss_mv = 1000 * enable_miss
 echo enable_miss_mv = $&enable_miss_mv
-if enable_miss_mv gt {START_BAND_MV}
-  let iq_after_enable_ua = {DEAD}
-end
-echo iq_after_enable_ua = $&iq_after_enable_ua
-.endc"""
+{dead_past("iq_after_enable_ua", "enable_miss_mv", START_BAND_MV)}.endc"""
 
 
 def benches():
