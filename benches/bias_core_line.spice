@@ -15,7 +15,8 @@ vpd pd 0 pwl(0 {vdd} 10u {vdd} 11u 0)
 * Keep isrc and isnk at half the supply, as bias_core_op does
 vsrc isrc 0 pwl(0 {vdd/2} {hold} {vdd/2} {hold+edge} {vlow/2} {2*hold} {vlow/2} {2*hold+edge} {vhigh/2})
 vsnk isnk 0 pwl(0 {vdd/2} {hold} {vdd/2} {hold+edge} {vlow/2} {2*hold} {vlow/2} {2*hold+edge} {vhigh/2})
-xdut vdd vss pd isrc isnk bias_core
+vsnk2 isnk2 0 pwl(0 {vdd/2} {hold} {vdd/2} {hold+edge} {vlow/2} {2*hold} {vlow/2} {2*hold+edge} {vhigh/2})
+xdut vdd vss pd isrc isnk isnk2 bias_core
 
 * Use gear integration, since trapezoidal steps ring on nanoamp nodes
 .options method=gear

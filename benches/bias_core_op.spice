@@ -6,7 +6,8 @@ vss vss 0 0
 vpd pd 0 pwl(0 {vdd} 10u {vdd} 11u 0)
 vsrc isrc 0 {vdd/2}
 vsnk isnk 0 {vdd/2}
-xdut vdd vss pd isrc isnk bias_core
+vsnk2 isnk2 0 {vdd/2}
+xdut vdd vss pd isrc isnk isnk2 bias_core
 
 * Use gear integration, since trapezoidal steps ring on nanoamp nodes
 .options method=gear
@@ -21,7 +22,7 @@ echo "ipd_na = $&ipd_na"
 
 * Take the largest distance of an inner node from its nearer rail
 let float_uv = 0
-foreach node pg ng ns st sx ms3_1 pr mb1_1 mb2_1 mb2_2
+foreach node pg ng ns st sx sk ms3_1 pr mb1_1 mb2_1 mb2_2
   let volts = v(xdut.$node)
   let distance = 1e6 * min(abs(volts), abs(v(vdd) - volts))
   if distance gt float_uv

@@ -132,11 +132,12 @@ def devices(design, ratios):
     found["mb11"] = sink(1, "nmos rail diode, fed by the core's source")
     found["mb13"] = source(1, "boost diode of the nmos rail")
     found["mb14"] = source(1, "boost into the nmos rail")
+    found["mb19"] = source(1, "unboosted pmos rail diode, fed by the core's second sink")
     found["mb15"] = sink(1, "current of the pmos cascode gate")
     found["mb16"] = fet(p, 8.0, 1, "pmos cascode gate diode")
     found["mb17"] = source(1, "current of the nmos cascode gate")
     found["mb18"] = dict(fet(n, 8.0, 1, "nmos cascode gate diode, units in series"), units=4)
-    for name in ("mb21", "mb22", "mb23"):
+    for name in ("mb21", "mb22", "mb23", "mb26"):
         found[name] = switch(p, role="power-down clamp")
     for name in ("mb24", "mb25"):
         found[name] = switch(n, role="power-down clamp")

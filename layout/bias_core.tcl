@@ -25,7 +25,11 @@ set placement {
     mb6_1                1 2 N
     mb7_1                1 3 FN
     mb9_1                1 4 FN
-    dummy_mirror_east    1 5 FN
+    mb12_1               1 5 FN
+    dummy_mirror_east    1 6 FN
+    ms9_1                1 7 N
+    mp7_1                1 8 N
+    ms7_1                1 9 N
 
     dummy_resistor_west  2 0 N
     mb2_1                2 1 N
@@ -46,6 +50,7 @@ set placement {
     dummy_pair_east      3 6 FN
     mb8_1                3 7 N
     mp3_1                3 8 N
+    ms8_1                3 9 N
 }
 
 # Dummies and the device each copies
@@ -61,7 +66,7 @@ set dummy_source {
 }
 
 # Nets labelled for probes
-set probe_nets {pg ng ns pr st}
+set probe_nets {pg ng ns pr st sk}
 
 # Geometry in um
 set manufacturing_grid 0.005

@@ -1,5 +1,6 @@
 """Tests of the bias core benches against stub cores"""
 
+import math
 import re
 import subprocess
 import sys
@@ -11,7 +12,8 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 STARTUP = "bias_core_startup.spice"
 OPERATING = "bias_core_op.spice"
 LINE = "bias_core_line.spice"
-INNER_NODES = ["pg", "ng", "ns", "st", "sx", "ms3_1", "pr", "mb1_1", "mb2_1", "mb2_2"]
+SUBCKT = ".subckt bias_core vdd vss pd isrc isnk isnk2"
+INNER_NODES = ["pg", "ng", "ns", "st", "sx", "sk", "ms3_1", "pr", "mb1_1", "mb2_1", "mb2_2"]
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 # ngspice ends with status 0 after an error in .control, so its messages are read as the failure.
@@ -21,9 +23,15 @@ ERROR = re.compile(r"^(?:Error|Warning from checkvalid).*$", re.MULTILINE)
 RAMP_END = 10000
 PD_RISE = 12000
 PD_FALL = 12500
+DIP_START = 14500
+DIP_END = 14620
 WINDOW = 2000
 PULSE = 500
 STEP = 2
+STARTUP_NAMES = ["start_us", "restart_us", "brownout_us"]
+
+# Limit of row bias_brownout, in us
+BROWNOUT_LIMIT = 1000
 
 # Limit of row bias_line, in percent
 LINE_LIMIT = 10
@@ -52,10 +60,27 @@ def run_bench(tmp_path, bench, stub, names, at=None):
         raise BenchError(f"ngspice exited with {result.returncode} on {bench}:\n{log}")
     if errors := ERROR.findall(log):
         raise BenchError(f"ngspice reported errors on {bench}: " + "; ".join(errors))
-    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    figures = {}
+    for name, value in FIGURE.findall(result.stdout):
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number):
+            raise BenchError(f"{bench} printed {name} = {value}, not a finite number:\n{log}")
+        figures[name] = number
     if missing := [name for name in names if name not in figures]:
         raise BenchError(f"{bench} printed no {', '.join(missing)}:\n{log}")
     return figures
+
+
+def edit_bench(tmp_path, monkeypatch, bench, edit):
+    """Copy a bench with edit applied to each of its lines, and make run_bench read the copy."""
+    folder = tmp_path / "benches"
+    folder.mkdir()
+    lines = (BENCHES / bench).read_text().splitlines(keepends=True)
+    (folder / bench).write_text("".join(edit(line) for line in lines))
+    monkeypatch.setattr(sys.modules[__name__], "BENCHES", folder)
 
 
 def pwl(start, *steps):
@@ -73,8 +98,7 @@ SETTLED = pwl(40)
 
 
 def startup_stub(reference, supply=SETTLED):
-    return "\n".join([".subckt bias_core vdd vss pd isrc isnk", f"iref isnk vss {reference}",
-                      f"isupply vdd vss {supply}", ".ends"])
+    return "\n".join([SUBCKT, f"iref isnk vss {reference}", f"isupply vdd vss {supply}", ".ends"])
 
 
 STARTS = [
@@ -169,10 +193,86 @@ def test_times_after_another_ramp(tmp_path, ramp):
     assert abs(figures["restart_us"] - 50) <= STEP
 
 
+# Brown-out
+# The stub comes into band 300 us after the ramp and back 50 us after pd falls, so that every case also checks
+# that the dip leaves start_us and restart_us alone.
+BEFORE_DIP = [(RAMP_END + 300, 10), (PD_RISE, 0), (PD_FALL + 50, 10)]
+
+
+def dipped(delay):
+    """A reference that drops as the dip starts and comes back the delay in us after it ends, or never for None."""
+    steps = [*BEFORE_DIP, (DIP_START, 0)]
+    if delay is not None:
+        steps.append((DIP_END + delay, 10))
+    return pwl(0, *steps)
+
+
+def run_brownout(tmp_path, case, reference, expected, supply=SETTLED):
+    """Run the start-up bench, print its figures, check start_us and restart_us and return brownout_us."""
+    figures = run_bench(tmp_path, STARTUP, startup_stub(reference, supply), STARTUP_NAMES)
+    print(f"{case}: " + ", ".join(f"{name} = {figures[name]:g}" for name in STARTUP_NAMES) + f", expected {expected}")
+    assert abs(figures["start_us"] - 300) <= STEP
+    assert abs(figures["restart_us"] - 50) <= STEP
+    return figures["brownout_us"]
+
+
+# Just past and just inside the limit, 5 us each side
+DIP_LIMITS = [
+    ("back just past the limit", BROWNOUT_LIMIT + 5, False),
+    ("back just inside the limit", BROWNOUT_LIMIT - 5, True),
+]
+
+
+@pytest.mark.parametrize("case, delay, passes", DIP_LIMITS, ids=[case[0] for case in DIP_LIMITS])
+def test_brownout_against_the_limit(tmp_path, case, delay, passes):
+    brownout = run_brownout(tmp_path, case, dipped(delay), delay)
+    assert abs(brownout - delay) <= STEP
+    assert (brownout <= BROWNOUT_LIMIT) == passes
+
+
+BROWNOUTS = [
+    ("never back", dipped(None), SETTLED, WINDOW),
+    ("undisturbed by the dip", pwl(0, *BEFORE_DIP), SETTLED, 0),
+    ("back before the dip ends", pwl(0, *BEFORE_DIP, (DIP_START, 0), (DIP_START + 50, 10)), SETTLED, 0),
+    ("supply below half until 400 us", dipped(100), pwl(40, (DIP_START, 15), (DIP_END + 400, 40)), 400),
+]
+
+
+@pytest.mark.parametrize("case, reference, supply, expected", BROWNOUTS, ids=[case[0] for case in BROWNOUTS])
+def test_brownout_time(tmp_path, case, reference, supply, expected):
+    brownout = run_brownout(tmp_path, case, reference, expected, supply)
+    assert abs(brownout - expected) <= STEP
+
+
+@pytest.mark.parametrize("name", STARTUP_NAMES)
+def test_startup_with_a_missing_figure_fails(tmp_path, monkeypatch, name):
+    print(f"bench without {name}")
+
+    # Copy the bench without the echo of name and run the copy
+    edit_bench(tmp_path, monkeypatch, STARTUP, lambda line: "" if line.startswith(f'echo "{name} = ') else line)
+    with pytest.raises(BenchError, match=rf"printed no {name}\b"):
+        run_bench(tmp_path, STARTUP, startup_stub(dipped(50)), STARTUP_NAMES)
+
+
+# A word in place of brownout_us, and a value that is not finite
+GARBLED = ["late", "nan"]
+
+
+@pytest.mark.parametrize("word", GARBLED)
+def test_startup_with_a_garbled_figure_fails(tmp_path, monkeypatch, word):
+    print(f"bench printing brownout_us = {word}")
+
+    # Copy the bench with the echo of brownout_us printing word and run the copy
+    echo = 'echo "brownout_us = '
+    edit_bench(tmp_path, monkeypatch, STARTUP, lambda line: f'{echo}{word}"\n' if line.startswith(echo) else line)
+    with pytest.raises(BenchError, match=rf"printed brownout_us = {word}, not a finite number"):
+        run_bench(tmp_path, STARTUP, startup_stub(dipped(50)), STARTUP_NAMES)
+
+
 # Operating point
 def operating_stub(held=None, millivolts=0, missing=None):
     """A core drawing 30 nA, sourcing 5 nA and sinking 10 nA, its inner nodes on rails."""
-    lines = [".subckt bias_core vdd vss pd isrc isnk", "isupply vdd vss 30n", "isource vdd isrc 5n", "iref isnk vss 10n"]
+    lines = [SUBCKT, "isupply vdd vss 30n", "isource vdd isrc 5n", "iref isnk vss 10n"]
 
     # Tie the first five nodes to vdd and the rest to vss
     for index, node in enumerate(INNER_NODES):
@@ -212,7 +312,7 @@ def test_float_with_one_node_off_its_rail(tmp_path, node):
 
 
 # A missing node leaves ngspice's last value in the loop, so only the failure of the run shows it.
-@pytest.mark.parametrize("node", [INNER_NODES[0], "mb2_1"])
+@pytest.mark.parametrize("node", [INNER_NODES[0], "sk", "mb2_1"])
 def test_float_with_a_missing_node_fails(tmp_path, node):
     print(f"stub without {node}")
     with pytest.raises(BenchError, match=rf"xdut\.{node}"):
@@ -227,7 +327,7 @@ NOMINAL, LOW, HIGH = 1.2, 1.14, 1.26
 def line_stub(slope=0.0, curve=0.0, center_na=10):
     offset = f"(v(vdd)-{NOMINAL})"
     current = f"{center_na}n*(1 {slope:+g}*{offset} {-curve:+g}*{offset}*{offset})"
-    return "\n".join([".subckt bias_core vdd vss pd isrc isnk", f"bref isnk vss i = {current}", ".ends"])
+    return "\n".join([SUBCKT, f"bref isnk vss i = {current}", ".ends"])
 
 
 def line_reference(volts, slope=0.0, curve=0.0, center_na=10):
@@ -300,10 +400,6 @@ def test_line_with_a_missing_figure_fails(tmp_path, monkeypatch, name):
     print(f"bench without {name}")
 
     # Copy the bench without the echo of name and run the copy
-    folder = tmp_path / "benches"
-    folder.mkdir()
-    lines = (BENCHES / LINE).read_text().splitlines(keepends=True)
-    (folder / LINE).write_text("".join(line for line in lines if not line.startswith(f'echo "{name} = ')))
-    monkeypatch.setattr(sys.modules[__name__], "BENCHES", folder)
+    edit_bench(tmp_path, monkeypatch, LINE, lambda line: "" if line.startswith(f'echo "{name} = ') else line)
     with pytest.raises(BenchError, match=rf"printed no {name}\b"):
         run_bench(tmp_path, LINE, line_stub(), LINE_NAMES)

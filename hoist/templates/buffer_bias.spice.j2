@@ -4,6 +4,7 @@
 {{- fet("mb11", "vbn", "vbn", "vss", "vss") }}
 {{- fet("mb13", "vbq", "vbq", "vdd", "vdd") }}
 {{- fet("mb14", "vbn", "vbq", "vdd", "vdd") }}
+{{- fet("mb19", "vbu", "vbu", "vdd", "vdd") }}
 
 * cascode gates
 {{- fet("mb15", "vcp", "vbn", "vss", "vss") }}
@@ -15,5 +16,6 @@
 {{- fet("mb21", "vbp", "pdb", "vdd", "vdd") }}
 {{- fet("mb22", "vbq", "pdb", "vdd", "vdd") }}
 {{- fet("mb23", "vcp", "pdb", "vdd", "vdd") }}
+{{- fet("mb26", "vbu", "pdb", "vdd", "vdd") }}
 {{- fet("mb24", "vbn", "pd", "vss", "vss") }}
 {{- fet("mb25", "vcn", "pd", "vss", "vss") }}

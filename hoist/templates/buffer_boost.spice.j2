@@ -28,7 +28,7 @@
 {{- fet("ms14", "vb", "vbi", "ms11", "vdd") }}
 
 * boost current, inhibited unless enabled
-{{- fet("ms23", "ms23", "vbp", "vdd", "vdd") }}
+{{- fet("ms23", "ms23", "vbu", "vdd", "vdd") }}
 {{- fet("ms33", "ms33", "bstb", "ms23", "vdd") }}
 {{- fet("ms24", "ms33", "vb", "vbb", "vss") }}
 {{- fet("ms25", "vbb", "vbb", "vss", "vss") }}
