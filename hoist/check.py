@@ -30,7 +30,7 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(-?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
 # Tolerances, each tight enough to catch a factor of 2 and eta set to 1
 RELATIVE = {"ib_na": 0.3, "iq_ua": 0.3, "ugf_khz": 0.3, "slew_v_per_us": 0.35, "settle_noboost_us": 0.35,
-            "settle_boost_us": 0.35, "boost_release_mv": 0.35,
+            "settle_boost_us": 0.35, "boost_release_mv": 0.35, "iboost_peak_ua": 0.35,
             "noise_1k_uv": 0.4}
 ABSOLUTE = {"gain_db": 4.0, "pm_deg_10p": 10.0, "pm_deg_100p": 10.0, "psrr_db": 5.0}
 
@@ -82,13 +82,16 @@ def read_misses(path=MISSES):
 
 
 def header(corner, netlist, kit, title):
-    """Models, the buffer and its pins, shared by every deck."""
+    """Models, the buffer and its pins, shared by every deck.
+
+    The decks keep ngspice's default gmin. The kick node sk of the bias core has no DC path but a copy of the
+    reference, and at a gmin of 1e-15 the operating point fails and falls back to a state with the start-up
+    injector on, ten times the bias current."""
     library = sizes_file.kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
     return f"""* {title} at {corner.name}
 .lib {library} {corner.process}
 .include {Path(netlist).resolve()}
 .temp {corner.temp}
-.option gmin=1e-15
 vmid mid 0 {corner.vdd / 2}
 vpd pd 0 0
 """
@@ -201,6 +204,10 @@ def step_deck(corner, netlist, kit, window_us, boost):
 meas tran out_at_release find v(out) at=released
 let boost_release_mv = ({high} - out_at_release) * 1000
 echo "boost_release_mv = $&boost_release_mv"
+let supply = -i(vdd)
+meas tran supply_peak max supply from={start}u to={start + window_us}u
+let iboost_peak_ua = supply_peak * 1e6
+echo "iboost_peak_ua = $&iboost_peak_ua"
 """
     return header(corner, netlist, kit, f"step {'with' if boost else 'without'} boost") + f"""vdd vdd 0 {ramp}
 ven en 0 {ramp}
@@ -241,7 +248,10 @@ def run(text, folder):
     for line in done.stdout.splitlines():
         match = FIGURE.match(line)
         if match:
-            figures[match[1]] = float(match[2])
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise CheckError(f"ngspice printed {match[1]} as {match[2]!r} in {folder}") from None
     if done.returncode != 0:
         raise CheckError(f"ngspice failed in {folder}; see {folder / 'ngspice.log'}")
     return figures

@@ -34,6 +34,9 @@ SATURATION_VT = 3
 BOOST_SOURCE = 16
 BOOST_LENGTH = 8.0
 
+# Branches in units of ib that no boost reaches: the core's own three and the unboosted rail
+STEADY_BRANCHES = 4
+
 # Small, short devices where a node must follow a fast step: the class-AB sense chain and the boost detector
 FAST_NMOS = {"w": 0.5, "l": 2.0}
 SENSE_PMOS_LENGTH = 0.5
@@ -400,6 +403,48 @@ def boost_release(corner, found, ib, coefficients):
     return threshold, sigma
 
 
+def boost_source(corner, found, ib):
+    """Current of the boost source once the detector is on, in A.
+
+    ms23 copies r ib from the unboosted rail, but it reaches the diode ms25 through the switch ms24, whose gate vb
+    rises at most to vdd. The source is therefore cut to the current at which the VGS of ms24, with its source on
+    vbb, and the VGS of ms25 add up to vdd, wherever that lies below r ib."""
+    vdd = corner.corner.vdd
+    switch, diode = found["ms24"], found["ms25"]
+    cap = width(found["ms23"]) / width(found["mb19"]) * ib
+
+    def stack(current):
+        vbb = corner.look("nfet_01v8", "vgs", diode["l"], vdd / 2, current / width(diode))
+        gate = corner.look("nfet_01v8", "vgs", switch["l"], max(vdd - vbb, 0.05), current / width(switch), vsb=vbb)
+        return vbb + gate
+
+    if stack(cap) <= vdd:
+        return cap
+
+    # Bisect on a log scale between a leakage level and r ib
+    low, high = math.log(cap * 1e-6), math.log(cap)
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if stack(math.exp(middle)) > vdd:
+            high = middle
+        else:
+            low = middle
+    return math.exp(low)
+
+
+def boost_peak(quiescent, ib, source, mirror, tail, load, cc_swing):
+    """Peak supply current of the boosted rising step, in A.
+
+    While the detector holds, ms26 sinks s times the source from vbp and ms26p as much from vbq, so every branch on
+    the two rails carries 1 + s source / ib times its idle current. The core and the unboosted rail keep theirs, the
+    vbq diode and its copy mb14 carry the boost alone, and the output charges the load at the boosted slew rate."""
+    boost = mirror * source
+    factor = 1 + boost / ib
+    steady = STEADY_BRANCHES * ib
+    slew = equations.SLEW(I=tail * factor, C_c=cc_swing)
+    return steady + source + 2 * boost + factor * (quiescent - steady) + load * slew
+
+
 def predict_corner(corner, design, ratios, specification, coefficients):
     """Every predicted figure at one corner."""
     vt, vdd = corner.vt, corner.corner.vdd
@@ -414,7 +459,8 @@ def predict_corner(corner, design, ratios, specification, coefficients):
     sense = ratios.output_sense * ib
     idle = design.output_ratio * sense
     boost_idle = max(1, ratios.tail // 2) * ib + 0.25 * ib
-    quiescent = ib * (4 + 4 + 2 * ratios.follower + 1) + tail + 3 * branch + idle + 5 * sense + boost_idle
+    unboosted_rail = ib
+    quiescent = ib * (4 + 4 + 2 * ratios.follower + 1) + tail + 3 * branch + idle + 5 * sense + boost_idle + unboosted_rail
 
     # Transconductances from gm/ID at mid-supply, the secondary pair's through its follower, eta for the weak-inversion check
     primary_width = design.primary_fingers * FINGER
@@ -536,6 +582,12 @@ def predict_corner(corner, design, ratios, specification, coefficients):
     helped = 1 + boost * min(1.0, decay / linear)
     remaining = max(step - threshold - slew * start, 0.0)
     figures["settle_boost_us"] = (start + remaining / boosted_slew + linear / helped) * 1e6
+
+    # Peak of the rising step from the cap s r ib and the branch ratios
+    source = boost_source(corner, found, ib)
+    figures["boost_cap_ua"] = design.boost_mirror * BOOST_SOURCE * ib * 1e6
+    figures["boost_source_na"] = source * 1e9
+    figures["iboost_peak_ua"] = boost_peak(quiescent, ib, source, design.boost_mirror, tail, largest, cc_swing) * 1e6
 
     # Offset of the matched pairs referred to the input
     terms = [

@@ -246,3 +246,99 @@ rn n2 out 1e6
           f"rejection {found['psrr_db']:.3f} dB against {rejection:.3f}", flush=True)
     assert found["noise_1k_uv"] == pytest.approx(noise, rel=0.02)
     assert found["psrr_db"] == pytest.approx(rejection, abs=0.1)
+
+
+# Peak supply current of the boosted step
+
+PULSE_RISE_US, PULSE_TOP_US = 1, 4
+BIAS_UA = 0.01
+
+
+def pulse_stub(pulses):
+    """The one-pole stub drawing a flat-topped supply pulse of peak_ua from vdd at each (start_us, peak_ua)."""
+    sources = ""
+    for number, (start, peak) in enumerate(pulses, 1):
+        top, end = start + PULSE_RISE_US, start + PULSE_RISE_US + PULSE_TOP_US
+        sources += (f"isupply{number} vdd vss pwl(0 0 {start}u 0 {top}u {peak}u {end}u {peak}u "
+                    f"{end + PULSE_RISE_US}u 0)\n")
+    return STUB.replace(f"r2 n2 out {R2}", "r2 n2 out 1").replace(".ends buffer", sources + ".ends buffer")
+
+
+@pytest.mark.parametrize("case, pulses, peak", [
+    ("one pulse after the step", [(2010, 5.0)], 5.0),
+    ("larger pulse in the power-up ramp", [(3, 20.0), (2010, 4.0)], 4.0),
+    ("larger pulse first", [(2010, 6.0), (2030, 3.0)], 6.0),
+    ("larger pulse second", [(2010, 3.0), (2030, 6.0)], 6.0),
+])
+def test_boost_peak_matches_the_stub_pulse(tmp_path, tt, case, pulses, peak):
+    netlist = tmp_path / "stub.spice"
+    netlist.write_text(pulse_stub(pulses))
+    print(f"test_check: boosted step, {case}", flush=True)
+    found = check.run(check.step_deck(tt, netlist, "sky130A", 200, boost=True), tmp_path / "boost")
+
+    # Add the 10 nA the stub's bias mirror draws from vdd throughout
+    expected = peak + BIAS_UA
+    print(f"test_check: peak {found['iboost_peak_ua']:.4f} uA against {expected:.4f}", flush=True)
+    assert found["iboost_peak_ua"] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("predicted, measured, expected", [
+    (10.0, 13.49, True),
+    (10.0, 13.51, False),
+    (10.0, 6.51, True),
+    (10.0, 6.49, False),
+    (10.0, 20.0, False),
+    (10.0, 5.0, False),
+])
+def test_boost_peak_tolerance(predicted, measured, expected):
+    print(f"test_check: iboost_peak_ua predicted {predicted:g} measured {measured:g}, expected "
+          f"{'pass' if expected else 'fail'}", flush=True)
+    assert check.within("iboost_peak_ua", predicted, measured) is expected
+
+
+def test_a_run_without_boost_peak_fails(tmp_path, tt):
+    netlist = tmp_path / "stub.spice"
+    netlist.write_text(pulse_stub([(2010, 5.0)]))
+    print("test_check: unboosted step alone, so no boost peak is printed", flush=True)
+    found = check.run(check.step_deck(tt, netlist, "sky130A", 200, boost=False), tmp_path / "step")
+    assert "iboost_peak_ua" not in found
+
+    # Fill every other figure, so that only the peak is missing
+    measured = figures(10.0)
+    del measured["iboost_peak_ua"]
+    measured.update(found)
+    with pytest.raises(CheckError, match="ngspice printed no iboost_peak_ua"):
+        check.compare(figures(10.0), measured, "tt", {})
+
+
+def garbled_deck(value):
+    return f"""* boost peak printed as {value!r}
+v1 a 0 1
+r1 a 0 1
+.control
+op
+echo "iboost_peak_ua = {value}"
+.endc
+.end
+"""
+
+
+# An empty value is what ngspice echoes when the measure before it failed
+@pytest.mark.parametrize("value", ["high", "nan", ""])
+def test_a_garbled_boost_peak_fails(tmp_path, value):
+    print(f"test_check: boost peak printed as {value!r}", flush=True)
+    found = check.run(garbled_deck(value), tmp_path / "garbled")
+    assert "iboost_peak_ua" not in found
+    measured = figures(10.0)
+    del measured["iboost_peak_ua"]
+    measured.update(found)
+    with pytest.raises(CheckError, match="ngspice printed no iboost_peak_ua"):
+        check.compare(figures(10.0), measured, "tt", {})
+
+
+# A value of dots and digits passes the figure pattern but not float()
+@pytest.mark.parametrize("value", [".", "1.2.3"])
+def test_a_garbled_number_fails_as_a_check_error(tmp_path, value):
+    print(f"test_check: boost peak printed as {value!r}", flush=True)
+    with pytest.raises(CheckError):
+        check.run(garbled_deck(value), tmp_path / "garbled")

@@ -49,8 +49,11 @@ def test_startup_branch_removed_drops_only_the_start_up(tmp_path):
     clean, faulted = clean_netlist(), faulted_netlist(tmp_path, "startup_branch_removed.patch")
     removed = [line for line in clean if line not in faulted]
     assert [line for line in faulted if line not in clean] == []
-    assert {line.split()[0][:3] for line in removed if line.startswith("x")} == {"xms"}
-    assert [line for line in removed if not line.startswith("x")] == ["* start-up"]
+    devices = sorted(line.split()[0] for line in removed if line.startswith("x"))
+    print("startup_branch_removed removed: " + " ".join(devices))
+    assert devices == sorted([f"xms{index}_1" for index in range(1, 10)] + ["xms3_2", "xmp7_1"])
+    assert [line for line in removed if not line.startswith("x")] == [
+        "* start-up", "* re-arm of st on a supply rise, released once the loop conducts"]
 
 
 def test_boost_ratio_zero_drops_only_the_boost_mirror(tmp_path):

@@ -28,7 +28,7 @@
 {{- fet("ms5", "vss", "st", "vss", "vss") }}
 {{- fet("ms6", "ms3_1", "pdb", "vdd", "vdd") }}
 
-* supply-rise kick, discharged once the loop conducts
+* re-arm of st on a supply rise, released once the loop conducts
 {{- fet("ms8", "sk", "vdd", "sk", "sk") }}
 {{- fet("ms7", "st", "sk", "vss", "vss") }}
 {{- fet("ms9", "sk", "ng", "vss", "vss") }}

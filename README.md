@@ -4,7 +4,7 @@ hoist is a Python sizing tool for nanopower analog circuits on SKY130. It measur
 
 ## The bias core
 
-The first cell is `bias_core`, the self-biased current reference of the buffer. A PMOS delta-VGS pair (mb3 and mb4, ratio 4) sits across a PMOS resistor in triode (mb1, two series units whose gates sit on mb2, a diode of three such units that mb7 feeds with a copy of the reference current), and the b side of the pair sits in its own n-well tied to its source. An NMOS mirror closes the loop. A start-up branch injects current after a supply ramp and after pd falls, and draws none once the loop conducts. With pd asserted, every branch is cut and the gate nodes are clamped to a rail. `doc/bias_core.md` describes the cell and its results.
+The first cell is `bias_core`, the self-biased current reference of the buffer. A PMOS delta-VGS pair (mb3 and mb4, ratio 4) sits across a PMOS resistor in triode (mb1, two series units whose gates sit on mb2, a diode of three such units that mb7 feeds with a copy of the reference current), and the b side of the pair sits in its own n-well tied to its source. An NMOS mirror closes the loop. A start-up branch injects current after a supply ramp, after pd falls and after a dip of the supply, and draws none once the loop conducts. With pd asserted, every branch is cut and the gate nodes are clamped to a rail. `doc/bias_core.md` describes the cell and its results.
 
 | Port | Function |
 |---|---|
@@ -13,6 +13,7 @@ The first cell is `bias_core`, the self-biased current reference of the buffer. 
 | pd | power-down, asserted high |
 | isrc | reference current sourced from vdd (mb8) |
 | isnk | reference current sunk to vss (mb9) |
+| isnk2 | a second copy of the reference sunk to vss (mb12), for a rail that the boost must not reach |
 
 The device sizes live in `cells/bias_core.sizes.json`. The netlist `cells/bias_core.spice` is generated from it and committed, and a test checks that it matches a fresh render. Edit the sizes file, never the netlist.
 
