@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the review of the buffer plan (rows R1 to R12), the second review of the plan (rows S1 to S3), the review of the change of architecture that the sizing engine brought (rows A1 to A10) and the review of the second filing (rows R13 to R17). Each row gives the failing case in short, its severity, what the project did about it, and the test or run that covers it. A row marked open has no circuit or check yet, and the matching item stays in ``signoff/pending``.
+This table follows the review of the buffer plan (rows R1 to R12), the second review of the plan (rows S1 to S3), the review of the change of architecture that the sizing engine brought (rows A1 to A10), the review of the second filing (rows R13 to R17), row R22 of the review of the third filing, and the cases that the repair of the boost stage turned up (rows B1 to B3). Each row gives the failing case in short, its severity, what the project did about it, and the test or run that covers it. A row marked open has no circuit or check yet, and the matching item stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +100,8 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - A3
      - ms23 takes its gate from vbp, the rail that the boost raises, so the boost source sits in a loop with a gain of s times r. The switch ms24 sets the peak instead, from 10.6 uA at ss_cold to 262 uA at ff_hot.
      - high
-     - Open. An unboosted rail for ms23 needs a further output of the bias core, which is left to the next change of the core.
-     - Open. Pending rows ``buffer:spec:settling_rise*`` and the stretch row of the boost peak.
+     - Partly fixed. ms23 takes its gate from vbu, a PMOS rail that the core's second sink mb12 feeds with ib alone, so the source no longer sits in a loop. With that change alone, on the sizes of commit 98a5d9f, the step bench's peak at ff_hot fell from 173 uA to 87.2 uA (step bench on a scratch copy of the schematic). The switch ms24 still sets the peak. Its gate vb rises at most to vdd, and VGS(ms24) and VGS(ms25) fit under vdd at r ib only at ff_hot, so the source is 62.7 nA of 166 nA at tt and 3.8 nA of 109 nA at ss_cold (engine, ``make predict`` at commit 7a03412). ngspice of the two devices at ss_cold gives 3.89 nA. The step bench's peak runs from 7.9 uA at ss_cold to 95.2 uA at ff_hot (``signoff run`` on the netlists of commit fb30aee). Freeing the switch runs into B2.
+     - ``tests/test_boost.py``. ``make check-predictions`` holds the engine's peak at tt and ss_cold, with the miss at tt listed. The stretch row boost_peak_current. Open. Pending rows ``buffer:spec:settling_rise*``.
    * - A4
      - vbb discharges only through the diode ms25, so the boost decays roughly as 1/t, and ms26 still carries more than ib 100 us after a step.
      - medium
@@ -162,3 +162,23 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
      - medium
      - Every attempt that moved the gate of mb1 got a clamp before it was judged. The self-cascode attempt has mp5 on ns, and the kept cell has mp4 on pr and mp5 on ns, both 0.42/2 PMOS gated by pdb. The kept cell's worst inner node sits 2.2 uV from its rail at ff_hot on the extracted netlist.
      - Row bias_pd_clamp, which takes ns, pr and the inner nodes of mb1, mb2 and ms3.
+   * - R22
+     - Every rail of the buffer is boosted, so an unboosted rail must come from the bias core, with a new device, port and layout, which the first boost draft did not list. The boost work was also too large for one issue.
+     - high
+     - Fixed in the core. mb12, a third copy of ng, sinks ib from the port isnk2, and the layout places it in the mirror row. The buffer's rail vbu is the diode mb19 with the clamp mb26 under pd, and feeds ms23. The core's rows hold on its extracted netlist at every corner (``doc/bias_core.md``, ``signoff sim`` at commit fb30aee). The boost repair is split over three issues, of which this is the first.
+     - The drc and lvs checks of ``signoff run`` on the core with its six ports. ``tests/test_netlist.py``.
+   * - B1
+     - A dip of the supply to 0.6 V for 100 us leaves the core at some 0.4 nA, with st still high, so the injector stays off. On the extracted core at ss_cold ib took about 1.7 ms to come back into band.
+     - high
+     - Fixed in the core. The capacitor ms8 from vdd to sk couples the rise of the supply into sk, ms7 then discharges st so that ms2 injects, and ms9, a weak copy of the reference, releases sk once the loop conducts. On the extracted core the brown-out figure is 57.0 us (sf) to 135.5 us (ff_hot), 94.3 us at ss_cold (``signoff sim`` at commit fb30aee).
+     - Row bias_brownout at all five corners. ``tests/test_benches.py`` with stub cores that come back just past and just inside 1000 us after the dip. The fault startup_branch_removed leaves the re-arm branch out with the rest of the start-up.
+   * - B2
+     - A switch that passes r ib at every corner, a PMOS from vbi, makes the cap s r ib real, but at ss_cold the 8 um diode of vbp carries about 58 ib within 1.14 V with 3 VT left for ms26, against the 400 ib of s = 25. vbp fell to 18 mV and the output latched at vdd with the boost held on, at ss_cold and at sf.
+     - high
+     - Open. The NMOS switch is kept. With s cut to 3, so that the cap fits the rail at ss_cold, the steps took 96 us to 302 us at every corner (step bench on scratch copies of the schematic). A cap that follows ib needs rail units that carry the boosted current, or an engine that sizes the boost against the rail's headroom.
+     - ``doc/sizing.md``, section on the boost peak. Open.
+   * - B3
+     - The kick node sk has no DC path but the channel of ms9. With gmin at 1e-15 the operating point of ``make check-predictions`` failed and fell back to a state with the injector on, 140 nA of ib at tt.
+     - medium
+     - The check's decks keep ngspice's default gmin, and its operating point then lands on 10.67 nA at tt and 6.65 nA at ss_cold.
+     - ``make check-predictions`` compares ib with the engine at tt and ss_cold, which caught the wrong state.

@@ -8,7 +8,7 @@ The buffer is a two-stage amplifier in unity gain, biased from the delta-VGS bia
 
 | Stage | Devices | What the engine chooses |
 |---|---|---|
-| Bias rails and cascode gates | mb10 to mb25 | nothing, unit devices |
+| Bias rails and cascode gates, and the unboosted rail vbu | mb10 to mb26 | nothing, unit devices |
 | Primary input pair, well held by a self-biased diode | mi2, mi3, mw1, mw2 | length of the pair, fingers of the pair and of mw1 |
 | Tail steering and secondary pair behind NMOS followers | mb20, mi4 to mi9, mi20 to mi23 | length and fingers of the secondary pair and of the followers |
 | Folded cascode with a cascoded PMOS mirror | mf1 to mf4, mc1 to mc4 | nothing, unit devices at the branch ratio |
@@ -31,9 +31,9 @@ The buffer differs from the plan in five places. Each one came from a run that t
 | Compensation | cascode compensation | Miller MOS capacitors from out to each gate node, a pair facing both ways on each, mcc1 and mcc2 on vo2, mcc3 and mcc4 on vo1 | With cascode compensation the class-AB loop oscillated in the transient at tt and ss. The Miller capacitors give that loop a dominant pole too. A single capacitor per node swung from depletion to accumulation over the step and left a slow creep after it, so each node takes two that face both ways. |
 | Tail steering | not drawn in detail | mb20 takes the primary tail once the pair's common source rises above vsw, one PMOS diode below vdd, and mirrors it into the secondary pair | The engine solves the split at mid-supply. At ss_cold about half the tail flows in the secondary pair there. |
 | Boost detector | Ms10' and Ms13' add hysteresis | ms11 adds a small current to the threshold while the boost is on, through ms14 and the inverter ms31 and ms32. The replica loads, the selector and the class-AB sense chain are short 0.5 x 2 um devices | The long unit devices made the detector and the class-AB loop too slow. The step started late, and at ss the class-AB loop rang with the output near 1.0 V. |
-| Boost current | r ib into Ms25, mirrored s times | 16 ib from ms23 into the 1 x 8 um diode ms25, mirrored by ms26 and ms26p into both rails | The mirror gate must charge to the diode's VGS before the boost flows, so the source is made large enough to do it in a few microseconds. |
+| Boost current | r ib into Ms25, mirrored s times | 16 ib from ms23, whose gate sits on the unboosted rail vbu, into the 1 x 8 um diode ms25 through the switch ms24, mirrored by ms26 and ms26p into both rails | The mirror gate must charge to the diode's VGS before the boost flows, so the source is made large enough to do it in a few microseconds. The switch still cuts the source below 16 ib except at ff_hot, as the section on the boost peak gives. |
 
-One reviewer read this change and ran the netlist at every corner. Rows A1 to A10 of `doc/design_review.rst` give the findings. The boost stage is the weak part. Its source hangs on the rail it boosts, its detector stops measuring the input once the boost is on, its current decays slowly after a step, and at ss_cold it starts late. Those rows are still open.
+One reviewer read this change and ran the netlist at every corner. Rows A1 to A10 of `doc/design_review.rst` give the findings. The boost stage is the weak part. Its source now takes its gate from the unboosted rail, but the switch ms24 still sets the peak, its detector stops measuring the input once the boost is on, its current decays slowly after a step, and at ss_cold it starts late. Those rows are still open.
 
 ## Running it
 
@@ -64,6 +64,7 @@ At each corner it then predicts every figure from the tables.
 | Unity-gain frequency and phase margin | the crossing of the loop gain with its dominant pole, the output pole at each load, the folding-node pole and the Miller zero |
 | Slew rate | half the tail into each gain node, over the larger Miller capacitor averaged across the step |
 | Unboosted and boosted step time | slewing, then linear settling from 60 mV into the 8 mV band, helped by the boost while it decays |
+| Boost source and peak | the current that the switch ms24 lets through, and the supply current with both rails at s times that current, described below |
 | Offset sigma | the fitted mismatch coefficient of every matched pair, the pair, the folding sinks, the mirror and both feedback devices, referred to the input by their gm ratio |
 | Offset shift | the output swing over the open-loop gain |
 | Noise at 1 kHz | thermal and flicker current noise of the pairs, sinks, mirror and feedback devices from the tables, over gm1 |
@@ -73,28 +74,47 @@ The search first checks that some input stage of the length grid opens all three
 
 The engine holds margins of its own beyond the rows, given in `[margins]` of `spec/buffer.toml`. They never change a row. When no size meets every row with them, `make size` stops and names each row, corner and shortfall.
 
+## Boost source and peak
+
+The boost source ms23 is r = 16 units of the unboosted rail vbu, which the core's second sink feeds with ib alone, so r ib is a fixed multiple of ib. It reaches the diode ms25 through the switch ms24, an NMOS whose gate vb rises at most to vdd and whose source sits on vbb, the gate of ms25. The source current is therefore the lesser of r ib and the current at which VGS(ms24), with its body effect, and VGS(ms25) add up to vdd. The engine bisects for that current in the tables. ms26 and ms26p copy it s times into vbp and vbq, so the cap of the boost is s r ib only where the switch passes r ib.
+
+The predicted peak supply current of the rising step takes both rails at that boost. Every branch on vbp and vbn then carries 1 + s I/ib times its idle current, where I is the source current. The core and the unboosted rail keep theirs, the vbq diode and its copy mb14 carry the boost alone, ms23 carries I, and the output charges the 100 pF load at the boosted slew rate. `tests/test_boost.py` holds the peak against a hand calculation of a network of round ratios, and the source against a bisection of its own and against ngspice's current through the two devices at ss_cold, 3.89 nA against the engine's 3.75 nA.
+
+The table gives the engine's figures for the committed sizes (`make predict` at commit 7a03412, s = 22 and r = 16) beside the peak that the step bench measured on the schematic, which the stretch row boost_peak_current prints (`signoff run` on the netlists of commit fb30aee, the same cells).
+
+| Corner | ib (nA) | s r ib (uA) | Source through ms24 (nA) | r ib (nA) | Predicted peak (uA) | Step bench peak (uA) |
+|---|---|---|---|---|---|---|
+| tt | 10.40 | 3.66 | 62.7 | 166.4 | 116.5 | 74.7 |
+| ss_cold | 6.84 | 2.41 | 3.8 | 109.4 | 7.0 | 7.9 |
+| ff_hot | 10.22 | 3.60 | 163.5 | 163.5 | 313.5 | 95.2 |
+| sf | 10.07 | 3.54 | 125.0 | 161.1 | 225.5 | 90.5 |
+| fs | 10.53 | 3.71 | 29.3 | 168.5 | 56.5 | 42.0 |
+
+The switch passes r ib only at ff_hot. Elsewhere the stack of two NMOS gate voltages does not fit under vdd, and at ss_cold it passes 3.4% of r ib, so the peak there is set by the switch, not by the cap, and does not follow ib from corner to corner. A PMOS switch driven from vbi passes r ib at every corner. It was tried with the step bench on the schematic, in a scratch copy of the buffer with the sizes from before this resize (s = 25). At ss_cold the boosted vbp rail then needs more current than its 8 um diode carries within 1.14 V, which the pfet tables put at about 58 ib with 3 VT left for ms26. The rail fell to 18 mV, the output latched at vdd with the boost held on, and the rising step did not settle at ss_cold or at sf. With s cut to 3, so that the cap fits that rail, the steps took 96 us to 302 us at every corner. The committed buffer keeps the NMOS switch. The peak at fast corners lies below the prediction, because the detector lets go before vbb reaches the cap (A5), and at tt the miss is listed in `spec/prediction_misses.toml`.
+
 ## Predictions against ngspice
 
 `make check-predictions` runs the committed netlist at tt and at the corner that the engine names as worst. It powers the buffer up in unity gain to find the operating point, then measures the open loop at both loads, the output noise and supply rejection in unity gain, and the 0.2 V to 1.0 V step with and without boost. The step window is three times the predicted unboosted step time at the slowest corner, so that a step which misses its prediction is still measured. Each figure must lie within its tolerance, and a figure outside it fails the check unless `spec/prediction_misses.toml` lists it with its reason.
 
-The table gives the run of `make check-predictions` in `.ci/run` on a fresh clone at commit 2f763b8, at tt and at ss_cold, the corner that the engine names as worst. Relative tolerances compare the ratio, absolute ones the difference.
+The table gives a run of `make check-predictions` at commit 7a03412, at tt and at ss_cold, the corner that the engine names as worst. Relative tolerances compare the ratio, absolute ones the difference. The peak supply current of the boosted step takes 35%, which a factor of 2 either way leaves.
 
 | Figure | Tolerance | tt predicted | tt ngspice | ss_cold predicted | ss_cold ngspice | Verdict |
 |---|---|---|---|---|---|---|
-| ib (nA) | 30% | 10.40 | 10.68 | 6.84 | 6.65 | within |
-| Quiescent current (uA) | 30% | 0.533 | 0.559 | 0.350 | 0.430 | within |
-| Open-loop gain (dB) | 4 dB | 85.96 | 87.18 | 78.97 | 80.18 | within |
-| Unity-gain frequency at 100 pF (kHz) | 30% | 6.44 | 5.74 | 3.13 | 2.46 | within |
-| Phase margin at 100 pF (degrees) | 10 | 63.69 | 69.18 | 72.98 | 79.33 | within |
-| Phase margin at 10 pF (degrees) | 10 | 82.87 | 83.86 | 85.35 | 86.57 | within |
-| Slew rate without boost (V/us) | 35% | 0.00300 | 0.00234 | 0.00163 | 0.00118 | within |
-| Unboosted step (us) | 35% | 297.3 | 445.3 | 558.4 | 836.0 | listed miss |
-| Boosted step (us) | 35% | 14.91 | 17.54 | 31.89 | 73.83 | within at tt, listed miss at ss_cold |
-| Boost release (mV) | 35% | 57.2 | 115.9 | 50.5 | 73.6 | listed miss |
-| Output noise at 1 kHz (uV per root Hz) | 40% | 0.548 | 0.638 | 0.689 | 0.873 | within |
-| Supply rejection at 1 Hz (dB) | 5 dB | 85.96 | 50.04 | 78.97 | 56.72 | listed miss |
+| ib (nA) | 30% | 10.40 | 10.67 | 6.84 | 6.65 | within |
+| Quiescent current (uA) | 30% | 0.564 | 0.593 | 0.371 | 0.455 | within |
+| Open-loop gain (dB) | 4 dB | 86.61 | 87.61 | 79.45 | 80.54 | within |
+| Unity-gain frequency at 100 pF (kHz) | 30% | 7.03 | 6.28 | 3.35 | 2.67 | within |
+| Phase margin at 100 pF (degrees) | 10 | 63.78 | 69.01 | 73.39 | 79.32 | within |
+| Phase margin at 10 pF (degrees) | 10 | 83.05 | 83.92 | 85.59 | 86.62 | within |
+| Slew rate without boost (V/us) | 35% | 0.00328 | 0.00257 | 0.00178 | 0.00130 | within |
+| Unboosted step (us) | 35% | 271.9 | 408.9 | 513.0 | 764.2 | listed miss |
+| Boosted step (us) | 35% | 14.33 | 15.24 | 31.88 | 76.91 | within at tt, listed miss at ss_cold |
+| Boost release (mV) | 35% | 57.2 | 144.9 | 50.6 | 73.5 | listed miss |
+| Peak supply current of the boosted step (uA) | 35% | 116.5 | 74.4 | 7.02 | 8.29 | listed miss at tt, within at ss_cold |
+| Output noise at 1 kHz (uV per root Hz) | 40% | 0.550 | 0.638 | 0.706 | 0.887 | within |
+| Supply rejection at 1 Hz (dB) | 5 dB | 86.61 | 50.03 | 79.45 | 56.92 | listed miss |
 
-The engine's weak points are the ones listed in `spec/prediction_misses.toml`, each with its reason. The engine models neither the detector's delay nor the overshoot of the boosted step, and at ss_cold the boost builds far more slowly than it assumes. In that run the slew lay 22% to 28% below the prediction, and the unboosted step approached its end more slowly than linear settling. The detector lets go at a larger input difference than the engine's rule gives, and at fs it lets go once before the output moves and again on the way up. The engine has no model of the path that sets the supply rejection. These rows of the specification are not signed off by this check. The boosted step at ss_cold misses the 40 us row itself, and the settling rows stay open in `signoff/pending` until the step bench of the buffer measures them.
+The engine's weak points are the ones listed in `spec/prediction_misses.toml`, each with its reason. The engine models neither the detector's delay nor the overshoot of the boosted step, and at ss_cold the boost builds far more slowly than it assumes. In that run the slew lay 22% to 27% below the prediction, and the unboosted step approached its end more slowly than linear settling. The detector lets go at a larger input difference than the engine's rule gives, and at fs it lets go once before the output moves and again on the way up. The engine has no model of the path that sets the supply rejection. These rows of the specification are not signed off by this check. The boosted step at ss_cold misses the 40 us row itself, and the settling rows stay open in `signoff/pending` until the step bench of the buffer measures them.
 
 `tests/test_check.py` holds the measurements themselves against stub amplifiers whose figures the test works out in closed form. A two-pole stub gives the gain, the crossing and the phase margin at both loads, a one-pole stub the slew rate and the step time, and a resistor stub the output noise and the supply rejection.
 
