@@ -55,7 +55,7 @@ RANGE_STEP_US = 50
 RANGE_EDGE = 0.05
 
 # Step bench, in ms: power-up at the low level, a window after each edge, and the boost inhibited before the third.
-# Each window is three times the slowest unboosted step that the engine predicts, 558 us at ss_cold, rounded up,
+# Each window is three times the slowest unboosted step that the engine predicts, 513 us at ss_cold, rounded up,
 # so that a step that never gets the boost is still timed at every corner.
 STEP_LOW = 0.2
 STEP_HIGH = 1.0
@@ -78,7 +78,7 @@ FINAL = 0.05
 FINAL_MV = 50
 
 # Idle after a step, in ms: the supply current averaged over IDLE_READ, IDLE_WAIT after an edge that ends at vdd/2.
-# The wait is a hundred of the boost decay's time constants that the engine predicts, 1.02 us at most (ss_cold), and
+# The wait is a hundred of the boost decay's time constants that the engine predicts, 0.90 us at most (ss_cold), and
 # more than twice the 40 us of the settling rows, so that a boost that decays much slower than predicted shows.
 # Each level is held for a step window, so that out has followed by the end even without the boost.
 IDLE_WAIT = 0.1

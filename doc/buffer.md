@@ -25,13 +25,13 @@ Every bench holds the buffer in unity gain, with en high and pd and boost_inh lo
 
 ## Large-signal timing
 
-The step bench times each edge against the output's final value, the mean of out over the last 50 us of the window, and reports the last time out crossed into the 8 mV band around it. Each window lasts 2 ms, more than three times the slowest unboosted step that the engine predicts (558 us at ss_cold), so an edge that gets no boost is still timed. A window that ends outside the band, or whose final value lies more than 50 mV from the input's level, prints its length, 2000 us, so the row fails and the run goes on.
+The step bench times each edge against the output's final value, the mean of out over the last 50 us of the window, and reports the last time out crossed into the 8 mV band around it. Each window lasts 2 ms, more than three times the slowest unboosted step that the engine predicts (513 us at ss_cold), so an edge that gets no boost is still timed. A window that ends outside the band, or whose final value lies more than 50 mV from the input's level, prints its length, 2000 us, so the row fails and the run goes on.
 
 The startup bench counts the buffer as started once out stays within 12 mV of the input, and then checks that out follows a 0.2 V move of the input to within 12 mV. start_us is counted from the end of the ramp and clamped at 0, and restart_us from the fall of pd. A buffer that never follows prints the 2000 us window.
 
 The powerdown bench reads ipd_na and the clamped nodes over the last part of the pd pulse. pd_float_uv is the largest distance of a bias rail, cascode gate, gain node, boost node or core node from its nearer rail. idis_ua is the supply current with en low, read 2.5 ms to 3 ms after pd falls.
 
-The step_idle bench and the after-figures of startup and powerdown catch a boost that stays on. step_idle waits 100 us after each edge, a hundred of the boost decay time constants that the engine predicts (1.02 us at most, at ss_cold), before it reads the current.
+The step_idle bench and the after-figures of startup and powerdown catch a boost that stays on. step_idle waits 100 us after each edge, a hundred of the boost decay time constants that the engine predicts (0.90 us at most, at ss_cold), before it reads the current.
 
 ## Dead samples
 
@@ -43,39 +43,41 @@ The tests in `tests/test_xschem_benches.py`, `tests/test_xschem_loop.py`, `tests
 
 ## Results
 
-The table is copied from `build/signoff/buffer/spec/table.md` of the `signoff run signoff/buffer.toml` in `.ci/run` on a fresh clone at commit af5672c. The buffer is not laid out yet, so every figure comes from the schematic netlist, and each row's layout item stays open in `signoff/pending`.
+The table is copied from `build/signoff/buffer/spec/table.md` of `signoff run signoff/buffer.toml` on the netlists of commit fb30aee, the buffer as sized for the unboosted rail. The buffer is not laid out yet, so every figure comes from the schematic netlist, and each row's layout item stays open in `signoff/pending`. The rows of the bias core are in `doc/bias_core.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, unity gain, input at vdd/2, enabled, boost idle | at most 1.5 | 0.58122 | uA | sf | 0.44339 | 0.58122 | met on the schematic |
-| DC open-loop gain into 1 Mohm, input common mode at vdd/2 | at least 70 | 80.017 | dB | ss_cold | 80.017 | 87.314 | met on the schematic |
-| Phase margin of the unity-gain loop, by a loop-gain probe, at each load | at least 55 | 64.681 | deg | ff_hot cload=100p | 64.681 | 86.249 | met on the schematic |
-| Input offset at vdd/2, sigma of 40 fixed-seed mismatch samples | at most 5 | 2.3881 | mV | tt, sigma of 40 samples | 2.3881 | 2.3881 | met on the schematic |
-| Peak-to-peak offset change for input from 50 mV to vdd - 50 mV | at most 10 | 3.6307 | mV | ff_hot | 0.64454 | 3.6307 | met on the schematic |
-| 0.2 V to 1.0 V input step, time to stay within 1% (8 mV) of the final output | at most 40 | 72.539 | us | ss_cold cload=100p | 13.865 | 72.539 | missed on the schematic |
-| 1.0 V to 0.2 V input step, time to stay within 1% (8 mV) of the final output | at most 40 | 82.107 | us | ss_cold cload=100p | 16.399 | 82.107 | missed on the schematic |
+| Supply current, unity gain, input at vdd/2, enabled, boost idle | at most 1.5 | 0.61398 | uA | sf | 0.46525 | 0.61398 | met on the schematic |
+| DC open-loop gain into 1 Mohm, input common mode at vdd/2 | at least 70 | 80.581 | dB | ss_cold | 80.581 | 87.96 | met on the schematic |
+| Phase margin of the unity-gain loop, by a loop-gain probe, at each load | at least 55 | 64.379 | deg | ff_hot cload=100p | 64.379 | 86.301 | met on the schematic |
+| Input offset at vdd/2, sigma of 40 fixed-seed mismatch samples | at most 5 | 2.3358 | mV | tt, sigma of 40 samples | 2.3358 | 2.3358 | met on the schematic |
+| Peak-to-peak offset change for input from 50 mV to vdd - 50 mV | at most 10 | 3.0083 | mV | ff_hot | 0.66892 | 3.0083 | met on the schematic |
+| 0.2 V to 1.0 V input step, time to stay within 1% (8 mV) of the final output | at most 40 | 75.169 | us | ss_cold cload=100p | 13.674 | 75.169 | missed on the schematic |
+| 1.0 V to 0.2 V input step, time to stay within 1% (8 mV) of the final output | at most 40 | 86.163 | us | ss_cold cload=100p | 16.497 | 86.163 | missed on the schematic |
 | Supply ramped from 0 V over 10 ms, input at vdd/2, time after the ramp until the output stays within 12 mV of the input | at most 1000 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Output noise density at 1 kHz, unity gain, 100 pF | at most 10 | 0.87264 | uV/rtHz | ss_cold | 0.62279 | 0.87264 | met on the schematic (stretch) |
-| DC rejection of the supply, unity gain | at least 60 | 48.34 | dB | fs | 48.34 | 56.326 | missed on the schematic (stretch) |
-| DC rejection of the input common mode, measured for the datasheet | no limit | 70.267 | dB | tt | 47.745 | 81.709 | measured on the schematic (stretch) |
-| Operation at 0.9 V: open-loop gain | at least 70 | 43.798 | dB | ss_cold vdd=0.9 | 43.798 | 72.168 | missed on the schematic (stretch) |
-| Operation at 0.9 V: offset change for input from 50 mV to vdd - 50 mV | at most 10 | 205.69 | mV | ss_cold vdd=0.9 | 0.20939 | 205.69 | missed on the schematic (stretch) |
-| settling_rise_15us | at most 15 | 72.539 | us | ss_cold cload=100p | 13.865 | 72.539 | missed on the schematic (stretch) |
-| settling_fall_15us | at most 15 | 82.107 | us | ss_cold cload=100p | 16.399 | 82.107 | missed on the schematic (stretch) |
-| Supply current with the buffer powered down | at most 10 | 0.19953 | nA | ff_hot | 0.056753 | 0.19953 | met on the schematic (stretch) |
-| The rising step with the boost inhibited, for comparison | no limit | 423.28 | us | tt cload=100p | 353.13 | 811.81 | measured on the schematic (stretch) |
-| Peak supply current during the rising step | no limit | 74.957 | uA | tt cload=100p | 8.3633 | 173.03 | measured on the schematic (stretch) |
-| Time after a 0.5 ms pd pulse until the output stays within 12 mV of the input and follows a 0.2 V move | at most 1000 | 176.38 | us | ss_cold | 7.1112 | 176.38 | met on the schematic |
-| Supply current with en low and the input 0.4 V below vdd/2, read once the bias is back after pd | at most 1.5 | 0.2328 | uA | ff_hot | 0.13581 | 0.2328 | met on the schematic |
-| Mean supply current 1.5 ms to 2 ms after a 10 ms supply ramp, input at vdd/2 | at most 1.5 | 0.57911 | uA | sf | 0.44546 | 0.57911 | met on the schematic |
-| Mean supply current 1.5 ms to 2 ms after pd falls, input at vdd/2 | at most 1.5 | 0.60232 | uA | fs | 0.46431 | 0.60232 | met on the schematic |
-| Mean supply current 100 us to 150 us after en rises with the input 0.4 V below the output | at most 1.5 | 1.1253 | uA | sf | 0.38677 | 1.1253 | met on the schematic |
-| Mean supply current 100 us to 150 us after a step to vdd/2 from 0.2 V and from 1.0 V, the larger, every one of 40 mismatch samples at tt | at most 1.5 | 1.8818 | uA | tt sample 15 | 1.0378 | 1.8818 | missed on the schematic |
+| Output noise density at 1 kHz, unity gain, 100 pF | at most 10 | 0.88635 | uV/rtHz | ss_cold | 0.62136 | 0.88635 | met on the schematic (stretch) |
+| DC rejection of the supply, unity gain | at least 60 | 48.33 | dB | fs | 48.33 | 56.896 | missed on the schematic (stretch) |
+| DC rejection of the input common mode, measured for the datasheet | no limit | 70.013 | dB | tt | 47.404 | 81.635 | measured on the schematic (stretch) |
+| width | at most 200 |  | um |  |  |  | not measured (stretch) |
+| height | at most 200 |  | um |  |  |  | not measured (stretch) |
+| Operation at 0.9 V: open-loop gain | at least 70 | 44.332 | dB | ss_cold vdd=0.9 | 44.332 | 72.911 | missed on the schematic (stretch) |
+| Operation at 0.9 V: offset change for input from 50 mV to vdd - 50 mV | at most 10 | 189.4 | mV | ss_cold vdd=0.9 | 0.17106 | 189.4 | missed on the schematic (stretch) |
+| settling_rise_15us | at most 15 | 75.169 | us | ss_cold cload=100p | 13.674 | 75.169 | missed on the schematic (stretch) |
+| settling_fall_15us | at most 15 | 86.163 | us | ss_cold cload=100p | 16.497 | 86.163 | missed on the schematic (stretch) |
+| Supply current with the buffer powered down | at most 10 | 0.19694 | nA | ff_hot | 0.057959 | 0.19694 | met on the schematic (stretch) |
+| The rising step with the boost inhibited, for comparison | no limit | 388.69 | us | tt cload=100p | 321.32 | 745.72 | measured on the schematic (stretch) |
+| Peak supply current during the rising step | no limit | 74.663 | uA | tt cload=100p | 7.888 | 95.238 | measured on the schematic (stretch) |
+| Time after a 0.5 ms pd pulse until the output stays within 12 mV of the input and follows a 0.2 V move | at most 1000 | 135.59 | us | ss_cold | 5.3362 | 135.59 | met on the schematic |
+| Supply current with en low and the input 0.4 V below vdd/2, read once the bias is back after pd | at most 1.5 | 0.2447 | uA | ff_hot | 0.14246 | 0.2447 | met on the schematic |
+| Mean supply current 1.5 ms to 2 ms after a 10 ms supply ramp, input at vdd/2 | at most 1.5 | 0.60542 | uA | sf | 0.46608 | 0.60542 | met on the schematic |
+| Mean supply current 1.5 ms to 2 ms after pd falls, input at vdd/2 | at most 1.5 | 0.6276 | uA | sf | 0.4818 | 0.6276 | met on the schematic |
+| Mean supply current 100 us to 150 us after en rises with the input 0.4 V below the output | at most 1.5 | 1.017 | uA | sf | 0.40078 | 1.017 | met on the schematic |
+| Mean supply current 100 us to 150 us after a step to vdd/2 from 0.2 V and from 1.0 V, the larger, every one of 40 mismatch samples at tt | at most 1.5 | 1.5576 | uA | tt sample 1 | 0.79565 | 1.5576 | missed on the schematic |
 
 signoff notes that the operating points of the small-signal benches converged only by ngspice's transient fallback. That is the 50 ms power-up that these benches ask for on purpose, not a failed solve.
 
 The supply rejection misses its stretch row at every corner, and the engine has no model of the path that sets it. At 0.9 V the open-loop gain falls short of 70 dB at tt, ss_cold and sf, and at ss_cold the output tops out near 0.64 V.
 
-Both steps miss 40 us at ss_cold only, where the detector fires late and lets go early (findings A5 and A6 of `doc/design_review.rst`). The boost peak runs from 8.4 uA at ss_cold to 173 uA at ff_hot, because the switch ms24 sets it rather than the boost ratio (A3). After a step to vdd/2, 11 of the 40 samples at tt still draw more than 1.5 uA 100 us later, where the boost decays roughly as 1/t (A4). No mode change left the boost on, and the disabled current stays at or below 0.23 uA.
+Both steps miss 40 us at ss_cold only, where the detector fires late and lets go early (findings A5 and A6 of `doc/design_review.rst`). The boost source now takes its gate from the unboosted rail vbu, but the switch ms24 still sets the peak rather than the boost ratio (A3 and B2), and the peak runs from 7.9 uA at ss_cold to 95.2 uA at ff_hot. After a step to vdd/2, one of the 40 samples at tt still draws more than 1.5 uA 100 us later, 1.56 uA, where the boost decays roughly as 1/t (A4). No mode change left the boost on, and the disabled current stays at or below 0.24 uA.
 
 In the same run the faults compensation_tenth and bias_width_triple_buffer fail the phase-margin and quiescent rows on the schematic, and boost_ratio_zero fails `make check-predictions`, whose boosted step at tt takes the unboosted time without Ms26 and Ms26'. The settling rows can't judge that fault yet, since they miss at ss_cold without it.
