@@ -100,7 +100,7 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - A3
      - ms23 takes its gate from vbp, the rail that the boost raises, so the boost source sits in a loop with a gain of s times r. The switch ms24 sets the peak instead, from 10.6 uA at ss_cold to 262 uA at ff_hot.
      - high
-     - Partly fixed. ms23 takes its gate from vbu, a PMOS rail that the core's second sink mb12 feeds with ib alone, so the source no longer sits in a loop. With that change alone, on the sizes of commit 98a5d9f, the step bench's peak at ff_hot fell from 173 uA to 87.2 uA (step bench on a scratch copy of the schematic). The switch ms24 still sets the peak. Its gate vb rises at most to vdd, and VGS(ms24) and VGS(ms25) fit under vdd at r ib only at ff_hot, so the source is 62.7 nA of 166 nA at tt and 3.8 nA of 109 nA at ss_cold (engine, ``make predict`` at commit 7a03412). ngspice of the two devices at ss_cold gives 3.89 nA. The step bench's peak runs from 7.9 uA at ss_cold to 95.2 uA at ff_hot (``signoff run`` on the netlists of commit fb30aee). Freeing the switch runs into B2.
+     - Partly fixed. ms23 takes its gate from vbu, a PMOS rail that the core's second sink mb12 feeds with ib alone, so the source no longer sits in a loop. With that change alone, on the sizes of commit 98a5d9f, the step bench's peak at ff_hot fell from 173 uA to 87.2 uA (step bench on a scratch copy of the schematic). The switch ms24 still sets the peak. Its gate vb rises at most to vdd, and VGS(ms24) and VGS(ms25) fit under vdd at r ib only at ff_hot, so the source is 62.7 nA of 166 nA at tt and 3.8 nA of 109 nA at ss_cold (engine, ``make predict`` at commit 7a03412). ngspice of the two devices at ss_cold gives 3.89 nA. The step bench's peak runs from 7.9 uA at ss_cold to 95.2 uA at ff_hot (``signoff run`` in ``.ci/run`` at commit 842c19d). Freeing the switch runs into B2.
      - ``tests/test_boost.py``. ``make check-predictions`` holds the engine's peak at tt and ss_cold, with the miss at tt listed. The stretch row boost_peak_current. Open. Pending rows ``buffer:spec:settling_rise*``.
    * - A4
      - vbb discharges only through the diode ms25, so the boost decays roughly as 1/t, and ms26 still carries more than ib 100 us after a step.

@@ -432,17 +432,18 @@ def boost_source(corner, found, ib):
     return math.exp(low)
 
 
-def boost_peak(quiescent, ib, source, mirror, tail, load, cc_swing):
+def boost_peak(quiescent, ib, switched, mirror, tail, load, cc_swing):
     """Peak supply current of the boosted rising step, in A.
 
-    While the detector holds, ms26 sinks s times the source from vbp and ms26p as much from vbq, so every branch on
-    the two rails carries 1 + s source / ib times its idle current. The core and the unboosted rail keep theirs, the
-    vbq diode and its copy mb14 carry the boost alone, and the output charges the load at the boosted slew rate."""
-    boost = mirror * source
+    While the detector holds, ms26 sinks s times the switched source current from vbp and ms26p as much from vbq,
+    so every branch on the two rails carries 1 + s switched / ib times its idle current. The core and the unboosted
+    rail keep theirs, the vbq diode and its copy mb14 carry the boost alone, ms23 carries the switched current, and
+    the output charges the load at the boosted slew rate."""
+    boost = mirror * switched
     factor = 1 + boost / ib
     steady = STEADY_BRANCHES * ib
     slew = equations.SLEW(I=tail * factor, C_c=cc_swing)
-    return steady + source + 2 * boost + factor * (quiescent - steady) + load * slew
+    return steady + switched + 2 * boost + factor * (quiescent - steady) + load * slew
 
 
 def predict_corner(corner, design, ratios, specification, coefficients):
@@ -584,10 +585,10 @@ def predict_corner(corner, design, ratios, specification, coefficients):
     figures["settle_boost_us"] = (start + remaining / boosted_slew + linear / helped) * 1e6
 
     # Peak of the rising step from the cap s r ib and the branch ratios
-    source = boost_source(corner, found, ib)
+    switched = boost_source(corner, found, ib)
     figures["boost_cap_ua"] = design.boost_mirror * BOOST_SOURCE * ib * 1e6
-    figures["boost_source_na"] = source * 1e9
-    figures["iboost_peak_ua"] = boost_peak(quiescent, ib, source, design.boost_mirror, tail, largest, cc_swing) * 1e6
+    figures["boost_source_na"] = switched * 1e9
+    figures["iboost_peak_ua"] = boost_peak(quiescent, ib, switched, design.boost_mirror, tail, largest, cc_swing) * 1e6
 
     # Offset of the matched pairs referred to the input
     terms = [

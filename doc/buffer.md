@@ -43,7 +43,7 @@ The tests in `tests/test_xschem_benches.py`, `tests/test_xschem_loop.py`, `tests
 
 ## Results
 
-The table is copied from `build/signoff/buffer/spec/table.md` of `signoff run signoff/buffer.toml` on the netlists of commit fb30aee, the buffer as sized for the unboosted rail. The buffer is not laid out yet, so every figure comes from the schematic netlist, and each row's layout item stays open in `signoff/pending`. The rows of the bias core are in `doc/bias_core.md`.
+The table is copied from `build/signoff/buffer/spec/table.md` of the `signoff run signoff/buffer.toml` in `.ci/run` on a fresh clone at commit 842c19d, the buffer as sized for the unboosted rail. The buffer is not laid out yet, so every figure comes from the schematic netlist, and each row's layout item stays open in `signoff/pending`. The rows of the bias core are in `doc/bias_core.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -80,4 +80,4 @@ The supply rejection misses its stretch row at every corner, and the engine has 
 
 Both steps miss 40 us at ss_cold only, where the detector fires late and lets go early (findings A5 and A6 of `doc/design_review.rst`). The boost source now takes its gate from the unboosted rail vbu, but the switch ms24 still sets the peak rather than the boost ratio (A3 and B2), and the peak runs from 7.9 uA at ss_cold to 95.2 uA at ff_hot. After a step to vdd/2, one of the 40 samples at tt still draws more than 1.5 uA 100 us later, 1.56 uA, where the boost decays roughly as 1/t (A4). No mode change left the boost on, and the disabled current stays at or below 0.24 uA.
 
-In the same run the faults compensation_tenth and bias_width_triple_buffer fail the phase-margin and quiescent rows on the schematic, and boost_ratio_zero fails `make check-predictions`, whose boosted step at tt takes the unboosted time without Ms26 and Ms26'. The settling rows can't judge that fault yet, since they miss at ss_cold without it.
+In the same run all six faults were caught. compensation_tenth and bias_width_triple_buffer fail the phase-margin and quiescent rows on the schematic, and boost_ratio_zero fails `make check-predictions`, whose boosted step at tt takes the unboosted time without Ms26 and Ms26'. The settling rows can't judge that fault yet, since they miss at ss_cold without it.

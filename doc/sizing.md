@@ -80,7 +80,7 @@ The boost source ms23 is r = 16 units of the unboosted rail vbu, which the core'
 
 The predicted peak supply current of the rising step takes both rails at that boost. Every branch on vbp and vbn then carries 1 + s I/ib times its idle current, where I is the source current. The core and the unboosted rail keep theirs, the vbq diode and its copy mb14 carry the boost alone, ms23 carries I, and the output charges the 100 pF load at the boosted slew rate. `tests/test_boost.py` holds the peak against a hand calculation of a network of round ratios, and the source against a bisection of its own and against ngspice's current through the two devices at ss_cold, 3.89 nA against the engine's 3.75 nA.
 
-The table gives the engine's figures for the committed sizes (`make predict` at commit 7a03412, s = 22 and r = 16) beside the peak that the step bench measured on the schematic, which the stretch row boost_peak_current prints (`signoff run` on the netlists of commit fb30aee, the same cells).
+The table gives the engine's figures for the committed sizes (`make predict` at commit 7a03412, s = 22 and r = 16) beside the peak that the step bench measured on the schematic, which the stretch row boost_peak_current prints (`signoff run` in `.ci/run` on a fresh clone at commit 842c19d).
 
 | Corner | ib (nA) | s r ib (uA) | Source through ms24 (nA) | r ib (nA) | Predicted peak (uA) | Step bench peak (uA) |
 |---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The switch passes r ib only at ff_hot. Elsewhere the stack of two NMOS gate volt
 
 `make check-predictions` runs the committed netlist at tt and at the corner that the engine names as worst. It powers the buffer up in unity gain to find the operating point, then measures the open loop at both loads, the output noise and supply rejection in unity gain, and the 0.2 V to 1.0 V step with and without boost. The step window is three times the predicted unboosted step time at the slowest corner, so that a step which misses its prediction is still measured. Each figure must lie within its tolerance, and a figure outside it fails the check unless `spec/prediction_misses.toml` lists it with its reason.
 
-The table gives a run of `make check-predictions` at commit 7a03412, at tt and at ss_cold, the corner that the engine names as worst. Relative tolerances compare the ratio, absolute ones the difference. The peak supply current of the boosted step takes 35%, which a factor of 2 either way leaves.
+The table gives the run of `make check-predictions` in `.ci/run` on a fresh clone at commit 842c19d, at tt and at ss_cold, the corner that the engine names as worst. Relative tolerances compare the ratio, absolute ones the difference. The peak supply current of the boosted step takes 35%, which a factor of 2 either way leaves.
 
 | Figure | Tolerance | tt predicted | tt ngspice | ss_cold predicted | ss_cold ngspice | Verdict |
 |---|---|---|---|---|---|---|

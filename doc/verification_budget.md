@@ -19,6 +19,8 @@ With the buffer's small-signal benches, a run of `.ci/run` on a fresh clone at c
 
 With the step, step_idle, startup and powerdown benches, a run of `.ci/run` on a fresh clone at commit af5672c, pinned to 2 cores, took 1043 s. The sign-off took 493 s, of which the spec check took 357 s and the six faults 135 s. The 40 mismatch samples of step_idle at tt are the largest new item. In `signoff sim` runs on this machine they took 226 s of core time in all (at commit 116197f, the same bench), and one run of the step bench about 12 s of one core with its 0.5 us time step. The fault boost_ratio_zero runs `make check-predictions` once more. `make check-benches` took 93 s, with the step bench at tt and at ss_cold added to its runs.
 
+With the brown-out dip in `bias_core_startup`, the re-arm branch of the core and the unboosted rail of the buffer, a run of `.ci/run` on a fresh clone at commit 842c19d, pinned to 2 cores, took 1002 s. The sign-off took 459 s, of which the spec check took 343 s and the six faults 115 s. The dip adds 2.12 ms of simulated time to each run of `bias_core_startup`. `make check-predictions` took 62 s and `make check-benches` 100 s.
+
 Each wall time includes signoff's own start, the model load and the deck. The combined model library of the PDK loads in well under the 16 s that the plan assumed for `sky130.lib.spice` of `libs.tech/ngspice`, so a bench run costs seconds and the model load no longer dominates.
 
 ## Device tables and sizing
