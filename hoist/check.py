@@ -86,7 +86,7 @@ def header(corner, netlist, kit, title):
 
     The decks keep ngspice's default gmin. The kick node sk of the bias core has no DC path but a copy of the
     reference, and at a gmin of 1e-15 the operating point fails and falls back to a state with the start-up
-    injector on, ten times the bias current."""
+    injector on, more than ten times the bias current."""
     library = sizes_file.kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
     return f"""* {title} at {corner.name}
 .lib {library} {corner.process}

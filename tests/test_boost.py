@@ -65,7 +65,7 @@ def stub_peak(ib, mirror, source_units):
     return size.boost_peak(QUIESCENT_UNITS * ib, ib, source_units * ib, mirror, TAIL_UNITS * ib, LOAD, CC_SWING)
 
 
-# Peak current against the hand values
+# Peak current against the closed form
 
 # Each case in nA, branch by branch: the 4 ib that no boost reaches, the source, the two mirrors at s times the
 # source, the other 96 ib times 1 + s source / ib, and 100 pF at the boosted slew 4 ib (1 + s source / ib) / 10 pF.
@@ -79,11 +79,11 @@ PEAK_CASES = [
 
 
 @pytest.mark.parametrize("ib, mirror, source_units, branches", PEAK_CASES)
-def test_peak_against_the_hand_value(ib, mirror, source_units, branches):
+def test_peak_against_the_closed_form(ib, mirror, source_units, branches):
     expected = sum(branches) * 1e-9
     peak = stub_peak(ib, mirror, source_units)
     print(f"test_boost: peak at ib {ib * 1e9:g} nA, s {mirror}, source {source_units} ib: "
-          f"{peak * 1e9:.1f} nA, by hand {expected * 1e9:.1f} nA", flush=True)
+          f"{peak * 1e9:.1f} nA, in closed form {expected * 1e9:.1f} nA", flush=True)
     assert peak == pytest.approx(expected, rel=0.02)
 
 
@@ -91,7 +91,7 @@ def test_peak_without_boost_is_the_quiescent_and_the_unboosted_load_current():
     # Charge 100 pF at 40 nA / 10 pF on top of the 1 uA quiescent
     expected = 1000e-9 + 400e-9
     peak = stub_peak(10e-9, 10, 0)
-    print(f"test_boost: peak without boost {peak * 1e9:.1f} nA, by hand {expected * 1e9:.1f} nA", flush=True)
+    print(f"test_boost: peak without boost {peak * 1e9:.1f} nA, in closed form {expected * 1e9:.1f} nA", flush=True)
     assert peak == pytest.approx(expected, rel=0.02)
 
 

@@ -296,11 +296,8 @@ def test_boost_peak_tolerance(predicted, measured, expected):
     assert check.within("iboost_peak_ua", predicted, measured) is expected
 
 
-def test_a_run_without_boost_peak_fails(tmp_path, tt):
-    netlist = tmp_path / "stub.spice"
-    netlist.write_text(pulse_stub([(2010, 5.0)]))
-    print("test_check: unboosted step alone, so no boost peak is printed", flush=True)
-    found = check.run(check.step_deck(tt, netlist, "sky130A", 200, boost=False), tmp_path / "step")
+def assert_peak_missing(found):
+    """compare must refuse a run that printed no boost peak."""
     assert "iboost_peak_ua" not in found
 
     # Fill every other figure, so that only the peak is missing
@@ -309,6 +306,13 @@ def test_a_run_without_boost_peak_fails(tmp_path, tt):
     measured.update(found)
     with pytest.raises(CheckError, match="ngspice printed no iboost_peak_ua"):
         check.compare(figures(10.0), measured, "tt", {})
+
+
+def test_a_run_without_boost_peak_fails(tmp_path, tt):
+    netlist = tmp_path / "stub.spice"
+    netlist.write_text(pulse_stub([(2010, 5.0)]))
+    print("test_check: unboosted step alone, so no boost peak is printed", flush=True)
+    assert_peak_missing(check.run(check.step_deck(tt, netlist, "sky130A", 200, boost=False), tmp_path / "step"))
 
 
 def garbled_deck(value):
@@ -327,13 +331,7 @@ echo "iboost_peak_ua = {value}"
 @pytest.mark.parametrize("value", ["high", "nan", ""])
 def test_a_garbled_boost_peak_fails(tmp_path, value):
     print(f"test_check: boost peak printed as {value!r}", flush=True)
-    found = check.run(garbled_deck(value), tmp_path / "garbled")
-    assert "iboost_peak_ua" not in found
-    measured = figures(10.0)
-    del measured["iboost_peak_ua"]
-    measured.update(found)
-    with pytest.raises(CheckError, match="ngspice printed no iboost_peak_ua"):
-        check.compare(figures(10.0), measured, "tt", {})
+    assert_peak_missing(check.run(garbled_deck(value), tmp_path / "garbled"))
 
 
 # A value of dots and digits passes the figure pattern but not float()

@@ -30,8 +30,8 @@ START_STEP_US = 2
 CURRENT_REL = 1e-3
 
 # Nodes the powerdown bench reads
-CLAMPED = ["vbp", "vbq", "vcp", "vbn", "vcn", "vsw", "psw", "psw2", "wp", "vo1", "vo2", "r", "z", "vb", "vbb",
-           "xcore.pg", "xcore.ng", "xcore.ns", "xcore.pr", "xcore.st", "xcore.sx"]
+CLAMPED = ["vbp", "vbq", "vbu", "vcp", "vbn", "vcn", "vsw", "psw", "psw2", "wp", "vo1", "vo2", "r", "z", "vb", "vbb",
+           "xcore.pg", "xcore.ng", "xcore.ns", "xcore.pr", "xcore.st", "xcore.sx", "xcore.sk"]
 
 
 # Stub buffers

@@ -115,8 +115,8 @@ ENABLE = PD_FALL + 3
 PD_STOP = ENABLE + START_FOLLOW
 
 # Nodes that pd or the logic clamps to a rail, in the buffer and in its bias core
-CLAMPED = ["vbp", "vbq", "vcp", "vbn", "vcn", "vsw", "psw", "psw2", "wp", "vo1", "vo2", "r", "z", "vb", "vbb",
-           "xcore.pg", "xcore.ng", "xcore.ns", "xcore.pr", "xcore.st", "xcore.sx"]
+CLAMPED = ["vbp", "vbq", "vbu", "vcp", "vbn", "vcn", "vsw", "psw", "psw2", "wp", "vo1", "vo2", "r", "z", "vb", "vbb",
+           "xcore.pg", "xcore.ng", "xcore.ns", "xcore.pr", "xcore.st", "xcore.sx", "xcore.sk"]
 
 
 # Parameters and integration of every bench, up to the start of its .control script
