@@ -31,8 +31,19 @@ SECONDARY_LENGTHS = (0.15,)
 FOLLOWER_LENGTHS = (0.5, 1.0)
 GENERATOR_LENGTH = 0.15
 SATURATION_VT = 3
-BOOST_SOURCE = 16
+BOOST_SOURCE = 20
 BOOST_LENGTH = 8.0
+THRESHOLD_FINGERS = 4
+
+# Units of the decay diode on vbb, each a minimum-width device of the boost length, chained in series
+DECAY_UNIT = {"model": "nfet_01v8", "w": 0.42, "l": BOOST_LENGTH}
+DECAY_UNITS = range(2, 41)
+
+# Wait of row quiescent_after_step after the edge, and the decay time constant at ib that the chain is sized for.
+# Slower decays leave ss_cold's rising step on the boosted offset past 40 us, faster ones let the output gates
+# lag the falling step at ff_hot; the step study in doc/buffer.md settles at every corner from about 55 us to 75 us.
+QUIESCENT_WAIT = 100e-6
+DECAY_TIME = 65e-6
 
 # Branches in units of ib that no boost reaches: the core's own three and the unboosted rail
 STEADY_BRANCHES = 4
@@ -68,6 +79,7 @@ class Design:
     compensation_fingers: int
     output_ratio: int
     boost_mirror: int
+    decay_units: int = 1
 
 
 @dataclass(frozen=True)
@@ -78,6 +90,7 @@ class Ratios:
     follower: int
     branch: int
     output_sense: int
+    replica: int = 1
 
 
 def ratios_from_budget(budget, ib_na):
@@ -85,7 +98,7 @@ def ratios_from_budget(budget, ib_na):
     def whole(current):
         return max(1, math.floor(current / ib_na + 1e-9))
     return Ratios(tail=whole(budget["input_tail"]), follower=whole(budget["followers"] / 2),
-                  branch=whole(budget["folded_cascode"] / 2), output_sense=1)
+                  branch=whole(budget["folded_cascode"] / 2), output_sense=1, replica=whole(budget["boost_idle"]))
 
 
 # Device list
@@ -210,7 +223,7 @@ def devices(design, ratios):
 
     # Boost replica and detector
     half = max(1, ratios.tail // 2)
-    found["ms19"] = source(half, "replica tail")
+    found["ms19"] = source(ratios.replica, "replica tail, on the unboosted rail")
     replica = max(1, design.primary_fingers * half // ratios.tail)
     found["ms2"] = fet(p, design.primary_length, replica, "replica pair, inp")
     found["ms3"] = fet(p, design.primary_length, replica, "replica pair, inn")
@@ -225,17 +238,23 @@ def devices(design, ratios):
     found["ms9"] = fet(p, design.secondary_length, secondary, "replica secondary pair, inn")
     found["ms10"] = fast(n, "replica load")
     found["ms13"] = fast(n, "replica load")
+    found["ms16"] = fast(n, "secondary replica load")
+    found["ms17"] = fast(n, "secondary replica load")
     found["ms12"] = fast(n, "boost minimum-current selector")
+    found["ms21"] = fast(n, "boost minimum-current selector, secondary replica")
     found["ms15"] = fast(n, "boost minimum-current selector")
-    found["ms18"] = device(SOURCE_UNIT, 2, "boost threshold")
+    found["ms22"] = fast(n, "boost minimum-current selector, secondary replica")
+    found["ms18"] = device(SOURCE_UNIT, THRESHOLD_FINGERS, "boost threshold")
     found["ms31"] = switch(p, LOGIC_LENGTH, "hysteresis inverter")
     found["ms32"] = switch(n, LOGIC_LENGTH, "hysteresis inverter")
     found["ms11"] = fet(p, 8.0, 1, "hysteresis current")
     found["ms14"] = switch(p, LOGIC_LENGTH, "hysteresis switch")
     found["ms23"] = source(BOOST_SOURCE, "boost source, r")
     found["ms33"] = fet(p, 0.5, 2, "boost inhibit")
-    found["ms24"] = fet(n, 1.0, 2, "boost switch")
+    found["ms24"] = fet(p, 1.0, 2, "boost switch")
     found["ms25"] = fet(n, BOOST_LENGTH, 1, "boost diode")
+    found["ms40"] = switch(p, LOGIC_LENGTH, "hold switch of the boost diode")
+    found["ms42"] = dict(DECAY_UNIT, units=design.decay_units, role="decay diode, units in series")
     found["ms34"] = switch(n, role="boost inhibit clamp")
     found["ms35"] = switch(n, role="boost inhibit clamp")
     found["ms26"] = fet(n, BOOST_LENGTH, design.boost_mirror, "boost mirror into the pmos rail, s")
@@ -406,30 +425,85 @@ def boost_release(corner, found, ib, coefficients):
 def boost_source(corner, found, ib):
     """Current of the boost source once the detector is on, in A.
 
-    ms23 copies r ib from the unboosted rail, but it reaches the diode ms25 through the switch ms24, whose gate vb
-    rises at most to vdd. The source is therefore cut to the current at which the VGS of ms24, with its source on
-    vbb, and the VGS of ms25 add up to vdd, wherever that lies below r ib."""
+    ms23 copies r ib from the unboosted rail and reaches the diode ms25 through the PMOS switches ms33 and ms24,
+    whose gates sit at vss while the boost is on. The source keeps r ib while the diode's VGS leaves ms23 its
+    saturation voltage below vdd, and is cut to the current at which it does otherwise."""
     vdd = corner.corner.vdd
-    switch, diode = found["ms24"], found["ms25"]
+    diode = found["ms25"]
     cap = width(found["ms23"]) / width(found["mb19"]) * ib
 
-    def stack(current):
-        vbb = corner.look("nfet_01v8", "vgs", diode["l"], vdd / 2, current / width(diode))
-        gate = corner.look("nfet_01v8", "vgs", switch["l"], max(vdd - vbb, 0.05), current / width(switch), vsb=vbb)
-        return vbb + gate
+    def room(current):
+        return vdd - corner.stage.saturation - corner.look("nfet_01v8", "vgs", diode["l"], vdd / 2, current / width(diode))
 
-    if stack(cap) <= vdd:
+    if room(cap) >= 0:
         return cap
 
     # Bisect on a log scale between a leakage level and r ib
     low, high = math.log(cap * 1e-6), math.log(cap)
     for _ in range(60):
         middle = 0.5 * (low + high)
-        if stack(math.exp(middle)) > vdd:
+        if room(math.exp(middle)) < 0:
             high = middle
         else:
             low = middle
     return math.exp(low)
+
+
+def rail_room(corner, boost):
+    """Room left under a rail diode that carries (1 + boost) ib, above the saturation of the boost mirror, in V."""
+    vdd, ib = corner.corner.vdd, corner.bias["ib"]
+    unit = SOURCE_UNIT
+    vsg = corner.look("pfet_01v8", "vgs", unit["l"], vdd / 2, (1 + boost) * ib / (unit["w"] * unit["fingers"]))
+    return vdd - vsg - corner.stage.saturation
+
+
+def boost_mirror(corners):
+    """The largest boost mirror s whose boost s r ib leaves every rail diode room for ms26 at every corner."""
+    mirror = 0
+    while all(rail_room(corner, (mirror + 1) * BOOST_SOURCE) >= 0 for corner in corners):
+        mirror += 1
+        if mirror > 1000:
+            raise SizingError("the rails hold any boost, so the tables look wrong")
+    if mirror == 0:
+        raise SizingError(f"no rail holds a boost of r = {BOOST_SOURCE} ib at every corner")
+    return mirror
+
+
+def vbb_capacitance(corner, found, vbb):
+    """Capacitance that vbb charges and discharges through, with vbb at the given voltage, in F.
+
+    The gates of the chain ms42 face its own inner nodes, which sit near vss. As vbb moves, the current through
+    that capacitance returns through the chain itself, so of each chain unit only the capacitance to the bulk
+    loads vbb. In the step bench at tt the current entering the chain from vbb is twice the current leaving it."""
+    vdd = corner.corner.vdd
+    table = corner.stage.nfet
+    total = 0.0
+    for name in ("ms25", "ms26", "ms26p", "ms42"):
+        entry = found[name]
+        density = table.lookup("id_w", l=entry["l"], vds=vdd / 2, vsb=0.0, vgs=vbb)
+        capacitance = corner.look("nfet_01v8", "cgg_w", entry["l"], vdd / 2, density)
+        if name == "ms42":
+            capacitance -= (corner.look("nfet_01v8", "cgs_w", entry["l"], vdd / 2, density)
+                            + corner.look("nfet_01v8", "cgd_w", entry["l"], vdd / 2, density))
+        total += width(entry) * capacitance
+    return total
+
+
+def boost_decay(corner, found, ib):
+    """Time constant of the boost's decay at the instant ms26 has fallen to ib, in s.
+
+    Once the detector lets go, ms24 and ms40 leave vbb to the diode chain ms42 alone, so vbb falls as a diode
+    discharges a capacitor and the boost current falls roughly as 1/t. At any instant the time constant is the
+    capacitance on vbb over the chain's conductance, and at the instant ms26 carries ib it equals the time since
+    the decay began."""
+    vdd = corner.corner.vdd
+    mirror, chain = found["ms26"], found["ms42"]
+    vbb = corner.look("nfet_01v8", "vgs", mirror["l"], vdd / 2, ib / width(mirror))
+
+    # Take the chain as one device as long as its units together, which holds in weak inversion
+    density = corner.stage.nfet.lookup("id_w", l=chain["l"], vds=vdd / 2, vsb=0.0, vgs=vbb) / chain["units"]
+    conductance = chain["w"] * density * corner.look("nfet_01v8", "gm_id", chain["l"], vdd / 2, density * chain["units"])
+    return vbb_capacitance(corner, found, vbb) / conductance
 
 
 def boost_peak(quiescent, ib, switched, mirror, tail, load, cc_swing):
@@ -459,7 +533,7 @@ def predict_corner(corner, design, ratios, specification, coefficients):
     branch = ratios.branch * ib
     sense = ratios.output_sense * ib
     idle = design.output_ratio * sense
-    boost_idle = max(1, ratios.tail // 2) * ib + 0.25 * ib
+    boost_idle = (ratios.replica + THRESHOLD_FINGERS / SOURCE_UNIT["fingers"]) * ib
     unboosted_rail = ib
     quiescent = ib * (4 + 4 + 2 * ratios.follower + 1) + tail + 3 * branch + idle + 5 * sense + boost_idle + unboosted_rail
 
@@ -559,17 +633,14 @@ def predict_corner(corner, design, ratios, specification, coefficients):
     figures["settle_noboost_us"] = equations.SETTLING(Delta_V=step, v_band=band, SR=slew, f=ugf) * 1e6
     boost = design.boost_mirror * BOOST_SOURCE
     figures["boost_ratio"] = boost
-    diode = found["ms25"]
-    boost_current = BOOST_SOURCE * ib
-    decay_gm = gm(diode, boost_current, vdd / 2)
-    gate_width = width(diode) + width(found["ms26"]) + width(found["ms26p"])
-    mirror_gate = gate_width * corner.look("nfet_01v8", "cgg_w", BOOST_LENGTH, vdd / 2, boost_current / width(diode))
-    decay = mirror_gate / decay_gm
+    decay = boost_decay(corner, found, ib)
     figures["boost_decay_us"] = decay * 1e6
 
     # Charge the mirror gate up to the diode's VGS before the boost flows, while the output slews unboosted
+    diode = found["ms25"]
+    boost_current = BOOST_SOURCE * ib
     diode_vgs = corner.look("nfet_01v8", "vgs", BOOST_LENGTH, vdd / 2, boost_current / width(diode))
-    start = mirror_gate * diode_vgs / boost_current
+    start = vbb_capacitance(corner, found, diode_vgs) * diode_vgs / boost_current
     figures["boost_start_us"] = start * 1e6
 
     # Slew boosted down to the release threshold, then settle linearly while the boost decays
@@ -582,13 +653,19 @@ def predict_corner(corner, design, ratios, specification, coefficients):
     linear = unboosted_tau * math.log(threshold / band)
     helped = 1 + boost * min(1.0, decay / linear)
     remaining = max(step - threshold - slew * start, 0.0)
-    figures["settle_boost_us"] = (start + remaining / boosted_slew + linear / helped) * 1e6
+    settle = start + remaining / boosted_slew + linear / helped
+    figures["settle_boost_us"] = settle * 1e6
 
     # Peak of the rising step from the cap s r ib and the branch ratios
     switched = boost_source(corner, found, ib)
     figures["boost_cap_ua"] = design.boost_mirror * BOOST_SOURCE * ib * 1e6
     figures["boost_source_na"] = switched * 1e9
     figures["iboost_peak_ua"] = boost_peak(quiescent, ib, switched, design.boost_mirror, tail, largest, cc_swing) * 1e6
+
+    # Read the decaying boost at the wait of row quiescent_after_step, as 1/t from the release
+    left = decay / max(QUIESCENT_WAIT - settle, 1e-6)
+    steady = STEADY_BRANCHES * ib
+    figures["iq_after_step_ua"] = (steady + 2 * left * ib + (1 + left) * (quiescent - steady)) * 1e6
 
     # Offset of the matched pairs referred to the input
     terms = [
@@ -655,6 +732,13 @@ def constraints(figures, specification):
     return rows
 
 
+def decay_rows(figures, specification):
+    """Margins of the boost's decay at one corner, which the decay units set after the search."""
+    targets, extra = specification["targets"], specification["margins"]
+    return [("quiescent_after_step",
+             targets["quiescent_current_ua"] * extra["quiescent_after_step_fraction"] - figures["iq_after_step_ua"])]
+
+
 def scale(row):
     """Normalising scale of a row's margin for the search."""
     return {"quiescent_current": 0.1, "open_loop_gain": 3.0, "settling_rise": 5.0, "offset_sigma": 0.5,
@@ -677,6 +761,8 @@ class Engine:
         groups = mismatch.read(Path(folder) / "mismatch.csv")
         self.coefficients = {model: mismatch.fit(groups, model).coefficient for model in ("nfet_01v8", "pfet_01v8")}
         self.ratios = ratios_from_budget(specification["budget"], self.state["tt"].bias["ib"] * 1e9)
+        self.mirror = boost_mirror(self.state.values())
+        print(f"size: boost mirror s = {self.mirror}, the largest that the rails hold at every corner", flush=True)
 
     def predict(self, design):
         return {name: predict_corner(state, design, self.ratios, self.specification, self.coefficients)
@@ -687,6 +773,13 @@ class Engine:
         found = []
         for corner, figures in predictions.items():
             found += [(row, corner, value) for row, value in constraints(figures, self.specification)]
+        return found
+
+    def decay_rows(self, predictions):
+        """The decay's rows at every corner, as (row, corner, value)."""
+        found = []
+        for corner, figures in predictions.items():
+            found += [(row, corner, value) for row, value in decay_rows(figures, self.specification)]
         return found
 
     def headroom_rows(self, design):
@@ -711,16 +804,18 @@ class Engine:
         return predictions["tt"]["iq_ua"] + predictions["tt"]["area_um2"] / 20000
 
 
-def snap(values, lengths):
+def snap(values, lengths, mirror):
+    """A design from the search's values. The search keeps the longest decay chain, whose slow decay the settling
+    prediction does not tell apart from the chain that choose_decay settles on afterwards."""
     primary, secondary, follower = lengths
     counts = [max(1, int(round(value))) for value in values[:5]]
     return Design(primary, secondary, follower, *counts, output_ratio=max(2, int(round(values[5]))),
-                  boost_mirror=max(1, int(round(values[6]))))
+                  boost_mirror=mirror, decay_units=DECAY_UNITS[-1])
 
 
-START = np.array([800.0, 300.0, 50.0, 400.0, 30.0, 30.0, 28.0])
-LOWER = np.array([50.0, 20.0, 4.0, 20.0, 4.0, 8.0, 1.0])
-UPPER = np.array([4000.0, 2000.0, 400.0, 2000.0, 200.0, 60.0, 60.0])
+START = np.array([800.0, 300.0, 50.0, 400.0, 30.0, 30.0])
+LOWER = np.array([50.0, 20.0, 4.0, 20.0, 4.0, 8.0])
+UPPER = np.array([4000.0, 2000.0, 400.0, 2000.0, 200.0, 60.0])
 
 
 def grid():
@@ -737,11 +832,11 @@ def check_headroom(engine):
     best = None
     for lengths in grid():
         def least(x):
-            return min(value for _, _, value in engine.headroom_rows(snap(np.exp(x), lengths)))
+            return min(value for _, _, value in engine.headroom_rows(snap(np.exp(x), lengths, engine.mirror)))
 
         raised = optimize.minimize(lambda x: -least(x), np.log(START), method="COBYLA", constraints=bounds(),
                                    options={"maxiter": 80, "rhobeg": 0.5, "tol": 1e-3})
-        design = snap(np.exp(raised.x), lengths)
+        design = snap(np.exp(raised.x), lengths, engine.mirror)
         rows = engine.headroom_rows(design)
         value = min(value for _, _, value in rows)
         if best is None or value > best[0]:
@@ -758,7 +853,7 @@ def search(engine):
     best = None
     for lengths in grid():
         def to_design(x):
-            return snap(np.exp(x), lengths)
+            return snap(np.exp(x), lengths, engine.mirror)
 
         def worst(x):
             return engine.least(to_design(x))
@@ -785,6 +880,16 @@ def search(engine):
     return best[1]
 
 
+def choose_decay(engine, design):
+    """The fewest decay units whose decay time constant at tt reaches DECAY_TIME."""
+    for units in DECAY_UNITS:
+        candidate = replace(design, decay_units=units)
+        if engine.predict(candidate)["tt"]["boost_decay_us"] >= DECAY_TIME * 1e6:
+            print(f"size: {units} decay units", flush=True)
+            return candidate
+    raise SizingError(f"{DECAY_UNITS.stop - 1} decay units decay faster than {DECAY_TIME * 1e6:g} us at tt")
+
+
 def worst_corner(rows):
     """The corner with the least scaled margin over every row."""
     least = {}
@@ -797,7 +902,9 @@ def worst_corner(rows):
 
 def verify(engine, design):
     """Stop with every row and corner that a design misses."""
-    found = [(row, corner, value) for row, corner, value in engine.rows(engine.predict(design)) if value < 0]
+    predictions = engine.predict(design)
+    found = [(row, corner, value) for row, corner, value in engine.rows(predictions) + engine.decay_rows(predictions)
+             if value < 0]
     if found:
         raise SizingError("no size meets the specification: " + "; ".join(describe(*item) for item in found))
 
@@ -845,7 +952,7 @@ def size(spec_path=spec_file.SPEC, out=SIZES, predictions=PREDICTIONS, folder=ta
     """Size the buffer; stop with the row and corner that no size meets."""
     specification = spec_file.read(spec_path)
     engine = Engine(specification, folder, limits)
-    design = search(engine)
+    design = choose_decay(engine, search(engine))
     verify(engine, design)
     data = sizes_object(engine, design)
     sizes.check(data, "the sized buffer")

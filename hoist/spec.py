@@ -13,7 +13,7 @@ SECTIONS = {
     "targets": ("quiescent_current_ua", "open_loop_gain_db", "phase_margin_deg", "offset_sigma_mv", "offset_shift_mv",
                 "settling_us", "startup_us", "step_low", "step_high", "settle_band_mv"),
     "margins": ("offset_sigma_mv", "headroom_mv", "gain_db", "phase_margin_deg", "quiescent_fraction",
-                "settling_fraction"),
+                "quiescent_after_step_fraction", "settling_fraction"),
 }
 
 # Each target and the locked row that it repeats
