@@ -30,8 +30,11 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(-?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
 # Tolerances, each tight enough to catch a factor of 2 and eta set to 1
 RELATIVE = {"ib_na": 0.3, "iq_ua": 0.3, "ugf_khz": 0.3, "slew_v_per_us": 0.35, "settle_noboost_us": 0.35,
-            "settle_boost_us": 0.35, "boost_release_mv": 0.35, "iboost_peak_ua": 0.35,
-            "noise_1k_uv": 0.4}
+            "settle_boost_us": 0.35, "boost_release_mv": 0.35, "iboost_peak_ua": 0.35, "boost_decay_us": 0.35,
+            "boost_decay_op_us": 0.35, "noise_1k_uv": 0.4}
+
+# A measured figure held against a second calculation from the same run, within the tolerance of the figure
+SECOND = {"boost_decay_op_us": "boost_decay_us"}
 ABSOLUTE = {"gain_db": 4.0, "pm_deg_10p": 10.0, "pm_deg_100p": 10.0, "psrr_db": 5.0}
 
 
@@ -53,7 +56,8 @@ class Result:
         error = (self.measured / self.predicted - 1) * 100 if self.figure in RELATIVE else self.measured - self.predicted
         unit = "%" if self.figure in RELATIVE else ""
         verdict = "pass" if self.within else ("listed miss" if self.listed else "FAIL")
-        return (f"{self.corner:8s} {self.figure:18s} predicted {self.predicted:10.4g} measured {self.measured:10.4g} "
+        against = "timed" if self.figure in SECOND else "predicted"
+        return (f"{self.corner:8s} {self.figure:18s} {against} {self.predicted:10.4g} measured {self.measured:10.4g} "
                 f"error {error:+7.1f}{unit} ({band}) {verdict}")
 
 
@@ -190,6 +194,52 @@ echo "psrr_db = $&psrr_db"
 """
 
 
+def decay_units(netlist):
+    """Units of the decay chain ms42 in a buffer netlist."""
+    try:
+        text = Path(netlist).read_text()
+    except FileNotFoundError:
+        raise CheckError(f"no netlist at {netlist}") from None
+    units = len(re.findall(r"^xms42_\d+ ", text, flags=re.MULTILINE))
+    if units == 0:
+        raise CheckError(f"{netlist} holds no decay chain ms42")
+    return units
+
+
+def decay_probes(corner, units, start):
+    """Control lines that time the boost's decay and recompute it from the operating point at that instant.
+
+    The decay time constant is the boost current over its rate of fall at the instant ms26 has fallen to ib, the
+    current of the unboosted rail diode mb19. The second figure is the gate capacitance on vbb over the
+    conductance of the discharge path there, the current entering the chain's top unit times gm/ID of ms26."""
+    def vector(device, model, quantity):
+        return f"@m.xdut.x{device}.msky130_fd_pr__{model}_01v8[{quantity}]"
+
+    on_vbb = [("ms25_1", "nfet"), ("ms26_1", "nfet"), ("ms26p_1", "nfet")] + [(f"ms42_{unit}", "nfet") for unit in range(1, units + 1)]
+    saved = [vector("ms26_1", "nfet", "id"), vector("ms26_1", "nfet", "gm"), vector("mb19_1", "pfet", "id"),
+             vector(f"ms42_{units}", "nfet", "id")] + [vector(device, model, "cgg") for device, model in on_vbb]
+    lines = [f"let decay_unboosted = abs({vector('mb19_1', 'pfet', 'id')})",
+             f"meas tran decay_ib find decay_unboosted at={start}u",
+             f"let decay_boost = abs({vector('ms26_1', 'nfet', 'id')})",
+             f"meas tran decay_at when decay_boost=$&decay_ib fall=1 from={start}u",
+             "let decay_rate = deriv(decay_boost)",
+             "meas tran decay_slope find decay_rate at=$&decay_at",
+             "let boost_decay_us = -1e6 * decay_ib / decay_slope",
+             'echo "boost_decay_us = $&boost_decay_us"',
+             f"let decay_gm_vector = {vector('ms26_1', 'nfet', 'gm')}",
+             "meas tran decay_gm find decay_gm_vector at=$&decay_at",
+             f"let decay_chain_vector = abs({vector(f'ms42_{units}', 'nfet', 'id')})",
+             "meas tran decay_chain find decay_chain_vector at=$&decay_at",
+             "let decay_capacitance = 0"]
+    for index, (device, model) in enumerate(on_vbb):
+        lines += [f"let decay_cgg{index} = {vector(device, model, 'cgg')}",
+                  f"meas tran decay_c{index} find decay_cgg{index} at=$&decay_at",
+                  f"let decay_capacitance = decay_capacitance + decay_c{index}"]
+    lines += ["let boost_decay_op_us = 1e6 * decay_capacitance / (decay_chain * decay_gm / decay_ib)",
+              'echo "boost_decay_op_us = $&boost_decay_op_us"']
+    return "save all " + " ".join(saved), "\n".join(lines) + "\n"
+
+
 def step_deck(corner, netlist, kit, window_us, boost):
     """Power-up at the low step level, then the rising step in unity gain with or without boost."""
     ramp = f"pwl(0 0 {RAMP_US}u {corner.vdd})"
@@ -200,6 +250,7 @@ def step_deck(corner, netlist, kit, window_us, boost):
     inhibit = "0" if boost else ramp
 
     # Read the input difference where the detector lets go, as the output closes on the input
+    save, decay = decay_probes(corner, decay_units(netlist), start) if boost else ("", "")
     release = "" if not boost else f"""meas tran released when v(xdut.vb)={corner.vdd / 2} fall=1 td={start}u
 meas tran out_at_release find v(out) at=released
 let boost_release_mv = ({high} - out_at_release) * 1000
@@ -217,6 +268,7 @@ xdut vdd 0 inp out out pd en boost_inh buffer
 rl out mid 1e6
 cl out mid 100p
 .control
+{save}
 tran 0.1u {start + window_us}u 0 0.5u uic
 let settled = abs(v(out) - {high})
 meas tran t10 when v(out)={low + 0.1 * (high - low)} rise=1 from={start}u
@@ -226,7 +278,7 @@ let slew = {0.8 * (high - low)} / (t90 - t10) / 1e6
 let settle = (last_out - {start}u) * 1e6
 echo "slew_v_per_us{'_boost' if boost else ''} = $&slew"
 echo "{name} = $&settle"
-{release}.endc
+{release}{decay}.endc
 .end
 """
 
@@ -258,9 +310,16 @@ def run(text, folder):
 
 
 def compare(predicted, measured, corner, misses):
-    """Every figure that has a tolerance, judged at one corner."""
+    """Every figure that has a tolerance, judged at one corner: the second calculations of SECOND against their
+    measured figure, the rest against the engine's predictions."""
     results = []
-    for figure in sorted({*RELATIVE, *ABSOLUTE}):
+    for figure, reference in SECOND.items():
+        for name in (figure, reference):
+            if name not in measured:
+                raise CheckError(f"ngspice printed no {name} at {corner}")
+        ok = within(figure, measured[reference], measured[figure])
+        results.append(Result(figure, corner, measured[reference], measured[figure], ok, "" if ok else misses.get((figure, corner), "")))
+    for figure in sorted({*RELATIVE, *ABSOLUTE} - set(SECOND)):
         if figure not in predicted:
             raise CheckError(f"the predictions at {corner} hold no {figure}")
         if figure not in measured:

@@ -40,10 +40,10 @@ DECAY_UNIT = {"model": "nfet_01v8", "w": 0.42, "l": BOOST_LENGTH}
 DECAY_UNITS = range(2, 41)
 
 # Wait of row quiescent_after_step after the edge, and the decay time constant at ib that the chain is sized for.
-# Slower decays leave ss_cold's rising step on the boosted offset past 40 us, faster ones let the output gates
-# lag the falling step at ff_hot; the step study in doc/buffer.md settles at every corner from about 55 us to 75 us.
+# A faster decay lets the output gates lag the falling step at ff_hot, a slower one leaves the boost too high at the
+# wait in the worst mismatch samples; doc/buffer.md gives the step study that sets it.
 QUIESCENT_WAIT = 100e-6
-DECAY_TIME = 65e-6
+DECAY_TIME = 60e-6
 
 # Branches in units of ib that no boost reaches: the core's own three and the unboosted rail
 STEADY_BRANCHES = 4

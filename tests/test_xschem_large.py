@@ -222,6 +222,129 @@ def test_dead_buffer_after_step(decks, tmp_path):
     assert figures["iq_after_step_ua"] == GUARD
 
 
+# Decaying boost after a step
+# A boost of amplitude A that jumps at an edge and decays with time constant tau has the mean
+# A*tau*(exp(-100/tau) - exp(-150/tau))/50 over the bench's window, 100 us to 150 us after the edge, so each case sets
+# A to give a chosen window mean. At tau 10 us that puts A near 0.1 A, which the ideal supply source does not mind.
+UP_MS = 5
+DOWN_MS = 9
+WINDOW_START_US = 100
+WINDOW_END_US = 150
+IDLE_UA = 0.6
+IDLE_STEP_US = 1
+
+
+def decaying(idle_ua, *boosts):
+    """A supply of idle_ua in uA plus, for each (edge in ms, amplitude in uA, tau in us), a boost that jumps at the
+    edge and decays as exp(-(t - edge)/tau)."""
+    terms = [f"{amplitude:.9g}u*u(time - {edge:g}m)*exp(-max(time - {edge:g}m, 0)/{tau:g}u)"
+             for edge, amplitude, tau in boosts]
+    return {"supply": idle_ua, "parts": [f"bboost vdd vss i = {' + '.join(terms) or 0}"]}
+
+
+def window_mean_ua(idle_ua, amplitude_ua, tau_us, start_us=WINDOW_START_US, end_us=WINDOW_END_US):
+    """The mean of idle_ua plus a decaying boost from start_us to end_us after its edge."""
+    boost_ua = amplitude_ua * tau_us * (math.exp(-start_us / tau_us) - math.exp(-end_us / tau_us))
+    return idle_ua + boost_ua / (end_us - start_us)
+
+
+def amplitude_ua(mean_ua, tau_us):
+    """The amplitude that puts the window mean at mean_ua."""
+    return (mean_ua - IDLE_UA) / window_mean_ua(0, 1, tau_us)
+
+
+def edge_boosts(up_ua, down_ua, tau_us):
+    """The boosts that give window means up_ua after the up edge and down_ua after the down edge."""
+    return [(edge, amplitude_ua(mean_ua, tau_us), tau_us) for edge, mean_ua in [(UP_MS, up_ua), (DOWN_MS, down_ua)]
+            if mean_ua > IDLE_UA]
+
+
+# Tolerance of a decaying boost
+# ngspice's avg integrates only the points between from= and to= and divides by their span, so either end of the
+# window may sit up to one 1 us step inside. A decaying boost then reads between its means over the window cut short
+# by one step at the start and at the end.
+def window_bounds_ua(mean_ua, tau_us):
+    amplitude = amplitude_ua(mean_ua, tau_us)
+    return (window_mean_ua(IDLE_UA, amplitude, tau_us, start_us=WINDOW_START_US + IDLE_STEP_US),
+            window_mean_ua(IDLE_UA, amplitude, tau_us, end_us=WINDOW_END_US - IDLE_STEP_US))
+
+
+SHORT_WINDOW = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                 reason="ngspice's avg averages only the bench's 1 us points inside the window, which "
+                                        "here run from 100.5 us to 149.5 us after the edge, so the bench reads a "
+                                        "decaying boost low, by 3.4 % of the boost at tau 10 us and 0.6 % at 30 us")
+MISSED_LIMIT = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                 reason="the bench's window runs from 100.5 us to 149.5 us after the edge, not from "
+                                        "100 us to 150 us, so a boost that decays with tau 10 us to a window mean "
+                                        "of 1.51 uA reads 1.479 uA and passes the row")
+
+DECAYS = [
+    ("after the up edge, tau 10 us", 1.2, IDLE_UA, 10),
+    ("after the down edge, tau 10 us", IDLE_UA, 1.2, 10),
+    pytest.param("just past the limit after the up edge, tau 10 us", 1.51, 1.49, 10, marks=MISSED_LIMIT,
+                 id="just past the limit after the up edge, tau 10 us"),
+    pytest.param("just past the limit after the down edge, tau 10 us", 1.49, 1.51, 10, marks=MISSED_LIMIT,
+                 id="just past the limit after the down edge, tau 10 us"),
+    ("just inside the limit, tau 10 us", 1.49, 1.49, 10),
+    ("after the up edge, tau 30 us", 1.2, IDLE_UA, 30),
+    ("after the down edge, tau 30 us", IDLE_UA, 1.2, 30),
+    ("just past the limit after the up edge, tau 30 us", 1.51, 1.49, 30),
+    ("just past the limit after the down edge, tau 30 us", 1.49, 1.51, 30),
+    ("just inside the limit, tau 30 us", 1.49, 1.49, 30),
+]
+
+
+@pytest.mark.parametrize("case, up_ua, down_ua, tau_us", DECAYS,
+                         ids=[case[0] if isinstance(case, tuple) else case.id for case in DECAYS])
+def test_decaying_boost_after_step(decks, tmp_path, case, up_ua, down_ua, tau_us):
+    stub = buffer(**decaying(IDLE_UA, *edge_boosts(up_ua, down_ua, tau_us)), **FOLLOWER)
+    figures = run_bench(decks, tmp_path, "step_idle", stub, IDLE_NAMES)
+    print(f"{case}: " + ", ".join(f"{name} = {figures[name]:g}" for name in IDLE_NAMES))
+
+    # Each edge within one step of its window
+    for name, mean_ua in [("iq_up_ua", up_ua), ("iq_down_ua", down_ua)]:
+        lower, upper = window_bounds_ua(mean_ua, tau_us)
+        print(f"{case}: {name} = {figures[name]:.6g}, window mean {mean_ua}, one step in {lower:.6g} to {upper:.6g}")
+        assert lower * (1 - CURRENT_REL) <= figures[name] <= upper * (1 + CURRENT_REL)
+
+    # Larger of the two
+    larger = "iq_up_ua" if up_ua >= down_ua else "iq_down_ua"
+    assert figures["iq_after_step_ua"] == figures[larger]
+
+    # Row against the window mean
+    assert (figures["iq_after_step_ua"] <= LIMIT_UA) == (max(up_ua, down_ua) <= LIMIT_UA)
+
+
+# Window of a decaying boost
+# With the window exactly 100 us to 150 us, only the trapezoid rule over 1 us points would part the bench's figure
+# from the closed form: it reads an exponential high by (step/tau)**2/12 of the boost, 8e-4 at tau 10 us.
+@pytest.mark.parametrize("tau_us", [pytest.param(10, marks=SHORT_WINDOW), pytest.param(30, marks=SHORT_WINDOW)])
+def test_decaying_boost_reads_its_window_mean(decks, tmp_path, tau_us):
+    mean_ua = 1.2
+    stub = buffer(**decaying(IDLE_UA, *edge_boosts(mean_ua, IDLE_UA, tau_us)), **FOLLOWER)
+    figures = run_bench(decks, tmp_path, "step_idle", stub, IDLE_NAMES)
+    tolerance_ua = (mean_ua - IDLE_UA) * (IDLE_STEP_US / tau_us) ** 2 / 12 + CURRENT_REL * mean_ua
+    print(f"tau {tau_us} us: iq_up_ua = {figures['iq_up_ua']:.6g}, expected {mean_ua} within {tolerance_ua:.2g}")
+    assert figures["iq_up_ua"] == pytest.approx(mean_ua, abs=tolerance_ua)
+
+
+# Boost held after a step
+HELD = [
+    ("held after the up edge", current(IDLE_UA, (UP_MS, 5)), 5, 5),
+    ("held after the down edge", current(IDLE_UA, (DOWN_MS, 5)), IDLE_UA, 5),
+]
+
+
+@pytest.mark.parametrize("case, supply, up_ua, down_ua", HELD, ids=[case[0] for case in HELD])
+def test_held_boost_after_step(decks, tmp_path, case, supply, up_ua, down_ua):
+    figures = run_bench(decks, tmp_path, "step_idle", buffer(supply=supply, **FOLLOWER), IDLE_NAMES)
+    print(f"{case}: " + ", ".join(f"{name} = {figures[name]:g}" for name in IDLE_NAMES))
+    assert figures["iq_up_ua"] == pytest.approx(up_ua, rel=CURRENT_REL)
+    assert figures["iq_down_ua"] == pytest.approx(down_ua, rel=CURRENT_REL)
+    assert figures["iq_after_step_ua"] == pytest.approx(max(up_ua, down_ua), rel=CURRENT_REL)
+    assert figures["iq_after_step_ua"] > LIMIT_UA
+
+
 # Start and restart
 # The supply ramp ends at 10 ms, the input moves at 12 ms and 16 ms, and pd is high from 13.5 ms to 14 ms.
 # A buffer that is off while the load holds out at vdd/2 sits in the band, since the input is there too, so only
