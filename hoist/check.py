@@ -240,8 +240,9 @@ def decay_probes(corner, units, start):
     return "save all " + " ".join(saved), "\n".join(lines) + "\n"
 
 
-def step_deck(corner, netlist, kit, window_us, boost):
-    """Power-up at the low step level, then the rising step in unity gain with or without boost."""
+def step_deck(corner, netlist, kit, window_us, boost, decay=False):
+    """Power-up at the low step level, then the rising step in unity gain with or without boost, and with decay
+    the timing of the boost's decay."""
     ramp = f"pwl(0 0 {RAMP_US}u {corner.vdd})"
     low, high = STEP
     band = BAND_MV / 1000
@@ -250,7 +251,7 @@ def step_deck(corner, netlist, kit, window_us, boost):
     inhibit = "0" if boost else ramp
 
     # Read the input difference where the detector lets go, as the output closes on the input
-    save, decay = decay_probes(corner, decay_units(netlist), start) if boost else ("", "")
+    save, decay = decay_probes(corner, decay_units(netlist), start) if boost and decay else ("", "")
     release = "" if not boost else f"""meas tran released when v(xdut.vb)={corner.vdd / 2} fall=1 td={start}u
 meas tran out_at_release find v(out) at=released
 let boost_release_mv = ({high} - out_at_release) * 1000
@@ -344,7 +345,7 @@ def measure(corner, netlist, kit, window_us, folder):
         measured["ugf_khz"] = measured["ugf_khz_100p"]
     measured.update(run(closed_deck(corner, netlist, kit, settled), folder / "closed"))
     measured.update(run(step_deck(corner, netlist, kit, window_us, boost=False), folder / "step"))
-    measured.update(run(step_deck(corner, netlist, kit, window_us, boost=True), folder / "boost"))
+    measured.update(run(step_deck(corner, netlist, kit, window_us, boost=True, decay=True), folder / "boost"))
     return measured
 
 

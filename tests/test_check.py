@@ -340,3 +340,87 @@ def test_a_garbled_number_fails_as_a_check_error(tmp_path, value):
     print(f"test_check: boost peak printed as {value!r}", flush=True)
     with pytest.raises(CheckError):
         check.run(garbled_deck(value), tmp_path / "garbled")
+
+
+# Decay of the boost
+
+# A stub whose vbb is charged by a pulse and then left to a chain of four diode-connected units, with the gates of
+# ms25, ms26 and ms26p on it, and 10 nA in the unboosted rail diode mb19
+DECAY_STUB = STUB.replace(f"r2 n2 out {R2}", "r2 n2 out 1").replace(".ends buffer", """xmb19_1 nu nu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8
+iu nu 0 10n
+iboost 0 vbb pwl(0 0 2010u 0 2010.1u 200n 2015u 200n 2015.1u 0)
+xms25_1 0 vbb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8
+xms26_1 vdd vbb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 nf=2
+xms26p_1 vdd vbb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 nf=2
+xms42_1 c1 vbb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8
+xms42_2 c2 vbb c1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8
+xms42_3 c3 vbb c2 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8
+xms42_4 vbb vbb c3 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8
+.ends buffer""")
+
+# Time the boost from twice ib down to ib as well; in a 1/t fall that takes half the time constant at ib
+HALF_TIME = """let decay_double = 2 * decay_ib
+meas tran decay_at_double when decay_boost=$&decay_double fall=1 from=2000u
+let decay_half_us = 1e6 * (decay_at - decay_at_double)
+echo "decay_half_us = $&decay_half_us"
+.endc"""
+
+
+def test_decay_units_counts_the_chain(tmp_path):
+    netlist = tmp_path / "stub.spice"
+    netlist.write_text(DECAY_STUB)
+    assert check.decay_units(netlist) == 4
+
+
+def test_a_netlist_without_decay_chain_fails(tmp_path):
+    netlist = tmp_path / "stub.spice"
+    netlist.write_text(STUB)
+    with pytest.raises(CheckError, match="no decay chain"):
+        check.decay_units(netlist)
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(CheckError, match="no netlist"):
+        check.decay_units(tmp_path / "absent.spice")
+
+
+def test_decay_matches_its_half_time_and_the_operating_point(tmp_path, tt):
+    netlist = tmp_path / "stub.spice"
+    netlist.write_text(DECAY_STUB)
+    print("test_check: boosted step of the decay stub", flush=True)
+    deck = check.step_deck(tt, netlist, "sky130A", 400, boost=True, decay=True).replace(".endc", HALF_TIME, 1)
+    found = check.run(deck, tmp_path / "decay")
+    print(f"test_check: decay {found['boost_decay_us']:.2f} us, from the operating point "
+          f"{found['boost_decay_op_us']:.2f} us, twice the half time {2 * found['decay_half_us']:.2f} us", flush=True)
+    assert found["boost_decay_us"] == pytest.approx(2 * found["decay_half_us"], rel=0.1)
+    assert found["boost_decay_op_us"] == pytest.approx(found["boost_decay_us"], rel=0.1)
+
+
+@pytest.mark.parametrize("timed, recomputed, expected", [
+    (10.0, 13.49, True),
+    (10.0, 13.51, False),
+    (7.4, 10.0, False),
+    (10.0, 6.51, True),
+    (10.0, 6.49, False),
+])
+def test_second_calculation_of_the_decay(timed, recomputed, expected):
+    measured = figures(10.0)
+    measured.update(boost_decay_us=timed, boost_decay_op_us=recomputed)
+    results = check.compare(figures(10.0) | {"boost_decay_us": timed}, measured, "tt", {})
+    second = [result for result in results if result.figure == "boost_decay_op_us"]
+    print(f"test_check: {second[0].line()}", flush=True)
+    assert second[0].within is expected
+
+
+def test_a_run_without_the_second_calculation_fails():
+    measured = figures(10.0)
+    del measured["boost_decay_op_us"]
+    with pytest.raises(CheckError, match="ngspice printed no boost_decay_op_us"):
+        check.compare(figures(10.0), measured, "tt", {})
+
+
+def test_a_run_without_the_decay_fails():
+    measured = figures(10.0)
+    del measured["boost_decay_us"]
+    with pytest.raises(CheckError, match="ngspice printed no boost_decay_us"):
+        check.compare(figures(10.0), measured, "tt", {})
