@@ -3,7 +3,9 @@
 import math
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 from scipy import optimize
@@ -16,7 +18,6 @@ LIMITS = ROOT / "signoff" / "buffer.limits.toml"
 SIZES = ROOT / "cells" / "buffer.sizes.json"
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf", "fs")
 STACK_TOLERANCE = 2e-3
-SIMULATION_TOLERANCE = 0.30
 
 # Stub network, currents in units of ib
 QUIESCENT_UNITS = 100
@@ -44,21 +45,6 @@ def committed():
 def source_ratio(found):
     """r, the width of ms23 over that of the unboosted rail diode mb19."""
     return size.width(found["ms23"]) / size.width(found["mb19"])
-
-
-def stack(corner, found, current):
-    """VGS of the switch ms24 over vbb plus VGS of the diode ms25, in V, at one current."""
-    vdd = corner.corner.vdd
-    switch, diode = found["ms24"], found["ms25"]
-
-    # Settle the diode at its own drain voltage, where the engine reads it at vdd/2
-    vbb = vdd / 2
-    for _ in range(20):
-        vbb = corner.look("nfet_01v8", "vgs", diode["l"], vbb, current / size.width(diode))
-
-    # Add the switch with its source on vbb
-    gate = corner.look("nfet_01v8", "vgs", switch["l"], vdd - vbb, current / size.width(switch), vsb=vbb)
-    return vbb + gate
 
 
 def stub_peak(ib, mirror, source_units):
@@ -111,57 +97,89 @@ def test_peak_follows_ib():
 
 # Boost source on the committed sizes
 
+def room(corner, found, current):
+    """vdd less the saturation of ms23 and the VGS of the diode ms25 at one current, in V."""
+    vdd = corner.corner.vdd
+    diode = found["ms25"]
+
+    # Settle the diode at its own drain voltage, where the engine reads it at vdd/2
+    vbb = vdd / 2
+    for _ in range(20):
+        vbb = corner.look("nfet_01v8", "vgs", diode["l"], vbb, current / size.width(diode))
+    return vdd - corner.stage.saturation - vbb
+
+
 @pytest.mark.parametrize("name", CORNERS)
 def test_boost_source_at_each_corner(engine, committed, name):
     _, found = committed
     corner = engine.state[name]
-    vdd, ib = corner.corner.vdd, corner.bias["ib"]
+    ib = corner.bias["ib"]
     limit = source_ratio(found) * ib
     current = size.boost_source(corner, found, ib)
     print(f"test_boost: {name} boost source {current * 1e9:.3f} nA of r ib {limit * 1e9:.3f} nA, "
-          f"stack {stack(corner, found, current):.4f} V at vdd {vdd} V", flush=True)
+          f"room {room(corner, found, current) * 1e3:.1f} mV", flush=True)
     assert current <= limit
     if current < limit:
-        assert stack(corner, found, current) == pytest.approx(vdd, abs=STACK_TOLERANCE)
+        assert room(corner, found, current) == pytest.approx(0.0, abs=STACK_TOLERANCE)
     else:
-        assert stack(corner, found, limit) <= vdd
+        assert room(corner, found, limit) >= 0
 
 
-def made_up_switch(engine, committed, label, switch):
-    """The boost source at tt with ms24 replaced, and r ib."""
+def made_up_diode(engine, committed, name, label, diode):
+    """The boost source at one corner with ms25 replaced, and r ib."""
     _, found = committed
-    corner = engine.state["tt"]
+    corner = engine.state[name]
     ib = corner.bias["ib"]
     limit = source_ratio(found) * ib
-    current = size.boost_source(corner, dict(found, ms24=switch), ib)
-    print(f"test_boost: tt {label} switch {size.width(switch):g} um / {switch['l']:g} um passes "
+    current = size.boost_source(corner, dict(found, ms25=diode), ib)
+    print(f"test_boost: {name} {label} diode {size.width(diode):g} um / {diode['l']:g} um passes "
           f"{current * 1e9:.3f} nA of r ib {limit * 1e9:.3f} nA", flush=True)
     return current, limit
 
 
-def test_a_huge_switch_passes_r_ib(engine, committed):
-    current, limit = made_up_switch(engine, committed, "huge", size.fet("nfet_01v8", 1.0, 10000, "boost switch"))
+class Squeezed:
+    """A corner whose saturation voltage is made up, to close the room under the boost source."""
+
+    def __init__(self, base, saturation):
+        self.corner, self.look, self.bias = base.corner, base.look, base.bias
+        self.stage = SimpleNamespace(saturation=saturation)
+
+
+SQUEEZE = 0.5
+
+
+def test_a_wide_diode_passes_r_ib(engine, committed):
+    current, limit = made_up_diode(engine, committed, "ss_cold", "wide", size.fet("nfet_01v8", 8.0, 100, "boost diode"))
     assert current == limit
 
 
-def test_a_tiny_switch_cuts_the_source(engine, committed):
-    tiny = {"model": "nfet_01v8", "w": size.MINIMUM_WIDTH, "l": 8.0, "units": 1, "role": "boost switch"}
-    current, limit = made_up_switch(engine, committed, "tiny", tiny)
-    assert current < limit / 4
-
-
-@pytest.mark.parametrize("name, lesser", [("ff_hot", "r ib"), ("ss_cold", "stack")])
-def test_boost_source_takes_the_lesser_in_both_orders(engine, committed, name, lesser):
+def test_a_squeezed_corner_cuts_the_source(engine, committed):
     _, found = committed
-    corner = engine.state[name]
-    vdd, ib = corner.corner.vdd, corner.bias["ib"]
+    corner = Squeezed(engine.state["ss_cold"], SQUEEZE)
+    ib = corner.bias["ib"]
+    limit = source_ratio(found) * ib
+    current = size.boost_source(corner, found, ib)
+    print(f"test_boost: ss_cold with {SQUEEZE} V of saturation passes {current * 1e9:.3f} nA of r ib "
+          f"{limit * 1e9:.3f} nA", flush=True)
+    assert current < limit / 2
+
+
+@pytest.mark.parametrize("name, saturation, lesser", [("tt", None, "r ib"), ("ss_cold", SQUEEZE, "room")])
+def test_boost_source_takes_the_lesser_in_both_orders(engine, committed, name, saturation, lesser):
+    _, found = committed
+    corner = Squeezed(engine.state[name], saturation) if saturation else engine.state[name]
+    ib = corner.bias["ib"]
     limit = source_ratio(found) * ib
 
-    # Find where the stack reaches vdd, searching up to 4 r ib so that either order can show
-    crossing = math.exp(optimize.brentq(lambda value: stack(corner, found, math.exp(value)) - vdd,
-                                        math.log(limit * 1e-3), math.log(limit * 4), xtol=1e-9))
+    # Find where the room closes, searching up to 4 r ib, the top of the tables for the committed diode
+    top = limit * 4
+    if room(corner, found, top) >= 0:
+        crossing = math.inf
+    else:
+        crossing = math.exp(optimize.brentq(lambda value: room(corner, found, math.exp(value)),
+                                            math.log(limit * 1e-4), math.log(top), xtol=1e-9))
     current = size.boost_source(corner, found, ib)
-    print(f"test_boost: {name} r ib {limit * 1e9:.3f} nA, stack limit {crossing * 1e9:.3f} nA, "
+    print(f"test_boost: {name} r ib {limit * 1e9:.3f} nA, room closes at {crossing * 1e9:.3f} nA, "
           f"boost source {current * 1e9:.3f} nA", flush=True)
     if lesser == "r ib":
         assert limit < 0.9 * crossing
@@ -170,7 +188,64 @@ def test_boost_source_takes_the_lesser_in_both_orders(engine, committed, name, l
     assert current == pytest.approx(min(limit, crossing), rel=0.02)
 
 
-# Second simulation of the stack
+# Boost mirror against the rails' room
+
+def test_boost_mirror_is_the_largest_the_rails_hold(engine):
+    mirror = engine.mirror
+    rooms = {name: size.rail_room(corner, mirror * size.BOOST_SOURCE) for name, corner in engine.state.items()}
+    beyond = {name: size.rail_room(corner, (mirror + 1) * size.BOOST_SOURCE) for name, corner in engine.state.items()}
+    print(f"test_boost: s = {mirror}; room at s r, in mV: "
+          + ", ".join(f"{name} {value * 1e3:.1f}" for name, value in rooms.items())
+          + f"; at (s + 1) r the least is {min(beyond.values()) * 1e3:.1f} mV at {min(beyond, key=beyond.get)}", flush=True)
+    assert all(value >= 0 for value in rooms.values())
+    assert min(beyond.values()) < 0
+
+
+def test_rail_room_shrinks_as_the_boost_grows(engine):
+    corner = engine.state["ss_cold"]
+    small, large = size.rail_room(corner, 10), size.rail_room(corner, 100)
+    print(f"test_boost: ss_cold rail room {small * 1e3:.1f} mV at 10 ib, {large * 1e3:.1f} mV at 100 ib", flush=True)
+    assert large < small
+
+
+# Decay chain
+
+def test_decay_units_reach_the_decay_time_and_no_fewer_do(engine, committed):
+    data, _ = committed
+    design, ratios = size.design_of(data)
+    engine.ratios = ratios
+    chosen = engine.predict(design)["tt"]["boost_decay_us"]
+    fewer = engine.predict(replace(design, decay_units=design.decay_units - 1))["tt"]["boost_decay_us"]
+    print(f"test_boost: {design.decay_units} decay units give {chosen:.1f} us at tt, one fewer {fewer:.1f} us, "
+          f"against {size.DECAY_TIME * 1e6:g} us", flush=True)
+    assert chosen >= size.DECAY_TIME * 1e6 > fewer
+
+
+def test_decay_follows_the_chain_length(engine, committed):
+    _, found = committed
+    corner = engine.state["tt"]
+    ib = corner.bias["ib"]
+    short = size.boost_decay(corner, dict(found, ms42=dict(found["ms42"], units=8)), ib)
+    long = size.boost_decay(corner, dict(found, ms42=dict(found["ms42"], units=16)), ib)
+    print(f"test_boost: decay at tt with 8 units {short * 1e6:.1f} us, with 16 units {long * 1e6:.1f} us", flush=True)
+    assert 1.5 < long / short < 3
+
+
+# Second simulation of the diode
+
+DIODE_DECK = """* boost diode at {name}
+.lib {library} {process}
+.temp {temp}
+ibias 0 vbb {current}
+{diode}
+.control
+op
+let node = v(vbb)
+echo "vbb = $&node"
+.endc
+.end
+"""
+
 
 def instance(name, entry, drain, gate, source, body):
     """The first unit of a device as the netlist template writes it."""
@@ -179,58 +254,39 @@ def instance(name, entry, drain, gate, source, body):
     return text + (f" nf={count}" if count > 1 else "")
 
 
-STACK_DECK = """* boost switch and diode at {name}
-.lib {library} {process}
-.temp {temp}
-.option gmin=1e-15
-vdd vdd 0 {vdd}
-{switch}
-{diode}
-.control
-op
-let current = -i(vdd)
-let node = v(vbb)
-echo "current = $&current"
-echo "vbb = $&node"
-.endc
-.end
-"""
-
-
-def test_boost_source_against_ngspice(engine, committed, tmp_path):
+def test_boost_diode_against_ngspice(engine, committed, tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     data, found = committed
     devices = data["devices"]
-    assert devices["ms24"]["units"] == devices["ms25"]["units"] == 1
+    assert devices["ms25"]["units"] == 1
 
-    # Check the instances against the netlist
+    # Check the instance against the netlist
     netlisted = (ROOT / "cells" / "buffer.spice").read_text().splitlines()
-    assert instance("ms24", devices["ms24"], "ms33", "vb", "vbb", "vss") in netlisted
-    assert instance("ms25", devices["ms25"], "vbb", "vbb", "vss", "vss") in netlisted
+    assert instance("ms25", devices["ms25"], "d25", "vbb", "vss", "vss") in netlisted
 
-    # Tie the switch's drain to vdd, where ms23 in triode leaves it when the switch binds
+    # Run the diode alone at r ib at ss_cold, as a diode
     corner = engine.state["ss_cold"]
     setting = corner.corner
+    current = source_ratio(found) * corner.bias["ib"]
     library = sizes.kit_root("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
-    deck = STACK_DECK.format(name=setting.name, library=library, process=setting.process, temp=setting.temp,
-                             vdd=setting.vdd, switch=instance("ms24", devices["ms24"], "vdd", "vdd", "vbb", "0"),
-                             diode=instance("ms25", devices["ms25"], "vbb", "vbb", "0", "0"))
+    deck = DIODE_DECK.format(name=setting.name, library=library, process=setting.process, temp=setting.temp,
+                             current=current, diode=instance("ms25", devices["ms25"], "vbb", "vbb", "0", "0"))
     (tmp_path / ".spiceinit").write_text(sweep.SPICEINIT)
     (tmp_path / "deck.sp").write_text(deck)
-
-    # Run and read the current
-    print(f"test_boost: ngspice on the stack at {setting.name}, {setting.process}, {setting.vdd} V, {setting.temp} C", flush=True)
+    print(f"test_boost: ngspice on the diode at {setting.name}, {current * 1e9:.2f} nA", flush=True)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     readings = {}
     for line in done.stdout.splitlines():
         key, _, value = line.partition(" = ")
-        if key in ("current", "vbb"):
+        if key == "vbb":
             readings[key] = float(value)
-    assert done.returncode == 0 and len(readings) == 2, done.stdout + done.stderr
+    assert done.returncode == 0 and readings, done.stdout + done.stderr
 
-    # Compare with the engine
-    predicted = size.boost_source(corner, found, corner.bias["ib"])
-    print(f"test_boost: {setting.name} stack current ngspice {readings['current'] * 1e9:.3f} nA at vbb "
-          f"{readings['vbb']:.4f} V, engine {predicted * 1e9:.3f} nA", flush=True)
-    assert predicted == pytest.approx(readings["current"], rel=SIMULATION_TOLERANCE)
+    # Compare the room that the engine leaves with the room ngspice leaves
+    engine_room = room(corner, found, current)
+    ngspice_room = setting.vdd - corner.stage.saturation - readings["vbb"]
+    print(f"test_boost: {setting.name} diode VGS ngspice {readings['vbb']:.4f} V, room ngspice "
+          f"{ngspice_room * 1e3:.1f} mV, engine {engine_room * 1e3:.1f} mV", flush=True)
+    assert engine_room == pytest.approx(ngspice_room, abs=0.03)
+    assert (engine_room >= 0) == (ngspice_room >= 0)
