@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the review of the buffer plan (rows R1 to R12), the second review of the plan (rows S1 to S3), the review of the change of architecture that the sizing engine brought (rows A1 to A10), the review of the second filing (rows R13 to R17), row R22 of the review of the third filing, and the cases that the repair of the boost stage turned up (rows B1 to B3). Each row gives the failing case in short, its severity, what the project did about it, and the test or run that covers it. A row marked open has no circuit or check yet, and the matching item stays in ``signoff/pending``.
+This table follows the review of the buffer plan (rows R1 to R12), the second review of the plan (rows S1 to S3), the review of the change of architecture that the sizing engine brought (rows A1 to A10), the review of the second filing (rows R13 to R17), row R22 of the review of the third filing, and the cases that the repair of the boost stage turned up (rows B1 to B5). Each row gives the failing case in short, its severity, what the project did about it, and the test or run that covers it. A row marked open has no circuit or check yet, and the matching item stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,8 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - R12
      - A short step window leaves the settling measure failed, which voids the run.
      - high
-     - The predictions give the unboosted step time at every corner and name the slowest, ss_cold at 558 us for the committed sizes. ``make check-predictions`` and the step bench both give each step a window of at least three times that figure, 2 ms in the step bench. A step that ends outside the band, or with its final value more than 50 mV from the input's level, prints the window's length, so it fails its row rather than voiding the run. With boost_inh high the rising step takes 353 us (ff_hot) to 812 us (ss_cold) on the schematic, inside the window (``signoff run`` in ``.ci/run`` at commit af5672c).
-     - ``make check-predictions`` and ``make check-benches`` (settling with and without the boost at tt and at the worst corner). ``tests/test_size.py`` checks the step bench's window against three times the slowest prediction. Fault boost_ratio_zero leaves out ms26 and ms26p. The clean buffer still misses the settling rows at ss_cold, and signoff judges a fault only on an item that passes without it, so until those rows are met the fault is caught by ``make check-predictions``, where the boosted step at tt goes from 17.5 us to 445 us (a scratch clone at commit 9209370 with the patch applied). The stretch row settling_rise_no_boost prints the unboosted step at every corner.
+     - The predictions give the unboosted step time at every corner and name the slowest. ``make check-predictions`` and the step bench both give each step a window of at least three times that figure, 2 ms in the step bench. A step that ends outside the band, or with its final value more than 50 mV from the input's level, prints the window's length, so it fails its row rather than voiding the run. With boost_inh high the rising step takes 392 us (ff_hot) to 826 us (ss_cold) on the schematic, inside the window. The settling rows now pass on the schematic, and fault boost_ratio_zero, which leaves out ms26 and ms26p, fails row settling_rise on the schematic at every corner, with 392 us to 827 us against the clean 11.7 us to 24.8 us (``signoff run`` at commit 95de46f).
+     - ``make check-predictions`` and ``make check-benches`` (settling with and without the boost at tt and at the worst corner). ``tests/test_size.py`` checks the step bench's window against three times the slowest prediction. Fault boost_ratio_zero on ``spec:settling_rise/schematic``. The stretch row settling_rise_no_boost prints the unboosted step at every corner.
    * - S1
      - The start-up bench passes a buffer whose bias never starts, since the load holds out at the input.
      - high
@@ -80,8 +80,8 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - S2
      - Hysteresis holds the boost on after a step when the release threshold is below the replica offset.
      - high
-     - Measured, and unmet. The release threshold is a sizing constraint: the engine holds the input difference at which the detector lets go above four sigma of the replica pair and its loads, 50.5 mV against 20.8 mV at ss_cold. The step_idle bench reads the supply current 100 us to 150 us after a step to vdd/2 from 0.2 V and from 1.0 V, a hundred of the engine's boost decay time constants, in 40 mismatch samples at tt. 11 samples read above 1.5 uA, the worst 1.88 uA (sample 15, ``signoff run`` in ``.ci/run`` at commit af5672c). A rerun of that sample's deck with probes added shows the current falling to 1.18 uA 200 us and 0.75 uA 500 us after the rising edge, and vb at 30 mV 1.5 ms after the falling edge, so the detector has let go and the boost decays slowly (A4) rather than being held on.
-     - Row quiescent_after_step, with 40 samples at tt, pending with its figure.
+     - Fixed. The detector now measures the input difference while the boost is on (A5), and its release threshold is a sizing constraint: the engine holds the input difference at which the detector lets go above four sigma of the replica pair and its loads. In the boosted step the detector lets go 95.6 mV short of the final level at tt and 95.4 mV at ff_hot (``make check-predictions`` at commit bcc8100). Over 40 mismatch samples at tt the supply current 100 us to 150 us after a step to vdd/2 reads 0.72 uA to 1.48 uA, every sample within 1.5 uA, the worst at sample 1, where the idle current itself is highest (``signoff run`` at commit 95de46f).
+     - Row quiescent_after_step, with 40 samples at tt, met on the schematic.
    * - S3
      - restart_us and idis_ua are measured but never limited.
      - medium
@@ -100,23 +100,23 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - A3
      - ms23 takes its gate from vbp, the rail that the boost raises, so the boost source sits in a loop with a gain of s times r. The switch ms24 sets the peak instead, from 10.6 uA at ss_cold to 262 uA at ff_hot.
      - high
-     - Partly fixed. ms23 takes its gate from vbu, a PMOS rail that the core's second sink mb12 feeds with ib alone, so the source no longer sits in a loop. With that change alone, on the sizes of commit 98a5d9f, the step bench's peak at ff_hot fell from 173 uA to 87.2 uA (step bench on a scratch copy of the schematic). The switch ms24 still sets the peak. Its gate vb rises at most to vdd, and VGS(ms24) and VGS(ms25) fit under vdd at r ib only at ff_hot, so the source is 62.7 nA of 166 nA at tt and 3.8 nA of 109 nA at ss_cold (engine, ``make predict`` at commit 7a03412). ngspice of the two devices at ss_cold gives 3.89 nA. The step bench's peak runs from 7.9 uA at ss_cold to 95.2 uA at ff_hot (``signoff run`` in ``.ci/run`` at commit 842c19d). Freeing the switch runs into B2.
-     - ``tests/test_boost.py``. ``make check-predictions`` holds the engine's peak at tt and ss_cold, with the miss at tt listed. The stretch row boost_peak_current. Open. Pending rows ``buffer:spec:settling_rise*``.
+     - Fixed. ms23 takes its gate from vbu, a PMOS rail that the core's second sink mb12 feeds with ib alone, so the source is r ib and sits in no loop. The switch ms24 is now a PMOS driven from vbi, which passes r ib at every corner, and the engine bounds the mirror by the rails' room (B2). The step bench's peak runs from 14.4 uA at ss_cold to 43.9 uA at fs, and the engine's peak lies within 10% of ngspice at tt and ff_hot (``signoff run`` at commit 95de46f, ``make check-predictions`` at commit bcc8100).
+     - ``tests/test_boost.py``. ``make check-predictions`` holds the engine's peak at tt and at the worst corner. The stretch row boost_peak_current.
    * - A4
      - vbb discharges only through the diode ms25, so the boost decays roughly as 1/t, and ms26 still carries more than ib 100 us after a step.
      - medium
-     - Open. The step_idle bench now reads the supply current 100 us after a step to vdd/2, and 11 of 40 samples at tt read above 1.5 uA there, the worst at 1.88 uA (``signoff run`` in ``.ci/run`` at commit af5672c).
-     - Open. Pending row ``buffer:spec:quiescent_after_*``.
+     - Fixed by a circuit, though not by the single pole that the repair asked for. When the detector lets go, ms24 and ms40 cut the source and the diode ms25 off vbb, which then discharges only through a chain of 15 diode-connected 0.42 x 8 um units, ms42. The boost still falls roughly as 1/t, but from a time constant that the engine sets, 60 us at tt at the instant ms26 has fallen to ib. ngspice times it at 64.7 us at tt and 61.7 us at ff_hot, and the capacitance on vbb over the conductance of the chain's top unit gives 64.8 us and 62.2 us from the same runs (``make check-predictions`` at commit bcc8100). A decay through a constant sink on vbb, one pole, was tried on scratch copies of the schematic: with a decay fast enough to bring the supply current back by 100 us, the output gates lag the bias as it falls, and the output wandered 11 mV to 26 mV from its final level, past the 8 mV band at ff_hot and tt (step study in ``doc/buffer.md``). The supply current 100 us after a step now stays within 1.5 uA in all 40 samples at tt.
+     - Row quiescent_after_step over 40 samples at tt. The decay figures of ``make check-predictions``, ``tests/test_check.py`` with a stub chain, and ``tests/test_boost.py``.
    * - A5
      - Once the boost is on, the replica, the threshold and the hysteresis scale with it, so the detector no longer measures the input difference. It let go at once at ff_hot and late at sf.
      - high
-     - Open. ``make check-predictions`` measures the release in the boosted step and lists its miss at tt and ss_cold.
-     - Listed misses in ``spec/prediction_misses.toml``.
+     - Fixed. The replica tail ms19, the threshold ms18 and the hysteresis source ms11 take vbu. With that alone the detector still let go at once at ff_hot: the secondary replica pair, its tail off, conducted from dl to dr through ms9 and ms8 (B5). Each replica pair now has its own loads, ms10 and ms13 for the primary and ms16 and ms17 for the secondary, and the selector sums them through the parallel devices ms21 and ms22. The detector lets go 95.6 mV short of the final level at tt and 95.4 mV at ff_hot, against 106.9 mV and 117.2 mV from the engine (``make check-predictions`` at commit bcc8100).
+     - ``make check-predictions`` (boost_release_mv at tt and at the worst corner).
    * - A6
      - At ss_cold the detector fires late and the boost builds slowly, so the rising step takes 60 us or more.
      - high
-     - Open. The step at ss_cold misses the 40 us row and the engine's prediction, a listed miss.
-     - Listed miss of ``make check-predictions``. Pending rows ``buffer:spec:settling_rise*`` and ``buffer:spec:settling_fall*``.
+     - Fixed. The replica tail of nine units of ib and a threshold of ib/2 fire the detector within about 1.4 us at tt, and the PMOS switch passes 20 ib into vbb at every corner, so the boost builds within about 2 us. The rising step takes 24.8 us and the falling step 36.4 us at ss_cold, and at most 14.7 us elsewhere (``signoff run`` at commit 95de46f). The engine's boosted step still leaves out the detector's delay and the falling boost after release, a listed miss at tt and ff_hot.
+     - Rows settling_rise and settling_fall on the schematic at every corner. Listed misses of ``make check-predictions``.
    * - A7
      - The well node wp is kicked by every input step, above vdd at tt and ff_hot and down to 0.654 V at ss_cold, 486 mV of forward bias on mw1.
      - medium
@@ -175,10 +175,20 @@ This table follows the review of the buffer plan (rows R1 to R12), the second re
    * - B2
      - A switch that passes r ib at every corner, a PMOS from vbi, makes the cap s r ib real, but at ss_cold the 8 um diode of vbp carries about 58 ib within 1.14 V with 3 VT left for ms26, against the 400 ib of s = 25. vbp fell to 18 mV and the output latched at vdd with the boost held on, at ss_cold and at sf.
      - high
-     - Open. The NMOS switch is kept. With s cut to 3, so that the cap fits the rail at ss_cold, the steps took 96 us to 302 us at every corner (step bench on scratch copies of the schematic). A cap that follows ib needs rail units that carry the boosted current, or an engine that sizes the boost against the rail's headroom.
-     - ``doc/sizing.md``, section on the boost peak. Open.
+     - Fixed in the engine. The engine takes the boost mirror s as the largest whole number for which a rail diode carrying (1 + s r) ib leaves ms26 its 3 VT at every corner, which gives s = 2 with r = 20, 16 mV of room at ss_cold, and no room for s = 3 (``tests/test_boost.py``). The PMOS switch is now the committed one. Above a boost of some 15 times, though, the buffer's own offset grows, because the cascodes mc1 and mo21 leave saturation as vcn rises with the boost (B4).
+     - ``tests/test_boost.py``. Rows settling_rise and settling_fall on the schematic.
    * - B3
      - The kick node sk has no DC path but the channel of ms9. With gmin at 1e-15 the operating point of ``make check-predictions`` failed and fell back to a state with the injector on, 140 nA of ib at tt.
      - medium
      - The check's decks keep ngspice's default gmin, and its operating point then lands on 10.67 nA at tt and 6.65 nA at ss_cold.
      - ``make check-predictions`` compares ib with the engine at tt and ss_cold, which caught the wrong state.
+   * - B4
+     - The boosted buffer's offset grows with the boost: at ff_hot with the input at 0.2 V it is +15.3 mV at 28.6 uA of supply against -4.1 mV idle, and at ss_cold at 1.0 V +10.5 mV at 7.2 uA against -1.3 mV (vbb held by a source at fixed levels on a copy of the committed netlist). The cascodes mc1 and mo21 leave saturation as their gate vcn rises with the boost. The output follows that offset while the boost decays, so the decay must be slow enough for the output gates to follow the bias at ff_hot and fast enough to shed the offset within 40 us at ss_cold.
+     - high
+     - Measured, and left narrow. The step study in ``doc/buffer.md`` settles at every corner with 15 decay units, 60 us at tt, and misses with 14 units (falling step at ff_hot, 69.0 us in the step bench) and with 20 (rising step at ss_cold, 44.3 us in a scratch step deck). Moving the cascode gate's current to vbu or widening its diodes made every step slower. The engine's cushion on settling is the next repair.
+     - Rows settling_rise and settling_fall on the schematic at every corner, with 24.8 us and 36.4 us at ss_cold.
+   * - B5
+     - With its tail steered off, the secondary replica pair passes current from dl to dr through ms9 and ms8, because its common source floats up to dl. The selector then sees current on both sides, so a 0.4 V step to vdd/2 did not fire the boost at tt, and the detector let go at once at ff_hot.
+     - high
+     - Fixed. The secondary replica drives its own loads ms16 and ms17, which carry nothing while its tail is off, and the selector adds their copies through ms21 and ms22. The 0.4 V steps of the step_idle bench now fire the boost at every corner (step study in ``doc/buffer.md``).
+     - Row quiescent_after_step reads the boosted steps to vdd/2. ``make check-predictions`` (boost_release_mv).

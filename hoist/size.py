@@ -474,7 +474,8 @@ def vbb_capacitance(corner, found, vbb):
 
     The gates of the chain ms42 face its own inner nodes, which sit near vss. As vbb moves, the current through
     that capacitance returns through the chain itself, so of each chain unit only the capacitance to the bulk
-    loads vbb. In the step bench at tt the current entering the chain from vbb is twice the current leaving it."""
+    loads vbb. In boosted steps at tt, ss_cold and ff_hot the current entering the chain from vbb was twice the
+    current leaving it."""
     vdd = corner.corner.vdd
     table = corner.stage.nfet
     total = 0.0

@@ -25,13 +25,13 @@ Every bench holds the buffer in unity gain, with en high and pd and boost_inh lo
 
 ## Large-signal timing
 
-The step bench times each edge against the output's final value, the mean of out over the last 50 us of the window, and reports the last time out crossed into the 8 mV band around it. Each window lasts 2 ms, more than three times the slowest unboosted step that the engine predicts (513 us at ss_cold), so an edge that gets no boost is still timed. A window that ends outside the band, or whose final value lies more than 50 mV from the input's level, prints its length, 2000 us, so the row fails and the run goes on.
+The step bench times each edge against the output's final value, the mean of out over the last 50 us of the window, and reports the last time out crossed into the 8 mV band around it. Each window lasts 2 ms, more than three times the slowest unboosted step that the engine predicts, so an edge that gets no boost is still timed. A window that ends outside the band, or whose final value lies more than 50 mV from the input's level, prints its length, 2000 us, so the row fails and the run goes on.
 
 The startup bench counts the buffer as started once out stays within 12 mV of the input, and then checks that out follows a 0.2 V move of the input to within 12 mV. start_us is counted from the end of the ramp and clamped at 0, and restart_us from the fall of pd. A buffer that never follows prints the 2000 us window.
 
 The powerdown bench reads ipd_na and the clamped nodes over the last part of the pd pulse. pd_float_uv is the largest distance of a bias rail, cascode gate, gain node, boost node or core node from its nearer rail. idis_ua is the supply current with en low, read 2.5 ms to 3 ms after pd falls.
 
-The step_idle bench and the after-figures of startup and powerdown catch a boost that stays on. step_idle waits 100 us after each edge, a hundred of the boost decay time constants that the engine predicts (0.90 us at most, at ss_cold), before it reads the current.
+The step_idle bench and the after-figures of startup and powerdown catch a boost that stays on. step_idle reads the current 100 us after each edge. The boost falls roughly as 1/t from the release, and the engine sizes its decay for a time constant of 60 us at tt at the instant the boost has fallen to ib, so at the wait the boost is below ib. Every input step of that bench, 0.4 V, fires the boost, so the row reads a real decay. A stub whose boost decays with a known time constant in `tests/test_xschem_large.py` reads within a few percent of its window mean, low by up to 3.4% of the boost at a 10 us decay, because ngspice's average takes only the points inside the window. That case is a listed miss of the tests.
 
 ## Dead samples
 
@@ -43,41 +43,80 @@ The tests in `tests/test_xschem_benches.py`, `tests/test_xschem_loop.py`, `tests
 
 ## Results
 
-The table is copied from `build/signoff/buffer/spec/table.md` of the `signoff run signoff/buffer.toml` in `.ci/run` on a fresh clone at commit 842c19d, the buffer as sized for the unboosted rail. The buffer is not laid out yet, so every figure comes from the schematic netlist, and each row's layout item stays open in `signoff/pending`. The rows of the bias core are in `doc/bias_core.md`.
+The table is copied from `build/signoff/buffer/spec/table.md` of `signoff run signoff/buffer.toml` at commit 95de46f, the buffer as sized for the repaired boost stage. The buffer is not laid out yet, so every figure comes from the schematic netlist, and each row's layout item stays open in `signoff/pending`. The rows of the bias core are in `doc/bias_core.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, unity gain, input at vdd/2, enabled, boost idle | at most 1.5 | 0.61398 | uA | sf | 0.46525 | 0.61398 | met on the schematic |
-| DC open-loop gain into 1 Mohm, input common mode at vdd/2 | at least 70 | 80.581 | dB | ss_cold | 80.581 | 87.96 | met on the schematic |
-| Phase margin of the unity-gain loop, by a loop-gain probe, at each load | at least 55 | 64.379 | deg | ff_hot cload=100p | 64.379 | 86.301 | met on the schematic |
-| Input offset at vdd/2, sigma of 40 fixed-seed mismatch samples | at most 5 | 2.3358 | mV | tt, sigma of 40 samples | 2.3358 | 2.3358 | met on the schematic |
-| Peak-to-peak offset change for input from 50 mV to vdd - 50 mV | at most 10 | 3.0083 | mV | ff_hot | 0.66892 | 3.0083 | met on the schematic |
-| 0.2 V to 1.0 V input step, time to stay within 1% (8 mV) of the final output | at most 40 | 75.169 | us | ss_cold cload=100p | 13.674 | 75.169 | missed on the schematic |
-| 1.0 V to 0.2 V input step, time to stay within 1% (8 mV) of the final output | at most 40 | 86.163 | us | ss_cold cload=100p | 16.497 | 86.163 | missed on the schematic |
+| Supply current, unity gain, input at vdd/2, enabled, boost idle | at most 1.5 | 0.75031 | uA | sf | 0.54652 | 0.75031 | met on the schematic |
+| DC open-loop gain into 1 Mohm, input common mode at vdd/2 | at least 70 | 73.961 | dB | ss_cold | 73.961 | 85.429 | met on the schematic |
+| Phase margin of the unity-gain loop, by a loop-gain probe, at each load | at least 55 | 63.518 | deg | ff_hot cload=100p | 63.518 | 87.403 | met on the schematic |
+| Input offset at vdd/2, sigma of 40 fixed-seed mismatch samples | at most 5 | 2.8512 | mV | tt, sigma of 40 samples | 2.8512 | 2.8512 | met on the schematic |
+| Peak-to-peak offset change for input from 50 mV to vdd - 50 mV | at most 10 | 2.837 | mV | ff_hot | 0.65612 | 2.837 | met on the schematic |
+| 0.2 V to 1.0 V input step, time to stay within 1% (8 mV) of the final output | at most 40 | 24.768 | us | ss_cold cload=100p | 11.675 | 24.768 | met on the schematic |
+| 1.0 V to 0.2 V input step, time to stay within 1% (8 mV) of the final output | at most 40 | 36.427 | us | ss_cold cload=100p | 10.612 | 36.427 | met on the schematic |
 | Supply ramped from 0 V over 10 ms, input at vdd/2, time after the ramp until the output stays within 12 mV of the input | at most 1000 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Output noise density at 1 kHz, unity gain, 100 pF | at most 10 | 0.88635 | uV/rtHz | ss_cold | 0.62136 | 0.88635 | met on the schematic (stretch) |
-| DC rejection of the supply, unity gain | at least 60 | 48.33 | dB | fs | 48.33 | 56.896 | missed on the schematic (stretch) |
-| DC rejection of the input common mode, measured for the datasheet | no limit | 70.013 | dB | tt | 47.404 | 81.635 | measured on the schematic (stretch) |
+| Output noise density at 1 kHz, unity gain, 100 pF | at most 10 | 1.3301 | uV/rtHz | ss_cold | 0.72628 | 1.3301 | met on the schematic (stretch) |
+| DC rejection of the supply, unity gain | at least 60 | 43.548 | dB | ss_cold | 43.548 | 69.838 | missed on the schematic (stretch) |
+| DC rejection of the input common mode, measured for the datasheet | no limit | 46.727 | dB | tt | 39.376 | 67.414 | measured on the schematic (stretch) |
 | width | at most 200 |  | um |  |  |  | not measured (stretch) |
 | height | at most 200 |  | um |  |  |  | not measured (stretch) |
-| Operation at 0.9 V: open-loop gain | at least 70 | 44.332 | dB | ss_cold vdd=0.9 | 44.332 | 72.911 | missed on the schematic (stretch) |
-| Operation at 0.9 V: offset change for input from 50 mV to vdd - 50 mV | at most 10 | 189.4 | mV | ss_cold vdd=0.9 | 0.17106 | 189.4 | missed on the schematic (stretch) |
-| settling_rise_15us | at most 15 | 75.169 | us | ss_cold cload=100p | 13.674 | 75.169 | missed on the schematic (stretch) |
-| settling_fall_15us | at most 15 | 86.163 | us | ss_cold cload=100p | 16.497 | 86.163 | missed on the schematic (stretch) |
-| Supply current with the buffer powered down | at most 10 | 0.19694 | nA | ff_hot | 0.057959 | 0.19694 | met on the schematic (stretch) |
-| The rising step with the boost inhibited, for comparison | no limit | 388.69 | us | tt cload=100p | 321.32 | 745.72 | measured on the schematic (stretch) |
-| Peak supply current during the rising step | no limit | 74.663 | uA | tt cload=100p | 7.888 | 95.238 | measured on the schematic (stretch) |
-| Time after a 0.5 ms pd pulse until the output stays within 12 mV of the input and follows a 0.2 V move | at most 1000 | 135.59 | us | ss_cold | 5.3362 | 135.59 | met on the schematic |
-| Supply current with en low and the input 0.4 V below vdd/2, read once the bias is back after pd | at most 1.5 | 0.2447 | uA | ff_hot | 0.14246 | 0.2447 | met on the schematic |
-| Mean supply current 1.5 ms to 2 ms after a 10 ms supply ramp, input at vdd/2 | at most 1.5 | 0.60542 | uA | sf | 0.46608 | 0.60542 | met on the schematic |
-| Mean supply current 1.5 ms to 2 ms after pd falls, input at vdd/2 | at most 1.5 | 0.6276 | uA | sf | 0.4818 | 0.6276 | met on the schematic |
-| Mean supply current 100 us to 150 us after en rises with the input 0.4 V below the output | at most 1.5 | 1.017 | uA | sf | 0.40078 | 1.017 | met on the schematic |
-| Mean supply current 100 us to 150 us after a step to vdd/2 from 0.2 V and from 1.0 V, the larger, every one of 40 mismatch samples at tt | at most 1.5 | 1.5576 | uA | tt sample 1 | 0.79565 | 1.5576 | missed on the schematic |
+| Operation at 0.9 V: open-loop gain | at least 70 | 39.089 | dB | ss_cold vdd=0.9 | 39.089 | 69.343 | missed on the schematic (stretch) |
+| Operation at 0.9 V: offset change for input from 50 mV to vdd - 50 mV | at most 10 | 234.43 | mV | ss_cold vdd=0.9 | 0.18533 | 234.43 | missed on the schematic (stretch) |
+| settling_rise_15us | at most 15 | 24.768 | us | ss_cold cload=100p | 11.675 | 24.768 | missed on the schematic (stretch) |
+| settling_fall_15us | at most 15 | 36.427 | us | ss_cold cload=100p | 10.612 | 36.427 | missed on the schematic (stretch) |
+| Supply current with the buffer powered down | at most 10 | 0.15406 | nA | ff_hot | 0.061408 | 0.15406 | met on the schematic (stretch) |
+| The rising step with the boost inhibited, for comparison | no limit | 431.51 | us | tt cload=100p | 391.81 | 826.06 | measured on the schematic (stretch) |
+| Peak supply current during the rising step | no limit | 35.587 | uA | tt cload=100p | 14.391 | 43.913 | measured on the schematic (stretch) |
+| Time after a 0.5 ms pd pulse until the output stays within 12 mV of the input and follows a 0.2 V move | at most 1000 | 80.004 | us | ss_cold | 6.307 | 80.004 | met on the schematic |
+| Supply current with en low and the input 0.4 V below vdd/2, read once the bias is back after pd | at most 1.5 | 0.32058 | uA | ff_hot | 0.19006 | 0.32058 | met on the schematic |
+| Mean supply current 1.5 ms to 2 ms after a 10 ms supply ramp, input at vdd/2 | at most 1.5 | 0.74926 | uA | sf | 0.54722 | 0.74926 | met on the schematic |
+| Mean supply current 1.5 ms to 2 ms after pd falls, input at vdd/2 | at most 1.5 | 0.75731 | uA | sf | 0.5577 | 0.75731 | met on the schematic |
+| Mean supply current 100 us to 150 us after en rises with the input 0.4 V below the output | at most 1.5 | 0.86258 | uA | fs | 0.71101 | 0.86258 | met on the schematic |
+| Mean supply current 100 us to 150 us after a step to vdd/2 from 0.2 V and from 1.0 V, the larger, every one of 40 mismatch samples at tt | at most 1.5 | 1.478 | uA | tt sample 1 | 0.7215 | 1.478 | met on the schematic |
 
 signoff notes that the operating points of the small-signal benches converged only by ngspice's transient fallback. That is the 50 ms power-up that these benches ask for on purpose, not a failed solve.
 
-The supply rejection misses its stretch row at every corner, and the engine has no model of the path that sets it. At 0.9 V the open-loop gain falls short of 70 dB at tt, ss_cold and sf, and at ss_cold the output tops out near 0.64 V.
+Every binding row is met on the schematic, the settling rows at every corner with 24.8 us (rising) and 36.4 us (falling) at ss_cold. The supply current after a step to vdd/2 stays within 1.5 uA in every one of the 40 samples, but with 22 nA to spare in sample 1, whose idle current is the highest of the 40. The engine resized the amplifier for the new boost stage, and the stretch rows of noise, supply rejection and 0.9 V operation lie further from their limits than before. No mode change left the boost on.
 
-Both steps miss 40 us at ss_cold only, where the detector fires late and lets go early (findings A5 and A6 of `doc/design_review.rst`). The boost source now takes its gate from the unboosted rail vbu, but the switch ms24 still sets the peak rather than the boost ratio (A3 and B2), and the peak runs from 7.9 uA at ss_cold to 95.2 uA at ff_hot. After a step to vdd/2, one of the 40 samples at tt still draws more than 1.5 uA 100 us later, 1.56 uA, where the boost decays roughly as 1/t (A4). No mode change left the boost on, and the disabled current stays at or below 0.24 uA.
+In the same run all six faults were caught. boost_ratio_zero, which leaves out ms26 and ms26p, now fails the rising-step row on the schematic at every corner, 392 us to 827 us against 11.7 us to 24.8 us without the fault.
 
-In the same run all six faults were caught. compensation_tenth and bias_width_triple_buffer fail the phase-margin and quiescent rows on the schematic, and boost_ratio_zero fails `make check-predictions`, whose boosted step at tt takes the unboosted time without Ms26 and Ms26'. The settling rows can't judge that fault yet, since they miss at ss_cold without it.
+## Step study
+
+The decay of the boost must be slow enough that the output's gate nodes follow the falling bias at ff_hot, and fast enough that the boosted buffer's offset (B4 of `doc/design_review.rst`) is shed within 40 us at ss_cold and that the supply current is back at the wait. The table gives the worst step time and the worst of the 40 samples of row quiescent_after_step for three chain lengths, with everything else as committed (`signoff sim` of the step and step_idle benches on the schematic).
+
+| Decay units | Decay time constant at tt, engine (us) | Worst step (us) | Where | Worst sample after a step (uA) | Verdict |
+|---|---|---|---|---|---|
+| 14 | 56.0 | 69.0 | falling, ff_hot | 1.414 | settling missed |
+| 15 | 60.8 | 36.4 | falling, ss_cold | 1.478 | met, committed |
+| 16 | 65.7 | 36.6 | falling, ss_cold | 1.502 | quiescent after a step missed |
+
+With 20 units a scratch step deck on a copy of the committed netlist gave 44.3 us for the rising step at ss_cold. Before the chain, three decays were tried on scratch copies of the schematic with the sizes of the previous resize: the diode ms25 left on vbb with a constant sink beside it, the held vbb with a constant sink, and the held vbb with a chain. With a sink the output wandered 11 mV to 26 mV from its final level while the boost decayed, past the 8 mV band at tt and ff_hot, and only the chain settled every corner.
+
+## Crossing study
+
+The step bench was run once outside CI at the twenty crossings of each process with -40 C and 85 C and 1.14 V and 1.26 V (`signoff sim signoff/buffer.toml step --schematic --at temp=-40,85 --at vdd=1.14,1.26`, at commit 95de46f). The process column names the corner whose process the run took.
+
+| Process | Temperature (C) | vdd (V) | Rising step (us) | Falling step (us) | Peak supply current (uA) |
+|---|---|---|---|---|---|
+| tt | -40 | 1.14 | 22.2 | 31.7 | 16.4 |
+| tt | -40 | 1.26 | 14.6 | 14.5 | 28.5 |
+| tt | 85 | 1.14 | 14.6 | 14.6 | 32.6 |
+| tt | 85 | 1.26 | 12.5 | 12.5 | 38.1 |
+| ss | -40 | 1.14 | 24.8 | 36.4 | 14.4 |
+| ss | -40 | 1.26 | 17.0 | 17.4 | 24.8 |
+| ss | 85 | 1.14 | 15.8 | 15.1 | 30.6 |
+| ss | 85 | 1.26 | 13.6 | 13.0 | 35.5 |
+| ff | -40 | 1.14 | 20.9 | 27.7 | 18.5 |
+| ff | -40 | 1.26 | 12.7 | 12.6 | 31.4 |
+| ff | 85 | 1.14 | 14.1 | 15.9 | 34.9 |
+| ff | 85 | 1.26 | 11.7 | 13.5 | 39.7 |
+| sf | -40 | 1.14 | 53.2 | 53.5 | 9.2 |
+| sf | -40 | 1.26 | 17.1 | 18.4 | 24.6 |
+| sf | 85 | 1.14 | 16.7 | 15.5 | 26.7 |
+| sf | 85 | 1.26 | 14.2 | 12.8 | 31.6 |
+| fs | -40 | 1.14 | 24.1 | 22.0 | 23.8 |
+| fs | -40 | 1.26 | 12.9 | 12.7 | 34.1 |
+| fs | 85 | 1.14 | 13.7 | 17.0 | 39.4 |
+| fs | 85 | 1.26 | 11.2 | 14.7 | 44.3 |
+
+Nineteen crossings settle within 40 us. At sf, -40 C and 1.14 V both steps take some 53 us, where the boost peaks at only 9.2 uA. That crossing is not one of the five corners of the specification, so no row judges it, but a cushion on settling in the engine must reach it.

@@ -14,7 +14,7 @@ The buffer is a two-stage amplifier in unity gain, biased from the delta-VGS bia
 | Folded cascode with a cascoded PMOS mirror | mf1 to mf4, mc1 to mc4 | nothing, unit devices at the branch ratio |
 | Miller capacitors from out to each gate node | mcc1 to mcc4 | fingers of 5 x 5 um |
 | Class-AB output with minimum-current selection | mo1 to mo22 | ratio of the output devices to their sense devices |
-| Boost replica, detector with hysteresis, and mirror into both rails | ms2 to ms36 | the boost mirror ratio s |
+| Boost replica, detector with hysteresis, held boost diode, decay chain and mirror into both rails | ms2 to ms42 | the boost mirror ratio s, from the rails' room, and the units of the decay chain |
 | Enable, power-down and boost-inhibit logic | ml1 to ml7 | nothing, long-channel gates |
 
 Every current source is a whole number of units of ib. A PMOS unit is eight 1 x 2 um fingers and an NMOS unit two 1 x 8 um fingers, and the engine gives every source 3 VT of saturation voltage. The branch ratios come from the current budget in `spec/buffer.toml`: the largest whole multiple of ib at tt that stays inside each branch's budget, and one ib at least.
@@ -30,10 +30,10 @@ The buffer differs from the plan in five places. Each one came from a run that t
 | Well bias of the primary pair | a slow loop that moves the well of a replica until its VSG meets a target, clamped at 0.25 V forward | the pfet diode mw1, with gate, drain and well on the pair's well, fed by ib from mw2 | The planned stage left the gap margin negative at ss_cold in `doc/headroom.md`. The diode forward-biases the well by its own VSG less 3 VT where VSG is large (about 0.2 V at ss_cold) and leaves it at vdd where VSG is small. |
 | Compensation | cascode compensation | Miller MOS capacitors from out to each gate node, a pair facing both ways on each, mcc1 and mcc2 on vo2, mcc3 and mcc4 on vo1 | With cascode compensation the class-AB loop oscillated in the transient at tt and ss. The Miller capacitors give that loop a dominant pole too. A single capacitor per node swung from depletion to accumulation over the step and left a slow creep after it, so each node takes two that face both ways. |
 | Tail steering | not drawn in detail | mb20 takes the primary tail once the pair's common source rises above vsw, one PMOS diode below vdd, and mirrors it into the secondary pair | The engine solves the split at mid-supply. At ss_cold about half the tail flows in the secondary pair there. |
-| Boost detector | Ms10' and Ms13' add hysteresis | ms11 adds a small current to the threshold while the boost is on, through ms14 and the inverter ms31 and ms32. The replica loads, the selector and the class-AB sense chain are short 0.5 x 2 um devices | The long unit devices made the detector and the class-AB loop too slow. The step started late, and at ss the class-AB loop rang with the output near 1.0 V. |
-| Boost current | r ib into Ms25, mirrored s times | 16 ib from ms23, whose gate sits on the unboosted rail vbu, into the 1 x 8 um diode ms25 through the switch ms24, mirrored by ms26 and ms26p into both rails | The mirror gate must charge to the diode's VGS before the boost flows, so the source is made large enough to do it in a few microseconds. The switch still cuts the source below 16 ib except at ff_hot, as the section on the boost peak gives. |
+| Boost detector | Ms10' and Ms13' add hysteresis | ms11 adds a small current to the threshold while the boost is on, through ms14 and the inverter ms31 and ms32. Each replica pair has its own loads, ms10 and ms13 for the primary and ms16 and ms17 for the secondary, and the selector adds them through ms21 and ms22. The replica tail, the threshold and the hysteresis hang on the unboosted rail vbu. The loads, the selector and the class-AB sense chain are short 0.5 x 2 um devices | The long unit devices made the detector and the class-AB loop too slow. On a shared load the secondary replica, its tail off, passed current from one side to the other (B5), and on the boosted rail the detector stopped measuring the input (A5). |
+| Boost current | r ib into Ms25, mirrored s times | 20 ib from ms23 on vbu, through the PMOS switch ms24 into the 1 x 8 um diode ms25, mirrored by ms26 and ms26p into both rails. ms40 closes the diode onto vbb while the boost is on. When the detector lets go, ms24 and ms40 open, and vbb discharges through the chain ms42 alone | The mirror gate must charge to the diode's VGS before the boost flows, so the source is large enough to do it in about a microsecond. The chain then sets a slow decay, which the output can follow, apart from the fast charge. |
 
-One reviewer read this change and ran the netlist at every corner. Rows A1 to A10 of `doc/design_review.rst` give the findings. The boost stage is the weak part. Its source now takes its gate from the unboosted rail, but the switch ms24 still sets the peak, its detector stops measuring the input once the boost is on, its current decays slowly after a step, and at ss_cold it starts late. Those rows are still open.
+One reviewer read this change and ran the netlist at every corner. Rows A1 to A10 of `doc/design_review.rst` give the findings, and rows B1 to B5 the cases that the repair of the boost stage turned up. The boost rows are now closed on the schematic, but the decay that settles every corner lies in a narrow window (B4).
 
 ## Running it
 
@@ -64,57 +64,69 @@ At each corner it then predicts every figure from the tables.
 | Unity-gain frequency and phase margin | the crossing of the loop gain with its dominant pole, the output pole at each load, the folding-node pole and the Miller zero |
 | Slew rate | half the tail into each gain node, over the larger Miller capacitor averaged across the step |
 | Unboosted and boosted step time | slewing, then linear settling from 60 mV into the 8 mV band, helped by the boost while it decays |
-| Boost source and peak | the current that the switch ms24 lets through, and the supply current with both rails at s times that current, described below |
+| Boost source and peak | r ib, cut where the diode's VGS leaves ms23 no room, and the supply current with both rails at s times that current, described below |
+| Decay time constant | the capacitance on vbb over the conductance of the decay chain, at the instant ms26 has fallen to ib, described below |
+| Supply current at the wait of row quiescent_after_step | the quiescent current with the boost at decay time constant over the time since release, 100 us after the edge |
 | Offset sigma | the fitted mismatch coefficient of every matched pair, the pair, the folding sinks, the mirror and both feedback devices, referred to the input by their gm ratio |
 | Offset shift | the output swing over the open-loop gain |
 | Noise at 1 kHz | thermal and flicker current noise of the pairs, sinks, mirror and feedback devices from the tables, over gm1 |
 | Headroom | the bottom, gap and top margins of the input stage, as in `doc/headroom.md`, with the well at the generator's forward bias |
 
-The search first checks that some input stage of the length grid opens all three headroom margins at every corner, and stops with the margin and the corner when none does. It then takes each length choice of the grid, raises the least margin over every row and corner with COBYLA on the logarithm of the finger counts, and trims current and area while a cushion remains. Counts snap to whole fingers. The same tables give the same sizes, and `make check-size` in CI holds the committed file to a fresh run.
+Before the search the engine takes the boost mirror s as the largest whole number for which a rail diode carrying (1 + s r) ib leaves ms26 its 3 VT at every corner. The search first checks that some input stage of the length grid opens all three headroom margins at every corner, and stops with the margin and the corner when none does. It then takes each length choice of the grid, raises the least margin over every row and corner with COBYLA on the logarithm of the finger counts, and trims current and area while a cushion remains. Counts snap to whole fingers. After the search the engine takes the fewest units of the decay chain whose decay time constant at tt reaches 60 us. The same tables give the same sizes, and `make check-size` in CI holds the committed file to a fresh run.
 
 The engine holds margins of its own beyond the rows, given in `[margins]` of `spec/buffer.toml`. They never change a row. When no size meets every row with them, `make size` stops and names each row, corner and shortfall.
 
 ## Boost source and peak
 
-The boost source ms23 is r = 16 units of the unboosted rail vbu, which the core's second sink feeds with ib alone, so r ib is a fixed multiple of ib. It reaches the diode ms25 through the switch ms24, an NMOS whose gate vb rises at most to vdd and whose source sits on vbb, the gate of ms25. The source current is therefore the lesser of r ib and the current at which VGS(ms24), with its body effect, and VGS(ms25) add up to vdd. The engine bisects for that current in the tables. ms26 and ms26p copy it s times into vbp and vbq, so the cap of the boost is s r ib only where the switch passes r ib.
+The boost source ms23 is r = 20 units of the unboosted rail vbu, which the core's second sink feeds with ib alone, so r ib is a fixed multiple of ib. It reaches the diode ms25 through ms33 and the switch ms24, two PMOS devices whose gates sit at vss while the boost is on. The source is r ib wherever the diode's VGS at r ib leaves ms23 its saturation voltage below vdd, and the engine bisects for a smaller current where it does not. On the committed sizes it passes r ib at every corner. ms26 and ms26p copy the diode's current s times into vbp and vbq.
 
-The predicted peak supply current of the rising step takes both rails at that boost. Every branch on vbp and vbn then carries 1 + s I/ib times its idle current, where I is the source current. The core and the unboosted rail keep theirs, the vbq diode and its copy mb14 carry the boost alone, ms23 carries I, and the output charges the 100 pF load at the boosted slew rate. `tests/test_boost.py` holds the peak against a hand calculation of a network of round ratios, and the source against a bisection of its own and against ngspice's current through the two devices at ss_cold, 3.89 nA against the engine's 3.75 nA.
+The engine takes s from the rails' room. A rail diode of eight 1 x 2 um fingers carries (1 + s r) ib while the boost is on, and its VSG must leave vbp at least 3 VT above vss for ms26. s = 2 leaves 16 mV of room at ss_cold, the tightest corner, and s = 3 leaves none, so s = 2 and the boost is 40 ib into each rail.
 
-The table gives the engine's figures for the committed sizes (`make predict` at commit 7a03412, s = 22 and r = 16) beside the peak that the step bench measured on the schematic, which the stretch row boost_peak_current prints (`signoff run` in `.ci/run` on a fresh clone at commit 842c19d).
+The predicted peak supply current of the rising step takes both rails at that boost. Every branch on vbp and vbn then carries 1 + s I/ib times its idle current, where I is the source current. The core and the unboosted rail keep theirs, the vbq diode and its copy mb14 carry the boost alone, ms23 carries I, and the output charges the 100 pF load at the boosted slew rate. `tests/test_boost.py` holds the peak against a calculation in closed form of a network of round ratios, the source against a search of its own at every corner and in both orders of the lesser, and the diode's VGS at ss_cold against ngspice, 0.691 V in both.
 
-| Corner | ib (nA) | s r ib (uA) | Source through ms24 (nA) | r ib (nA) | Predicted peak (uA) | Step bench peak (uA) |
-|---|---|---|---|---|---|---|
-| tt | 10.40 | 3.66 | 62.7 | 166.4 | 116.5 | 74.7 |
-| ss_cold | 6.84 | 2.41 | 3.8 | 109.4 | 7.0 | 7.9 |
-| ff_hot | 10.22 | 3.60 | 163.5 | 163.5 | 313.5 | 95.2 |
-| sf | 10.07 | 3.54 | 125.0 | 161.1 | 225.5 | 90.5 |
-| fs | 10.53 | 3.71 | 29.3 | 168.5 | 56.5 | 42.0 |
+The table gives the engine's figures for the committed sizes (`make predict` at commit e1c9a6f) beside the peak that the step bench measured on the schematic, which the stretch row boost_peak_current prints (`signoff run` at commit 95de46f).
 
-The switch passes r ib only at ff_hot. Elsewhere the stack of two NMOS gate voltages does not fit under vdd, and at ss_cold it passes 3.4% of r ib, so the peak there is set by the switch, not by the cap, and does not follow ib from corner to corner. A PMOS switch driven from vbi passes r ib at every corner. It was tried with the step bench on the schematic, in a scratch copy of the buffer with the sizes from before this resize (s = 25). At ss_cold the boosted vbp rail then needs more current than its 8 um diode carries within 1.14 V, which the pfet tables put at about 58 ib with 3 VT left for ms26. The rail fell to 18 mV, the output latched at vdd with the boost held on, and the rising step did not settle at ss_cold or at sf. With s cut to 3, so that the cap fits that rail, the steps took 96 us to 302 us at every corner. The committed buffer keeps the NMOS switch. The peak at fast corners lies below the prediction, because the detector lets go before vbb reaches the cap (A5), and at tt the miss is listed in `spec/prediction_misses.toml`.
+| Corner | ib (nA) | r ib (nA) | s r ib (uA) | Predicted peak (uA) | Step bench peak (uA) |
+|---|---|---|---|---|---|
+| tt | 10.40 | 208.1 | 0.416 | 35.8 | 35.6 |
+| ss_cold | 6.84 | 136.7 | 0.273 | 22.1 | 14.4 |
+| ff_hot | 10.22 | 204.4 | 0.409 | 36.3 | 39.7 |
+| sf | 10.07 | 201.3 | 0.403 | 33.8 | 28.7 |
+| fs | 10.53 | 210.6 | 0.421 | 37.2 | 43.9 |
+
+## Decay of the boost
+
+When the detector lets go, ms24 opens the source and ms40 opens the diode's connection to vbb, so vbb keeps its charge and discharges only through the chain ms42, N diode-connected 0.42 x 8 um units in series. A diode discharging a capacitor gives a current that falls as 1/t, so the boost decays roughly as B - 1 = tau / t, where tau is the time constant at the instant ms26 has fallen to ib. The engine computes tau as the capacitance on vbb over the chain's conductance at that instant. The chain counts as one device N times as long, which holds in weak inversion. Its gates face its own inner nodes, which sit near vss, and the current through that part of their capacitance returns through the chain, so only each unit's capacitance to the bulk loads vbb. In boosted steps at tt, ss_cold and ff_hot on a scratch copy of the netlist the chain's top unit carried twice the current of its bottom unit, which that rule accounts for.
+
+The engine takes the fewest units whose tau at tt reaches 60 us, which gives N = 15 and tau from 60.1 us (fs) to 75.2 us (ss_cold). The decay must be this slow because the output stage's gate voltages have to walk back as the bias falls, over the Miller capacitors, on the idle gain of the input stage. A decay through a constant sink, one pole, fast enough to be over by 100 us left the output 11 mV to 26 mV from its final level on scratch copies of the schematic. The 60 us comes from the step study in `doc/buffer.md`.
+
+`make check-predictions` times tau in the boosted step, as the boost current over its rate of fall where ms26 carries the current of mb19, and recomputes it from the same run's operating point as the gate capacitance on vbb over the current into the chain's top unit times gm/ID of ms26. At tt the engine gives 60.8 us, the timing 64.7 us and the recomputation 64.8 us, and at ff_hot 71.3 us, 61.7 us and 62.2 us (run at commit bcc8100). `tests/test_check.py` holds the timing against the half time of a stub's 1/t fall, and `tests/test_boost.py` the chain's choice against the 60 us.
 
 ## Predictions against ngspice
 
 `make check-predictions` runs the committed netlist at tt and at the corner that the engine names as worst. It powers the buffer up in unity gain to find the operating point, then measures the open loop at both loads, the output noise and supply rejection in unity gain, and the 0.2 V to 1.0 V step with and without boost. The step window is three times the predicted unboosted step time at the slowest corner, so that a step which misses its prediction is still measured. Each figure must lie within its tolerance, and a figure outside it fails the check unless `spec/prediction_misses.toml` lists it with its reason.
 
-The table gives the run of `make check-predictions` in `.ci/run` on a fresh clone at commit 842c19d, at tt and at ss_cold, the corner that the engine names as worst. Relative tolerances compare the ratio, absolute ones the difference. The peak supply current of the boosted step takes 35%, which a factor of 2 either way leaves.
+The table gives a run of `make check-predictions` at commit bcc8100, at tt and at ff_hot, the corner that the engine names as worst. Relative tolerances compare the ratio, absolute ones the difference. Each tolerance catches a factor of 2 either way.
 
-| Figure | Tolerance | tt predicted | tt ngspice | ss_cold predicted | ss_cold ngspice | Verdict |
+| Figure | Tolerance | tt predicted | tt ngspice | ff_hot predicted | ff_hot ngspice | Verdict |
 |---|---|---|---|---|---|---|
-| ib (nA) | 30% | 10.40 | 10.67 | 6.84 | 6.65 | within |
-| Quiescent current (uA) | 30% | 0.564 | 0.593 | 0.371 | 0.455 | within |
-| Open-loop gain (dB) | 4 dB | 86.61 | 87.61 | 79.45 | 80.54 | within |
-| Unity-gain frequency at 100 pF (kHz) | 30% | 7.03 | 6.28 | 3.35 | 2.67 | within |
-| Phase margin at 100 pF (degrees) | 10 | 63.78 | 69.01 | 73.39 | 79.32 | within |
-| Phase margin at 10 pF (degrees) | 10 | 83.05 | 83.92 | 85.59 | 86.62 | within |
-| Slew rate without boost (V/us) | 35% | 0.00328 | 0.00257 | 0.00178 | 0.00130 | within |
-| Unboosted step (us) | 35% | 271.9 | 408.9 | 513.0 | 764.2 | listed miss |
-| Boosted step (us) | 35% | 14.33 | 15.24 | 31.88 | 76.91 | within at tt, listed miss at ss_cold |
-| Boost release (mV) | 35% | 57.2 | 144.9 | 50.6 | 73.5 | listed miss |
-| Peak supply current of the boosted step (uA) | 35% | 116.5 | 74.4 | 7.02 | 8.29 | listed miss at tt, within at ss_cold |
-| Output noise at 1 kHz (uV per root Hz) | 40% | 0.550 | 0.638 | 0.706 | 0.887 | within |
-| Supply rejection at 1 Hz (dB) | 5 dB | 86.61 | 50.03 | 79.45 | 56.92 | listed miss |
+| ib (nA) | 30% | 10.40 | 10.67 | 10.22 | 10.78 | within |
+| Quiescent current (uA) | 30% | 0.588 | 0.685 | 0.577 | 0.584 | within |
+| Open-loop gain (dB) | 4 dB | 83.52 | 83.16 | 89.00 | 84.16 | within at tt, listed miss at ff_hot |
+| Unity-gain frequency at 100 pF (kHz) | 30% | 5.40 | 4.83 | 6.05 | 5.56 | within |
+| Phase margin at 100 pF (degrees) | 10 | 65.44 | 70.11 | 60.25 | 63.57 | within |
+| Phase margin at 10 pF (degrees) | 10 | 84.09 | 84.33 | 82.85 | 82.80 | within |
+| Slew rate without boost (V/us) | 35% | 0.00300 | 0.00234 | 0.00324 | 0.00265 | within |
+| Unboosted step (us) | 35% | 308.3 | 451.5 | 283.2 | 424.1 | listed miss |
+| Boosted step (us) | 35% | 8.69 | 13.10 | 7.54 | 12.66 | listed miss |
+| Boost release (mV) | 35% | 106.9 | 95.6 | 117.2 | 95.4 | within |
+| Peak supply current of the boosted step (uA) | 35% | 35.76 | 35.52 | 36.32 | 39.95 | within |
+| Decay time constant (us) | 35% | 60.78 | 64.67 | 71.29 | 61.74 | within |
+| Decay time constant from the operating point (us), against the timed one | 35% | 64.67 | 64.84 | 61.74 | 62.24 | within |
+| Output noise at 1 kHz (uV per root Hz) | 40% | 0.659 | 0.754 | 0.670 | 0.739 | within |
+| Supply rejection at 1 Hz (dB) | 5 dB | 83.52 | 69.87 | 89.00 | 50.84 | listed miss |
 
-The engine's weak points are the ones listed in `spec/prediction_misses.toml`, each with its reason. The engine models neither the detector's delay nor the overshoot of the boosted step, and at ss_cold the boost builds far more slowly than it assumes. In that run the slew lay 22% to 27% below the prediction, and the unboosted step approached its end more slowly than linear settling. The detector lets go at a larger input difference than the engine's rule gives, and at fs it lets go once before the output moves and again on the way up. The engine has no model of the path that sets the supply rejection. These rows of the specification are not signed off by this check. The boosted step at ss_cold misses the 40 us row itself, and the settling rows stay open in `signoff/pending` until the step bench of the buffer measures them.
+The engine's weak points are the ones listed in `spec/prediction_misses.toml`, each with its reason. The engine's boosted step leaves out the detector's delay, about 1.4 us at tt, and keeps the whole boost until the band, while the boost falls as 1/t from the release. The unboosted step slews below the prediction and approaches its end more slowly than linear settling. The engine has no model of the path that sets the supply rejection, and at ff_hot the gain lies 4.8 dB below its prediction, a cause not traced yet. These figures of the engine sign off nothing. The settling rows are judged by the step bench, and they pass on the schematic at every corner.
 
 `tests/test_check.py` holds the measurements themselves against stub amplifiers whose figures the test works out in closed form. A two-pole stub gives the gain, the crossing and the phase margin at both loads, a one-pole stub the slew rate and the step time, and a resistor stub the output noise and the supply rejection.
 
