@@ -123,10 +123,11 @@ def test_a_listed_miss_far_past_its_listed_value_fails():
     print(missed[0].line())
     assert missed[0].listed == ""
 
-def test_a_figure_ngspice_did_not_print_fails():
+@pytest.mark.parametrize("figure", ["psrr_db", "boost_decay_us", "boost_decay_op_us"])
+def test_a_figure_ngspice_did_not_print_fails(figure):
     measured = figures(10.0)
-    del measured["psrr_db"]
-    with pytest.raises(CheckError, match="ngspice printed no psrr_db"):
+    del measured[figure]
+    with pytest.raises(CheckError, match=f"ngspice printed no {figure}"):
         check.compare(figures(10.0), measured, "tt", {})
 
 
@@ -411,16 +412,3 @@ def test_second_calculation_of_the_decay(timed, recomputed, expected):
     print(f"test_check: {second[0].line()}", flush=True)
     assert second[0].within is expected
 
-
-def test_a_run_without_the_second_calculation_fails():
-    measured = figures(10.0)
-    del measured["boost_decay_op_us"]
-    with pytest.raises(CheckError, match="ngspice printed no boost_decay_op_us"):
-        check.compare(figures(10.0), measured, "tt", {})
-
-
-def test_a_run_without_the_decay_fails():
-    measured = figures(10.0)
-    del measured["boost_decay_us"]
-    with pytest.raises(CheckError, match="ngspice printed no boost_decay_us"):
-        check.compare(figures(10.0), measured, "tt", {})
