@@ -250,8 +250,10 @@ def step_deck(corner, netlist, kit, window_us, boost, decay=False):
     name = "settle_boost_us" if boost else "settle_noboost_us"
     inhibit = "0" if boost else ramp
 
+    # Time the boost's decay when asked
+    save, probes = decay_probes(corner, decay_units(netlist), start) if boost and decay else ("", "")
+
     # Read the input difference where the detector lets go, as the output closes on the input
-    save, decay = decay_probes(corner, decay_units(netlist), start) if boost and decay else ("", "")
     release = "" if not boost else f"""meas tran released when v(xdut.vb)={corner.vdd / 2} fall=1 td={start}u
 meas tran out_at_release find v(out) at=released
 let boost_release_mv = ({high} - out_at_release) * 1000
@@ -279,7 +281,7 @@ let slew = {0.8 * (high - low)} / (t90 - t10) / 1e6
 let settle = (last_out - {start}u) * 1e6
 echo "slew_v_per_us{'_boost' if boost else ''} = $&slew"
 echo "{name} = $&settle"
-{release}{decay}.endc
+{release}{probes}.endc
 .end
 """
 
