@@ -78,7 +78,15 @@ signoff notes that the operating points of the small-signal benches converged on
 
 Every binding row is met on the schematic, the settling rows at every corner with 24.8 us (rising) and 36.4 us (falling) at ss_cold. The supply current after a step to vdd/2 stays within 1.5 uA in every one of the 40 samples, but with 22 nA to spare in sample 1, whose idle current is the highest of the 40. The engine resized the amplifier for the new boost stage, and the stretch rows of noise, supply rejection and 0.9 V operation lie further from their limits than before. No mode change left the boost on.
 
-In the same run all six faults were caught. boost_ratio_zero, which leaves out ms26 and ms26p, now fails the rising-step row on the schematic at every corner, 392 us to 827 us against 11.7 us to 24.8 us without the fault.
+In the same run all six faults were caught. boost_ratio_zero, which leaves out ms26 and ms26p, now fails the rising-step row on the schematic at every corner. The table gives both designs' step times from that run.
+
+| Corner | Rising, clean (us) | Rising, boost_ratio_zero (us) | Falling, clean (us) | Falling, boost_ratio_zero (us) |
+|---|---|---|---|---|
+| tt | 12.8 | 431.8 | 11.3 | 362.2 |
+| ss_cold | 24.8 | 826.5 | 36.4 | 669.8 |
+| ff_hot | 11.7 | 392.2 | 13.5 | 389.7 |
+| sf | 14.7 | 487.8 | 13.6 | 431.2 |
+| fs | 11.7 | 404.2 | 10.6 | 328.3 |
 
 ## Step study
 
