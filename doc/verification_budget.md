@@ -21,7 +21,7 @@ With the step, step_idle, startup and powerdown benches, a run of `.ci/run` on a
 
 With the brown-out dip in `bias_core_startup`, the re-arm branch of the core and the unboosted rail of the buffer, a run of `.ci/run` on a fresh clone at commit 842c19d, pinned to 2 cores, took 1002 s. The sign-off took 459 s, of which the spec check took 343 s and the six faults 115 s. The dip adds 2.12 ms of simulated time to each run of `bias_core_startup`. `make check-predictions` took 62 s and `make check-benches` 100 s.
 
-With the repaired boost stage, a run of `.ci/run` on a fresh clone at commit 38ccec5, pinned to 2 cores, took 1392 s. The sign-off took 692 s, of which the spec check took 515 s and the six faults 177 s. boost_ratio_zero is now judged on the settling row, so its build remakes the benches and it runs the step bench at every corner instead of `make check-predictions`. The tests took 237 s, `make check-predictions` 81 s and `make check-benches` 141 s. The step bench and step_idle simulate a larger netlist than before, with the decay chain of 15 units and the second pair of replica loads.
+With the repaired boost stage, a run of `.ci/run` on a fresh clone at commit 38ccec5, pinned to 2 cores, took 1392 s. The sign-off took 692 s, of which the spec check took 515 s and the six faults 177 s. boost_ratio_zero is now judged on the settling row, so its build remakes the benches and signoff judges it on the step bench rather than by `make check-predictions`. The tests took 237 s, `make check-predictions` 81 s and `make check-benches` 141 s. The step bench and step_idle simulate a larger netlist than before, with the decay chain of 15 units and the second pair of replica loads.
 
 Each wall time includes signoff's own start, the model load and the deck. The combined model library of the PDK loads in well under the 16 s that the plan assumed for `sky130.lib.spice` of `libs.tech/ngspice`, so a bench run costs seconds and the model load no longer dominates.
 
