@@ -4,7 +4,7 @@ hoist is a Python sizing tool for nanopower analog circuits on SKY130. It measur
 
 ## The bias core
 
-The first cell is `bias_core`, the self-biased current reference of the buffer. A PMOS delta-VGS pair (mb3 and mb4, ratio 4) sits across a PMOS resistor in triode (mb1, two series units whose gates sit on mb2, a diode of three such units that mb7 feeds with a copy of the reference current), and the b side of the pair sits in its own n-well tied to its source. An NMOS mirror closes the loop. A start-up branch injects current after a supply ramp, after pd falls and after a dip of the supply, and draws none once the loop conducts. With pd asserted, every branch is cut and the gate nodes are clamped to a rail. `doc/bias_core.md` describes the cell and its results.
+The first cell is `bias_core`, the self-biased current reference of the buffer. A PMOS delta-VGS pair (mb3 and mb4, ratio 4) sits across a PMOS resistor in triode (mb1, two series units whose gates sit on mb2, a diode of three such units that mb7 feeds with a copy of the reference current), and the b side of the pair sits in its own n-well tied to its source. An NMOS mirror closes the loop. A start-up branch injects current after a supply ramp, after pd falls and after a dip of the supply to about 0.6 V or below, and draws none once the loop conducts. With pd asserted, every branch is cut and the gate nodes are clamped to a rail. `doc/bias_core.md` describes the cell and its results.
 
 | Port | Function |
 |---|---|

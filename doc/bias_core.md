@@ -19,7 +19,7 @@ The pair is mb3 (one unit) and mb4 (four units, b = 4) of the same 8/4 PMOS. mb4
 
 In weak inversion the conductance of mb1 grows in proportion to the current of mb2, so the loop alone does not fix ib there. Its gain at low current is (S1/S2)(1 - b^-eta), about 1.25 for these sizes, which makes the zero-current state unstable. The current settles where mb2 enters moderate inversion. A larger S1/S2 or b pushes that point deeper, which the 1.14 V supply at ss_cold does not leave room for, since pr then falls to within 80 mV of vss and mb7 leaves saturation. The loop gain that the headroom allows also amplifies errors in the mirror. That is why the mirror devices are long (4/16) and the pair is large (8/4), and why ib still moves with the supply and over mismatch more than the threshold alone would make it.
 
-The start-up branch injects current into ng through the PMOS ms2 while its gate st is low, and ms1 cuts that path while pd is asserted. The capacitor ms5 holds st near vss while the supply ramps, and ms4 discharges st while pd is asserted. Once the loop conducts, ms3, a weak PMOS copy of the reference, charges st towards vdd and turns the injector off. The ratio of ms5 to ms3 sets how far the core has risen when the injector lets go. With half the ratio (ms3 of two 0.42/16 units and an 8/8 capacitor) the injector let go during the ramp with the core at about 0.3 nA, and at ss_cold taking 20 fF of wiring off st on the extracted netlist delayed the start by 5.6 ms. With the sizes below the start stays at 0 us at ss_cold and at sf, -40 C, 1.14 V after 1 ms, 10 ms and 100 ms ramps on the extracted netlist (`signoff sim signoff/buffer.toml bias_core_startup --corner C --at ramp=1m,10m,100m --at temp=-40 --at vdd=1.14` at commit 73dced7), and on the schematic it stays below 140 us with the capacitor halved. A dip of the supply leaves the core in a state that the injector alone does not end. At 0.6 V the PMOS side turns off, while the mirror gate ng holds its charge, and when the supply returns the loop climbs back from some 0.4 nA with the time constant of its large gates. ms5 holds st near vdd through the dip, so the injector stays off, and on the extracted netlist at ss_cold ib took about 1.7 ms to come back into band. The re-arm branch ends that. ms8 is a PMOS in accumulation in its own n-well, a capacitor from vdd to the node sk. When the supply rises by the depth of the dip, it lifts sk by most of that step, and ms7 then pulls st towards vss, so the injector ms2 starts the core as it does after pd. ms9, a weak copy of the reference, discharges sk once the loop conducts, and the branch then carries no current, since sk and st both sit on a rail. During the fall of the supply the channel of ms9 clamps sk near vss, so the next rise starts from there. The slow 10 ms ramp lifts sk too, which only holds st low a little longer while the core starts.
+The start-up branch injects current into ng through the PMOS ms2 while its gate st is low, and ms1 cuts that path while pd is asserted. The capacitor ms5 holds st near vss while the supply ramps, and ms4 discharges st while pd is asserted. Once the loop conducts, ms3, a weak PMOS copy of the reference, charges st towards vdd and turns the injector off. The ratio of ms5 to ms3 sets how far the core has risen when the injector lets go. With half the ratio (ms3 of two 0.42/16 units and an 8/8 capacitor) the injector let go during the ramp with the core at about 0.3 nA, and at ss_cold taking 20 fF of wiring off st on the extracted netlist delayed the start by 5.6 ms. With the sizes below the start stays at 0 us at ss_cold and at sf, -40 C, 1.14 V after 1 ms, 10 ms and 100 ms ramps on the extracted netlist (`signoff sim signoff/buffer.toml bias_core_startup --corner C --at ramp=1m,10m,100m --at temp=-40 --at vdd=1.14` at commit 73dced7), and on the schematic it stays below 140 us with the capacitor halved. A dip of the supply leaves the core in a state that the injector alone does not end. At 0.6 V the PMOS side turns off, while the mirror gate ng holds its charge, and when the supply returns the loop climbs back from some 0.4 nA with the time constant of its large gates. ms5 holds st near vdd through the dip, so the injector stays off, and on the extracted netlist at ss_cold ib took about 1.7 ms to come back into band. The re-arm branch ends that. It fires only when the supply has fallen to about 0.6 V or below. After a shallower dip, to 0.8 V or 0.9 V, or a supply that pauses there on its way up, the step on sk stays below the threshold of ms7 and the core climbs back on its own, which at ss_cold fails to bring ib back into band within 1000 us. ms8 is a PMOS in accumulation in its own n-well, a capacitor from vdd to the node sk. When the supply rises by the depth of the dip, it lifts sk by most of that step, and ms7 then pulls st towards vss, so the injector ms2 starts the core as it does after pd. ms9, a weak copy of the reference, discharges sk once the loop conducts, and the branch then carries no current, since sk and st both sit on a rail. During the fall of the supply the channel of ms9 clamps sk near vss, so the next rise starts from there. The slow 10 ms ramp lifts sk too, which only holds st low a little longer while the core starts.
 
 With pd asserted, mp3 clamps pg to vdd, mp6 and mp7 clamp ng and sk to vss, mp4 and mp5 clamp pr and ns to vdd, and ms6 clamps the inner node of ms3. The bench bias_core_op prints how far the inner nodes lie from their nearer rail in that state.
 

@@ -127,4 +127,4 @@ The step bench was run once outside CI at the twenty crossings of each process w
 | fs | 85 | 1.14 | 13.7 | 17.0 | 39.4 |
 | fs | 85 | 1.26 | 11.2 | 14.7 | 44.3 |
 
-Nineteen crossings settle within 40 us. At sf, -40 C and 1.14 V both steps take some 53 us, where the boost peaks at only 9.2 uA. That crossing is not one of the five corners of the specification, so no row judges it, but a cushion on settling in the engine must reach it.
+Nineteen crossings settle within 40 us. At sf, -40 C and 1.14 V both steps take some 53 us, where the boost peaks at only 9.2 uA. That crossing misses the settling rows, and `signoff/pending` lists it. A cushion on settling in the engine must reach it.
