@@ -2,6 +2,8 @@
 
 import shutil
 
+# Import hoist before numpy so that its BLAS setting takes effect
+import hoist  # noqa: F401
 import pytest
 
 from test_xschem_benches import copy_project, make_benches

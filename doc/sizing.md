@@ -72,7 +72,7 @@ At each corner it then predicts every figure from the tables.
 | Noise at 1 kHz | thermal and flicker current noise of the pairs, sinks, mirror and feedback devices from the tables, over gm1 |
 | Headroom | the bottom, gap and top margins of the input stage, as in `doc/headroom.md`, with the well at the generator's forward bias |
 
-Before the search the engine takes the boost mirror s as the largest whole number for which a rail diode carrying (1 + s r) ib leaves ms26 its 3 VT at every corner. The search first checks that some input stage of the length grid opens all three headroom margins at every corner, and stops with the margin and the corner when none does. It then takes each length choice of the grid, raises the least margin over every row and corner with COBYLA on the logarithm of the finger counts, and trims current and area while a cushion remains. Counts snap to whole fingers. After the search the engine takes the fewest units of the decay chain whose decay time constant at tt reaches 60 us. The same tables give the same sizes, and `make check-size` in CI holds the committed file to a fresh run.
+Before the search the engine takes the boost mirror s as the largest whole number for which a rail diode carrying (1 + s r) ib leaves ms26 its 3 VT at every corner. The search first checks that some input stage of the length grid opens all three headroom margins at every corner, and stops with the margin and the corner when none does. It then takes each length choice of the grid, raises the least margin over every row and corner with COBYLA on the logarithm of the finger counts, and trims current and area while a cushion remains. Counts snap to whole fingers. After the search the engine takes the fewest units of the decay chain whose decay time constant at tt reaches 60 us. The same tables give the same sizes, and `make check-size` in CI holds the committed file to a fresh run. That holds only for the same arithmetic, so `pyproject.toml` pins numpy, scipy and sympy, and hoist pins OpenBLAS to its AVX2 kernels before numpy loads. On a host with AVX-512, the default kernels led COBYLA from the same tables to a primary pair of 0.25 um instead of 0.35 um.
 
 The engine holds margins of its own beyond the rows, given in `[margins]` of `spec/buffer.toml`. They never change a row. When no size meets every row with them, `make size` stops and names each row, corner and shortfall.
 
