@@ -281,17 +281,6 @@ def test_boost_runs_only_when_enabled(tmp_path, label, en, pd, inhibit, boosted)
     assert (vbb > BOOST_ON) if boosted else (abs(vbb) < BOOST_OFF)
 
 
-# Determinism
-
-def test_the_same_tables_give_the_same_sizes_twice(tmp_path):
-    print("test_size: sizing twice from the same tables", flush=True)
-    first = size.size(ROOT / "spec" / "buffer.toml", tmp_path / "new" / "first.json", tmp_path / "first.predictions.json", TABLES, LIMITS)
-    second = size.size(ROOT / "spec" / "buffer.toml", tmp_path / "second.json", tmp_path / "second.predictions.json", TABLES, LIMITS)
-    assert first == second
-    assert (tmp_path / "new" / "first.json").read_text() == (tmp_path / "second.json").read_text()
-    assert json.loads((ROOT / "cells" / "buffer.sizes.json").read_text()) == first
-
-
 # Loop crossing
 
 def test_crossing_of_a_single_pole():

@@ -23,7 +23,7 @@ With the brown-out dip in `bias_core_startup`, the re-arm branch of the core and
 
 With the repaired boost stage, a run of `.ci/run` on a fresh clone at commit 38ccec5, pinned to 2 cores, took 1392 s. The sign-off took 692 s, of which the spec check took 515 s and the six faults 177 s. boost_ratio_zero is now judged on the settling row, so its build remakes the benches and signoff judges it on the step bench rather than by `make check-predictions`. The tests took 237 s, `make check-predictions` 81 s and `make check-benches` 141 s. The step bench and step_idle simulate a larger netlist than before, with the decay chain of 15 units and the second pair of replica loads.
 
-The same work runs two to two and a half times as slowly on the AVX-512 host that ran commits adf5b2c and 5e1e58d, which differ from 38ccec5 only in the documents, the engine's BLAS setting and the pinned packages. Two runs of `.ci/run` on fresh clones there, pinned to 2 cores, took 3095 s at adf5b2c and 3475 s at 5e1e58d, which leaves 505 s and 125 s of the 60 minutes. The sign-off took 1610 s and 1848 s, of which the spec check took 1219 s and 1441 s and the six faults 391 s and 406 s. The tests took 508 s and 478 s, `make check-predictions` 131 s and 189 s, and `make check-benches` 320 s and 433 s. At this host's rate the budget is spent, so the project's own runs have to be cut before a block adds benches.
+The same work runs two to two and a half times as slowly on the AVX-512 host that ran commits adf5b2c and 5e1e58d, which differ from 38ccec5 only in the documents, the engine's BLAS setting and the pinned packages. Two runs of `.ci/run` on fresh clones there, pinned to 2 cores, took 3095 s at adf5b2c and 3475 s at 5e1e58d, which leaves 505 s and 125 s of the 60 minutes. The sign-off took 1610 s and 1848 s, of which the spec check took 1219 s and 1441 s and the six faults 391 s and 406 s. The tests took 508 s and 478 s, `make check-predictions` 131 s and 189 s, and `make check-benches` 320 s and 433 s. A third run, at 6ff152b, was stopped after 51 minutes in `make check-headroom`, with the sign-off at 1879 s and `make check-predictions` and `make check-benches` still to come, so it would have passed the 60 minutes. The pytest case that sized the buffer twice and compared both results with the committed file is therefore gone, since `make check-size` in CI makes the same comparison with one sizing. That case took 234 s in a run of the suite with `--durations` at 6ff152b, pinned to 2 other cores beside that CI run. At this host's rate the budget is spent, so more of the project's own runs have to be cut before a block adds benches.
 
 Each wall time includes signoff's own start, the model load and the deck. The combined model library of the PDK loads in well under the 16 s that the plan assumed for `sky130.lib.spice` of `libs.tech/ngspice`, so a bench run costs seconds and the model load no longer dominates.
 
